@@ -1,0 +1,28 @@
+* Gilbert synapse: signed gain at Ib1 = Ib2 and at Ib2 = 0
+.include benches/bias.spice
+.param split=0
+
+vdd vdd 0 {vdd}
+vin in 0 dc 0 ac 1
+einp inp cm in 0 0.5
+einn inn cm in 0 -0.5
+vcm cm 0 {vcm}
+ib1 vdd ctl1 {ictl*(1-split)}
+ib2 vdd ctl2 {ictl*split}
+iref vdd iref {iref}
+xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
+cp outp 0 1p
+cn outn 0 1p
+.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
+
+.control
+foreach step 0 5
+  let fraction = $step/10
+  alterparam split = $&fraction
+  reset
+  ac lin 1 1e3 1e3
+  let gain = real(v(outp)-v(outn))
+  echo "gain_split_$step = $&gain"
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* Gilbert synapse: supply current at Ib2 = 0
+.include benches/bias.spice
+
+vdd vdd 0 {vdd}
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
+ib1 vdd ctl1 {ictl}
+ib2 vdd ctl2 0
+iref vdd iref {iref}
+xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
+cp outp 0 1p
+cn outn 0 1p
+.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
+
+.control
+op
+let supply_current_ua = -i(vdd)*1e6
+echo "supply_current_ua = $&supply_current_ua"
+.endc
+.end

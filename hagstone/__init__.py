@@ -1,0 +1,1 @@
+"""Sizing tool for the hagstone Gilbert synapse."""

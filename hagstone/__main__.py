@@ -1,0 +1,49 @@
+"""hagstone command line"""
+
+import argparse
+import json
+import pathlib
+import sys
+import time
+
+from . import design_point, netlist
+
+
+def load(path):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"hagstone: can't read the design {path}: {error}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hagstone", description="Sizing tool for the Gilbert synapse")
+    steps = parser.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("design", help="write the first-cut design point")
+    step.add_argument("--out", default="design/gilbert.json")
+    step = steps.add_parser("netlist", help="write the cell's netlist")
+    step.add_argument("--design", default="design/gilbert.json")
+    step.add_argument("--out", default="cells/gilbert.spice")
+    step.add_argument("--bias", default="benches/bias.spice")
+    step = steps.add_parser("layout", help="draw the cell's layout")
+    step.add_argument("--design", default="design/gilbert.json")
+    step.add_argument("--out", default="build/gds/gilbert.gds")
+    arguments = parser.parse_args(argv)
+    start = time.monotonic()
+
+    if arguments.step == "design":
+        design_point.write(arguments.out)
+    elif arguments.step == "netlist":
+        design = load(arguments.design)
+        pathlib.Path(arguments.out).write_text(netlist.write(design))
+        pathlib.Path(arguments.bias).write_text(netlist.bias(design))
+    elif arguments.step == "layout":
+        from .layout import draw
+        pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        draw.write(load(arguments.design), arguments.out)
+    print(f"hagstone {arguments.step}: wrote {arguments.out} in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
