@@ -33,7 +33,7 @@ QUAD_DRAIN_PER_UM = 0.6e-15
 TARGETS = {
     "side_current": 75e-6,
     "control_current": 20e-6,
-    "mirror_ratio": 10,
+    "mirror_ratio": 6,
     "input_common_mode": 1.5,
     "share": 1 / 3,
     "degeneration": 0.5,
@@ -92,9 +92,11 @@ def design(targets=TARGETS):
 
     # quad at L = 1 um and diodes at the quad's current per square
     quad = nfet(10.5, 1.0, 4, round(targets["quad_area"] / 42))
-    diode_length = 3.5
-    diode_units = round(targets["diode_area"] / (21 * diode_length))
-    diode = nfet(10.5, diode_length, 2, diode_units)
+    # diodes of the quad's total width, long enough for the quad's current per square
+    diode_length = round(quad["l"] * targets["side_current"] / targets["control_current"], 2)
+    diode = nfet(10.5, diode_length, 2, 2 * quad["units"])
+    if diode["w"] * diode["l"] < targets["diode_area"]:
+        raise ValueError("the diodes fall short of their gate area")
 
     reference = targets["side_current"] / targets["mirror_ratio"]
     devices = {
@@ -103,9 +105,9 @@ def design(targets=TARGETS):
         "RD": {"w": 5.73, "l": rd_segment, "units": 2, "ohms": round(rd, 1)},
         "CD1": {"w": side, "l": side, "farads": passives.mim_capacitance(side, side)},
         "CD2": {"w": side, "l": side, "farads": passives.mim_capacitance(side, side)},
-        "M7": nfet(3.0, 4.0, 2, targets["mirror_ratio"]),
-        "M8": nfet(3.0, 4.0, 2, targets["mirror_ratio"]),
-        "MB": nfet(3.0, 4.0, 2, 1),
+        "M7": nfet(6.0, 4.0, 2, targets["mirror_ratio"]),
+        "M8": nfet(6.0, 4.0, 2, targets["mirror_ratio"]),
+        "MB": nfet(6.0, 4.0, 2, 1),
         "M3": quad, "M4": quad, "M5": quad, "M6": quad,
         "MD1": diode, "MD2": diode,
         "MS": nfet(4.0, 4.0, 2, 1),

@@ -1,0 +1,286 @@
+"""Resistor and MIM unit cells."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from hagstone.layout.tech import DBU, GRID, LAYERS, snap
+
+# res_xhigh_po widths that have a model of their own, in um
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Magic reads the body as the marker less 0.08 um at each end and holds it to
+# the 0.35 um resistor width rule, so 0.51 um is the least length that passes,
+# above the 0.5 um of the kit's device generator.
+XHIGH_PO_MIN_LENGTH = 0.51
+
+# res_xhigh_po model terms at the typical corner and zero bias
+XHIGH_PO_SHEET = 2000.0
+XHIGH_PO_HEAD = 188.2
+XHIGH_PO_HEAD_FACTOR = 1.0
+POLY_CD = 0.0
+XHIGH_PO_LENGTH_LOSS = 0.0592
+XHIGH_PO_WIDTH_LOSS = 0.056
+XHIGH_PO_CROWDING = 0.0672
+XHIGH_PO_CROWDING_WIDTH = 0.69
+XHIGH_PO_HEAD_WIDTH = 1.41
+
+# res_xhigh_po head, from the body marker outwards
+HEAD_LENGTH = 2.08
+SLOT_WIDTH = 0.19
+SLOT_LENGTH = 2.0
+SLOT_SPACE = 0.52
+SLOT_BORDER = 0.08
+MCON_SIZE = 0.17
+MCON_SPACE = 0.19
+MCON_BORDER = 0.08
+
+# res_xhigh_po placement, poly to poly and poly to diffusion or tap
+XHIGH_PO_SPACING = 0.48
+XHIGH_PO_DIFF_SPACING = 0.48
+XHIGH_PO_TAP_CLEARANCE = XHIGH_PO_DIFF_SPACING - XHIGH_PO_SPACING / 2
+URPM_MIN_WIDTH = 1.27
+
+# cap_mim_m3_1 model terms at the typical corner
+MIM_AREA_CAP = 2e-15
+MIM_GROWTH = 0.15
+MIM_MIN_SIDE = 2.0
+MIM_MAX_SIDE = 30.0
+
+# cap_mim_m3_1 drawing
+CAPM_MARGIN = 0.74
+MET3_MARGIN = 0.6
+CAPM_MET3_ENCLOSURE = 0.14
+MIM_TAB = 0.5
+MIM_CONTACT_INSET = 0.2
+VIA3_SIZE = 0.2
+VIA3_SPACE = 0.2
+VIA3_BORDER = 0.06
+MET4_OVER_CONTACT = 0.005
+
+# cap_mim_m3_1 placement, capm to unrelated met3 and outline to unrelated met3
+MIM_MET3_SPACING = 1.34
+MIM_MET3_CLEARANCE = MIM_MET3_SPACING - CAPM_MARGIN
+
+
+@dataclass
+class Unit:
+    """A drawn unit cell with its outline and pins."""
+
+    cell: db.Cell
+    width: float
+    height: float
+    pins: dict = field(default_factory=dict)
+    w: float = 0.0
+    l: float = 0.0
+
+
+def _positive(name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return float(value)
+
+
+def _standard_width(width):
+    width = _positive("width", width)
+    for standard in XHIGH_PO_WIDTHS:
+        if abs(width - standard) < 1e-9:
+            return standard
+    raise ValueError(
+        f"res_xhigh_po width {width} um is not one of {XHIGH_PO_WIDTHS}")
+
+
+def _effective_width(width):
+    weff = width - XHIGH_PO_WIDTH_LOSS + 2 * POLY_CD
+    return weff - XHIGH_PO_CROWDING * max(XHIGH_PO_CROWDING_WIDTH - width, 0.0)
+
+
+def _heads(width):
+    conductive = _effective_width(width)
+    return 2 * XHIGH_PO_HEAD * XHIGH_PO_HEAD_FACTOR / (
+        conductive + XHIGH_PO_HEAD_WIDTH)
+
+
+def _body_length(length):
+    length = _positive("length", length)
+    if length < XHIGH_PO_MIN_LENGTH - 1e-9:
+        raise ValueError(
+            f"res_xhigh_po length {length} um is below the minimum "
+            f"of {XHIGH_PO_MIN_LENGTH} um")
+    return length
+
+
+def xhigh_po_resistance(width, length):
+    """Resistance in ohm of one segment at the typical corner and zero bias."""
+    width = _standard_width(width)
+    length = _body_length(length)
+    body = XHIGH_PO_SHEET * (length - XHIGH_PO_LENGTH_LOSS) / _effective_width(width)
+    return body + _heads(width)
+
+
+def xhigh_po_length(resistance, width):
+    """Body length in um, on the grid, for a segment of this resistance."""
+    resistance = _positive("resistance", resistance)
+    width = _standard_width(width)
+    body = resistance - _heads(width)
+    length = body * _effective_width(width) / XHIGH_PO_SHEET + XHIGH_PO_LENGTH_LOSS
+    if length < XHIGH_PO_MIN_LENGTH - 1e-9:
+        shortest = xhigh_po_resistance(width, XHIGH_PO_MIN_LENGTH)
+        raise ValueError(
+            f"{resistance:.1f} ohm needs a res_xhigh_po body shorter than "
+            f"{XHIGH_PO_MIN_LENGTH} um at width {width} um "
+            f"(the least is {shortest:.1f} ohm)")
+    return snap(length)
+
+
+def mim_capacitance(width, length):
+    """Capacitance in F of a cap_mim_m3_1 of this capm size in um."""
+    for name, value in (("width", width), ("length", length)):
+        value = _positive(name, value)
+        if not MIM_MIN_SIDE - 1e-9 <= value <= MIM_MAX_SIDE + 1e-9:
+            raise ValueError(
+                f"cap_mim_m3_1 {name} {value} um is outside "
+                f"{MIM_MIN_SIDE} to {MIM_MAX_SIDE} um")
+    return MIM_AREA_CAP * (width + MIM_GROWTH) * (length + MIM_GROWTH)
+
+
+def mim_size(capacitance):
+    """Side in um, on the grid, of a square cap_mim_m3_1."""
+    capacitance = _positive("capacitance", capacitance)
+    side = math.sqrt(capacitance / MIM_AREA_CAP) - MIM_GROWTH
+    if not MIM_MIN_SIDE - 1e-9 <= side <= MIM_MAX_SIDE + 1e-9:
+        raise ValueError(
+            f"{capacitance:.4g} F needs a cap_mim_m3_1 side of {side:.3f} um, "
+            f"outside {MIM_MIN_SIDE} to {MIM_MAX_SIDE} um")
+    return snap(side)
+
+
+def _new_cell(layout, name):
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise ValueError(f"layout dbu must be {DBU} um, got {layout.dbu}")
+    if layout.has_cell(name):
+        raise ValueError(f"cell {name} already exists in the layout")
+    return layout.create_cell(name)
+
+
+def _box(layout, cell, layer, left, bottom, right, top):
+    for value in (left, bottom, right, top):
+        if abs(value / GRID - round(value / GRID)) > 1e-6:
+            raise ValueError(f"{layer} edge {value} um is off the {GRID} um grid")
+    box = db.DBox(left, bottom, right, top)
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def _row(start, stop, size, space, border):
+    """Lower edges of equal cuts centred between start and stop."""
+    room = stop - start - 2 * border
+    count = int(math.floor((room + space) / (size + space) + 1e-9))
+    if count < 1:
+        raise ValueError(f"no room for a {size} um cut in {stop - start:.3f} um")
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2)
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+def _head(layout, cell, left, right, marker_edge, outwards):
+    """Draw one contact head and return its met1 pad."""
+    sign = 1 if outwards > 0 else -1
+    slot_near = marker_edge
+    slot_far = marker_edge + sign * SLOT_LENGTH
+    pad_near = marker_edge - sign * SLOT_BORDER
+    pad_far = marker_edge + sign * HEAD_LENGTH
+
+    # cut the slot contacts
+    for x in _row(left, right, SLOT_WIDTH, SLOT_SPACE, SLOT_BORDER):
+        _box(layout, cell, "licon", x, min(slot_near, slot_far),
+             snap(x + SLOT_WIDTH), max(slot_near, slot_far))
+
+    # cover the head with li and met1
+    low, high = min(pad_near, pad_far), max(pad_near, pad_far)
+    _box(layout, cell, "li", left, low, right, high)
+    for x in _row(left, right, MCON_SIZE, MCON_SPACE, MCON_BORDER):
+        for y in _row(low, high, MCON_SIZE, MCON_SPACE, MCON_BORDER):
+            _box(layout, cell, "mcon", x, y, snap(x + MCON_SIZE), snap(y + MCON_SIZE))
+    return _box(layout, cell, "met1", left, low, right, high)
+
+
+def xhigh_po_segment(layout, name, width, length):
+    """Draw one res_xhigh_po segment, vertical, with met1 pads a (bottom) and b (top).
+
+    The outline holds the implants and markers edge to edge, so segments
+    abutted at their outlines are DRC clean and share one implant.
+    """
+    width = _standard_width(width)
+    length = snap(_body_length(length))
+    cell = _new_cell(layout, name)
+
+    # size the outline
+    margin = XHIGH_PO_SPACING / 2
+    outline_width = snap(max(width + XHIGH_PO_SPACING, URPM_MIN_WIDTH))
+    outline_height = snap(length + 2 * HEAD_LENGTH + XHIGH_PO_SPACING)
+    left = snap((outline_width - width) / 2)
+    right = snap(left + width)
+    bottom_marker = snap(margin + HEAD_LENGTH)
+    top_marker = snap(bottom_marker + length)
+
+    # draw the poly and the body marker
+    _box(layout, cell, "poly", left, margin, right, snap(top_marker + HEAD_LENGTH))
+    _box(layout, cell, "poly_res", left, bottom_marker, right, top_marker)
+
+    # fill the outline with the implants
+    for layer in ("urpm", "psdm", "npc"):
+        _box(layout, cell, layer, 0.0, 0.0, outline_width, outline_height)
+
+    # add the contact heads
+    pin_a = _head(layout, cell, left, right, bottom_marker, -1)
+    pin_b = _head(layout, cell, left, right, top_marker, +1)
+
+    return Unit(cell=cell, width=outline_width, height=outline_height,
+                pins={"a": pin_a, "b": pin_b}, w=width, l=length)
+
+
+def mim_unit(layout, name, width, length):
+    """Draw one cap_mim_m3_1, top plate on met4 and bottom plate on met3.
+
+    The met3 bottom plate runs MIM_TAB below the capm as the bottom pin,
+    so a via2 or a met3 wire can land there. Units abutted at their
+    outlines keep the bottom-plate and capm spacings.
+    """
+    # check the size against the model range
+    mim_capacitance(width, length)
+    width, length = snap(width), snap(length)
+    cell = _new_cell(layout, name)
+
+    # place the capm inside the outline
+    outline_width = snap(width + 2 * CAPM_MARGIN)
+    capm_bottom = snap(MET3_MARGIN + MIM_TAB + CAPM_MET3_ENCLOSURE)
+    capm_top = snap(capm_bottom + length)
+    outline_height = snap(capm_top + CAPM_MARGIN)
+    capm_left = CAPM_MARGIN
+    capm_right = snap(CAPM_MARGIN + width)
+    _box(layout, cell, "capm", capm_left, capm_bottom, capm_right, capm_top)
+
+    # draw the bottom plate with its tab
+    _box(layout, cell, "met3", MET3_MARGIN, MET3_MARGIN,
+         snap(outline_width - MET3_MARGIN), snap(capm_top + CAPM_MET3_ENCLOSURE))
+    bottom_pin = db.DBox(MET3_MARGIN, MET3_MARGIN,
+                         snap(outline_width - MET3_MARGIN), snap(MET3_MARGIN + MIM_TAB))
+
+    # tile the top plate contacts
+    contact = (snap(capm_left + MIM_CONTACT_INSET), snap(capm_bottom + MIM_CONTACT_INSET),
+               snap(capm_right - MIM_CONTACT_INSET), snap(capm_top - MIM_CONTACT_INSET))
+    for x in _row(contact[0], contact[2], VIA3_SIZE, VIA3_SPACE, VIA3_BORDER):
+        for y in _row(contact[1], contact[3], VIA3_SIZE, VIA3_SPACE, VIA3_BORDER):
+            _box(layout, cell, "via3", x, y, snap(x + VIA3_SIZE), snap(y + VIA3_SIZE))
+
+    # cover the contacts with met4
+    top_pin = _box(layout, cell, "met4",
+                   snap(contact[0] - MET4_OVER_CONTACT), snap(contact[1] - MET4_OVER_CONTACT),
+                   snap(contact[2] + MET4_OVER_CONTACT), snap(contact[3] + MET4_OVER_CONTACT))
+
+    return Unit(cell=cell, width=outline_width, height=outline_height,
+                pins={"top": top_pin, "bottom": bottom_pin}, w=width, l=length)

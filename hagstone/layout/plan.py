@@ -1,0 +1,330 @@
+"""Placement and routing plan of the Gilbert synapse"""
+
+import dataclasses
+
+from .. import circuit
+
+# routing grid, in um
+RISER_WIDTH = 0.32
+RISER_PITCH = 0.8
+RISER_MARGIN = 0.4
+TRACK_WIDTH = 0.5
+TRACK_PITCH = 1.0
+CHANNEL_MARGIN = 0.8
+SPINE_WIDTH = 0.6
+SPINE_PITCH = 1.6
+SPINE_MARGIN = 2.0
+GROUP_GAP = 1.5
+GROUP_MARGIN = 1.6
+RUNG_CLEARANCE = 0.6
+RUNG_WIDTH = 0.41
+UNIT_GAP = {"nfet": 0.7, "res": 1.0, "mim": 1.5}
+
+# pin order of each kind of unit, in the order of the circuit's nets
+TERMINALS = {"nfet": ("d", "g", "s", "b"), "res": ("a", "b", "sub"), "mim": ("top", "bottom")}
+
+# the layer that a pin lies on, and the via that joins it to a riser
+PIN_VIAS = {"met1": "via1", "met3": "via2"}
+
+
+@dataclasses.dataclass(frozen=True)
+class UnitKey:
+    kind: str
+    width: float
+    length: float
+    fingers: int = 1
+
+
+@dataclasses.dataclass
+class Slot:
+    name: str
+    key: UnitKey
+    nets: dict
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclasses.dataclass
+class Wire:
+    layer: str
+    net: str
+    box: tuple
+
+
+@dataclasses.dataclass
+class Via:
+    layer: str
+    net: str
+    x: float
+    y: float
+
+
+@dataclasses.dataclass
+class Group:
+    name: str
+    rows: list
+    box: tuple = None
+    ring: bool = True
+    rungs: list = dataclasses.field(default_factory=list)
+
+
+@dataclasses.dataclass
+class Plan:
+    groups: list
+    slots: list
+    wires: list
+    vias: list
+    labels: list
+    ring_ties: list
+
+
+def unit_key(device):
+    size = device.size
+    if device.kind == "nfet":
+        return UnitKey("nfet", float(size["finger_width"]), float(size["l"]), int(size["fingers"]))
+    return UnitKey(device.kind, float(size["w"]), float(size["l"]))
+
+
+def slots_by_device(design):
+    found = {}
+    for instance in circuit.instances(design):
+        pins = TERMINALS[instance.device.kind]
+        nets = dict(zip(pins, instance.nets))
+        nets.pop({"nfet": "b", "res": "sub"}.get(instance.device.kind), None)
+        found.setdefault(instance.device.name, []).append(Slot(instance.name, unit_key(instance.device), nets))
+    return found
+
+
+def dummy(key, name):
+    body = {"nfet": "b", "res": "sub"}.get(key.kind)
+    return Slot(name, key, {pin: "vss" for pin in TERMINALS[key.kind] if pin != body})
+
+
+def interleave(pattern, pools):
+    """Take the next unit of each device in the order that pattern names them."""
+    taken = {name: 0 for name in pools}
+    row = []
+    for name in pattern:
+        if taken[name] >= len(pools[name]):
+            raise ValueError(f"the pattern asks for more units of {name} than the design has")
+        row.append(pools[name][taken[name]])
+        taken[name] += 1
+    return row, taken
+
+
+def used_all(pools, taken_counts):
+    for name, pool in pools.items():
+        if taken_counts.get(name, 0) != len(pool):
+            raise ValueError(f"the pattern places {taken_counts.get(name, 0)} of the {len(pool)} units of {name}")
+
+
+def groups(design):
+    """The matched groups, each a list of rows of slots, from the bottom up."""
+    pools = slots_by_device(design)
+    found = []
+
+    # tail mirror: ABBA runs with MB in the centre, MS after the row
+    count = len(pools["M7"]) + len(pools["M8"])
+    left = [("M7" if index % 4 in (0, 3) else "M8") for index in range(count // 2)]
+    pattern = left + ["MB"] + list(reversed(left))
+    row, taken = interleave(pattern, {name: pools[name] for name in ("M7", "M8", "MB")})
+    used_all({name: pools[name] for name in ("M7", "M8", "MB")}, taken)
+    tail_key, level_key = pools["M7"][0].key, pools["MS"][0].key
+    row = [dummy(tail_key, "dummy_tail_l")] + row + [dummy(tail_key, "dummy_tail_r")] + pools["MS"] + [dummy(level_key, "dummy_level")]
+    found.append(Group("tail", [row]))
+
+    # control quad: point symmetry about the array's centre, diodes in the middle
+    quad_names = ("M3", "M4", "M5", "M6")
+    quad_pools = {name: pools[name] for name in quad_names + ("MD1", "MD2")}
+    per_row = len(pools["M3"])
+    rows = 4
+    diodes_per_row = len(pools["MD1"]) * 2 // rows
+    if per_row * 4 % rows or len(pools["MD1"]) * 2 % rows or len(pools["MD1"]) != len(pools["MD2"]):
+        raise ValueError("the quad array needs unit counts that fill four rows")
+    quad_slots = per_row * 4 // rows
+    lower = []
+    for row_index in range(rows // 2):
+        start = row_index * 2
+        quad = [quad_names[(start + k) % 4] for k in range(quad_slots)]
+        diode = [("MD1", "MD2")[(row_index + k) % 2] for k in range(diodes_per_row)]
+        lower.append(quad[: quad_slots // 2] + diode + quad[quad_slots // 2:])
+    upper = [list(reversed(row)) for row in reversed(lower)]
+    taken_total = {}
+    quad_rows = []
+    quad_key, diode_key = pools["M3"][0].key, pools["MD1"][0].key
+    offsets = {name: 0 for name in quad_pools}
+    for index, pattern in enumerate(lower + upper):
+        row = []
+        for name in pattern:
+            row.append(quad_pools[name][offsets[name]])
+            offsets[name] += 1
+        quad_rows.append([dummy(quad_key, f"dummy_quad_{index}_l")] + row + [dummy(quad_key, f"dummy_quad_{index}_r")])
+    used_all(quad_pools, offsets)
+    found.append(Group("quad", quad_rows))
+
+    # input pair: ABBA over BAAB, dummies at both ends
+    input_pools = {name: pools[name] for name in ("M1", "M2")}
+    units = len(pools["M1"])
+    if units % 2:
+        raise ValueError("the input pair needs an even unit count")
+    first = (["M1", "M2", "M2", "M1"] * units)[:units]
+    second = [("M2" if name == "M1" else "M1") for name in first]
+    offsets = {name: 0 for name in input_pools}
+    input_rows = []
+    input_key = pools["M1"][0].key
+    for index, pattern in enumerate((first, second)):
+        row = []
+        for name in pattern:
+            row.append(input_pools[name][offsets[name]])
+            offsets[name] += 1
+        input_rows.append([dummy(input_key, f"dummy_input_{index}_l")] + row + [dummy(input_key, f"dummy_input_{index}_r")])
+    used_all(input_pools, offsets)
+    found.append(Group("input", input_rows))
+
+    # loads interdigitated with end dummies, degeneration segments in a row of their own
+    load = pools["RL1"], pools["RL2"]
+    if len(load[0]) != len(load[1]):
+        raise ValueError("RL1 and RL2 need equal segment counts")
+    pattern = []
+    for index in range(len(load[0])):
+        pattern += [load[index % 2][index], load[1 - index % 2][index]]
+    load_key, degeneration_key = load[0][0].key, pools["RD"][0].key
+    load_row = [dummy(load_key, "dummy_load_l")] + pattern + [dummy(load_key, "dummy_load_r")]
+    degeneration_row = [dummy(degeneration_key, "dummy_rd_l")] + pools["RD"] + [dummy(degeneration_key, "dummy_rd_r")]
+    found.append(Group("resistors", [degeneration_row, load_row]))
+
+    # bypass halves side by side, cross-connected by their nets
+    found.append(Group("bypass", [pools["CD1"] + pools["CD2"]]))
+    return found
+
+
+def row_nets(row):
+    names = []
+    for slot in row:
+        names += [net for net in slot.nets.values() if net not in names]
+    return sorted(names)
+
+
+def riser_columns(slot, width, pins):
+    """One riser for each net of the unit, evenly inside its outline and over every pin of that net."""
+    nets = []
+    for net in slot.nets.values():
+        if net not in nets:
+            nets.append(net)
+
+    # order the nets by where their pins lie, left to right
+    def centre(net):
+        spans = [pins[pin][1] for pin, pin_net in slot.nets.items() if pin_net == net]
+        return sum((left + right) / 2 for left, _, right, _ in spans) / len(spans)
+
+    nets.sort(key=centre)
+    usable = width - 2 * RISER_MARGIN
+    if len(nets) > 1 and usable / (len(nets) - 1) < RISER_PITCH:
+        raise ValueError(f"{slot.name} is {width} um wide, too narrow for {len(nets)} risers")
+    step = usable / (len(nets) - 1) if len(nets) > 1 else 0
+    columns = {}
+    for index, net in enumerate(nets):
+        column = RISER_MARGIN + index * step if len(nets) > 1 else width / 2
+        spans = [pins[pin][1] for pin, pin_net in slot.nets.items() if pin_net == net]
+        low = max(left for left, _, _, _ in spans) + RISER_WIDTH / 2
+        high = min(right for _, _, right, _ in spans) - RISER_WIDTH / 2
+        if low > high:
+            raise ValueError(f"{slot.name}: the pins of {net} share no column")
+        columns[net] = round(slot.x + min(max(column, low), high), 3)
+    placed = sorted(columns.values())
+    if any(b - a < RISER_PITCH - 1e-6 for a, b in zip(placed, placed[1:])):
+        raise ValueError(f"{slot.name}: risers closer than {RISER_PITCH} um")
+    return columns
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def build(design, units, ring_outer):
+    """Place every slot and route every net. units maps a UnitKey to (width, height, pins) with pins as
+    name -> (layer, (left, bottom, right, top)); ring_outer maps an inner box to the ring's outer box."""
+    all_groups = groups(design)
+    slots, wires, vias, ties = [], [], [], []
+    trunks = {}
+    y = 0.0
+
+    for group in all_groups:
+        inner_left = GROUP_MARGIN
+        inner_bottom = y
+        top = y + GROUP_MARGIN
+        for row_index, row in enumerate(group.rows):
+            # place the row
+            x = inner_left
+            height = 0.0
+            for slot in row:
+                width, unit_height, _ = units[slot.key]
+                slot.x, slot.y = snap(x), snap(top)
+                x += width + UNIT_GAP[slot.key.kind]
+                height = max(height, unit_height)
+                slots.append(slot)
+            row_top = top + height
+            nets = row_nets(row)
+            if group.ring and "vss" not in nets:
+                nets.append("vss")
+            # tap rung between rows, so that no device is far from a substrate tie
+            tracks = {net: snap(row_top + CHANNEL_MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
+            channel_top = row_top + 2 * CHANNEL_MARGIN + len(nets) * TRACK_PITCH
+            if group.ring and row_index < len(group.rows) - 1:
+                group.rungs.append((snap(channel_top + RUNG_CLEARANCE), snap(channel_top + RUNG_CLEARANCE + RUNG_WIDTH)))
+                channel_top += 2 * RUNG_CLEARANCE + RUNG_WIDTH
+
+            # risers from each pin up to its track
+            for slot in row:
+                width, _, pins = units[slot.key]
+                for net, column in riser_columns(slot, width, pins).items():
+                    lowest = None
+                    for pin, pin_net in slot.nets.items():
+                        if pin_net != net:
+                            continue
+                        layer, (left, bottom, right, pin_top) = pins[pin]
+                        if layer not in PIN_VIAS:
+                            raise ValueError(f"{slot.name}.{pin} is on {layer}, which no riser reaches")
+                        middle = slot.y + (bottom + pin_top) / 2
+                        vias.append(Via(PIN_VIAS[layer], net, column, snap(middle)))
+                        lowest = middle if lowest is None else min(lowest, middle)
+                    track = tracks[net]
+                    wires.append(Wire("met2", net, (snap(column - RISER_WIDTH / 2), snap(lowest - 0.2),
+                                                    snap(column + RISER_WIDTH / 2), snap(track + 0.2))))
+                    vias.append(Via("via2", net, column, track))
+                    trunks.setdefault(net, []).append((track, column))
+            top = snap(channel_top)
+        right = max(slot.x + units[slot.key][0] for row in group.rows for slot in row) + GROUP_MARGIN
+        group.box = (0.0, inner_bottom, snap(right), top)
+        if group.ring:
+            outer = ring_outer(group.box, group.rungs)
+            tie = snap(GROUP_MARGIN / 2)
+            ties.append((group.name, group.box, tracks["vss"], tie))
+            trunks.setdefault("vss", []).append((tracks["vss"], tie))
+            y = snap(outer[3] + GROUP_GAP + (inner_bottom - outer[1]))
+        else:
+            y = snap(top + GROUP_GAP)
+
+    # spines right of every ring, one a net
+    edge = max(ring_outer(group.box, group.rungs)[2] if group.ring else group.box[2] for group in all_groups)
+    spines = {}
+    for index, net in enumerate(sorted(trunks, key=lambda name: (name not in circuit.PORTS, name))):
+        spines[net] = snap(edge + SPINE_MARGIN + index * SPINE_PITCH)
+
+    # trunks from their risers to the net's spine
+    labels = []
+    for net, points in trunks.items():
+        spine = spines[net]
+        by_track = {}
+        for track, column in points:
+            by_track.setdefault(track, []).append(column)
+        for track, columns in by_track.items():
+            wires.append(Wire("met3", net, (snap(min(columns) - 0.3), snap(track - TRACK_WIDTH / 2),
+                                            snap(spine + SPINE_WIDTH / 2), snap(track + TRACK_WIDTH / 2))))
+            vias.append(Via("via3", net, spine, track))
+        low, high = min(by_track), max(by_track)
+        box = (snap(spine - SPINE_WIDTH / 2), snap(low - 0.3), snap(spine + SPINE_WIDTH / 2), snap(high + 0.3))
+        wires.append(Wire("met4", net, box))
+        labels.append((net, "met4", box))
+
+    return Plan(all_groups, slots, wires, vias, labels, ties)

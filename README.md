@@ -1,0 +1,60 @@
+# hagstone-sizer
+
+hagstone-sizer sizes a degenerated cascode Gilbert multiplier, used as a four-quadrant synapse, on the SKY130 thick-oxide devices (nfet_g5v0d10v5, res_xhigh_po, cap_mim_m3_1) at 3.3 V. It writes the design point, the cell's netlist and its layout from one description of the cell's connectivity, and the cell is then signed off after extraction over corners and Monte Carlo.
+
+## Setting up
+
+On a fresh machine, run these two commands from the project's root:
+
+    make
+    make check
+
+`make` installs the Python packages that the project imports (from `requirements.txt`), writes the design point (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests and then `signoff run signoff/gilbert.toml` whole.
+
+The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
+
+laygo2 is served by PyPI and stands in the design as the main layout path, but this release draws the layout with klayout.db alone. The laygo2 path is an open item in `signoff/pending`.
+
+## Steps
+
+| Command | Reads | Writes |
+|---|---|---|
+| `make design` | the hand equations in `hagstone/design_point.py` | `design/gilbert.json` |
+| `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice` |
+| `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
+| `make test` | everything above | the unit tests |
+| `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json` |
+
+Each step can run alone and prints its time. `design/gilbert.json`, `cells/gilbert.spice` and `benches/bias.spice` are generated files and are committed with their generator named in them. Edit the generator, not the file.
+
+## The cell
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 3.3 V nominal, 3.0 V to 3.6 V |
+| inp, inn | input | differential input, at the common mode that `design/gilbert.json` gives (`input_common_mode_v`) |
+| outp, outn | output | differential output, 1 pF from each to ground in every testbench |
+| ctl1, ctl2 | input | control currents Ib1 and Ib2, flowing into the cell from vdd |
+| iref | input | reference current for the tails, flowing into the cell from vdd |
+
+The signed gain follows G = Gmax [1 - 2 Ib2 / (Ib1 + Ib2)]. With Ib2 = 0 the cell is a degenerated cascode amplifier of gain +Gmax, and with Ib1 = Ib2 the signal currents cancel.
+
+## Testbenches
+
+The testbenches are plain ngspice decks in `benches/`, which print "name = value" lines. A figure that needs more than ngspice's own measure statements is computed by a post script in `hagstone/post.py` or `hagstone/noise.py`.
+
+| Testbench | Figures |
+|---|---|
+| op | supply_current_ua |
+| ac | gain_max_db, bandwidth_mhz |
+| noise | input_noise_uv, with the res_xhigh_po body noise added |
+| law | law_error_pct over eleven splits at constant Ib1 + Ib2 |
+| feedthrough | feedthrough_ratio, the signed gain at Ib1 = Ib2 over Gmax of the same sample |
+
+To run one testbench on the schematic while you work, use `signoff sim signoff/gilbert.toml ac --corner tt --schematic`.
+
+## Documents
+
+- `doc/design_point.md` gives the hand calculation behind the design point.
+- `doc/first_cut.md` gives the figures of a whole sign-off run.
+- `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.
