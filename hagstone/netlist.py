@@ -1,40 +1,42 @@
 """SPICE netlist of the cell"""
 
 from . import circuit
+from .layout import mos
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "mim": "sky130_fd_pr__cap_mim_m3_1"}
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-
-# source and drain strip lengths of the nfet unit (inner strips are shared by two gates)
-INNER_STRIP = 0.78
-OUTER_STRIP = 0.78
-
 
 def number(value):
     return f"{value:.6g}"
 
 
-def diffusion(finger_width, fingers):
-    """Drain and source areas and perimeters of one finger group, source strips outermost."""
-    strips = fingers + 1
-    drains = fingers // 2
-    sources = strips - drains
-    outer = 2 if fingers % 2 == 0 else 1
-    drain_area = drains * finger_width * INNER_STRIP
-    source_area = (sources - outer) * finger_width * INNER_STRIP + outer * finger_width * OUTER_STRIP
-    drain_perimeter = drains * 2 * INNER_STRIP
-    source_perimeter = (sources - outer) * 2 * INNER_STRIP + outer * (2 * OUTER_STRIP + finger_width)
+def finger_diffusion(finger_width, index, fingers):
+    """Drain and source area and perimeter of one finger. Strips alternate source, drain, source from the left, an
+    inner strip is split between its two fingers and an outer one belongs to its finger alone."""
+    strip = mos.SOURCE_DRAIN
+
+    def share(position):
+        if position in (0, fingers):
+            return finger_width * strip, 2 * strip + finger_width
+        return finger_width * strip / 2, strip
+
+    source, drain = (index, index + 1) if index % 2 == 0 else (index + 1, index)
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = share(drain), share(source)
     return drain_area, source_area, drain_perimeter, source_perimeter
 
 
 def line(instance):
+    """The netlist lines of one unit: one kit device a finger, as the extraction gives them."""
     device, size = instance.device, instance.device.size
     nets = " ".join(instance.nets)
     if device.kind == "nfet":
         fingers, finger_width = int(size["fingers"]), float(size["finger_width"])
-        ad, as_, pd, ps = diffusion(finger_width, fingers)
-        return (f"{instance.name} {nets} {MODELS['nfet']} w={number(finger_width * fingers)} l={number(size['l'])} "
-                f"nf={fingers} ad={number(ad)} as={number(as_)} pd={number(pd)} ps={number(ps)}")
+        lines = []
+        for index in range(fingers):
+            ad, as_, pd, ps = finger_diffusion(finger_width, index, fingers)
+            lines.append(f"{instance.name}_{index + 1} {nets} {MODELS['nfet']} w={number(finger_width)} l={number(size['l'])} "
+                         f"ad={number(ad)} as={number(as_)} pd={number(pd)} ps={number(ps)}")
+        return "\n".join(lines)
     if device.kind == "res":
         width = float(size["w"])
         if width not in RESISTOR_WIDTHS:

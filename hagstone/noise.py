@@ -101,7 +101,7 @@ def net_of(node):
 def parse_segment(line):
     words = line.split()
     split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if not words[0].startswith("x") or split < 5:
+    if not words[0].startswith("x"):
         raise BenchError(f"unparsed res_xhigh_po line: {line!r}")
     model, nodes = words[split - 1], words[1:split - 1]
     if len(nodes) != 3:

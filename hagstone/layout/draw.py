@@ -59,12 +59,31 @@ def ring_outer(box, rungs):
     return (outer.left, outer.bottom, outer.right, outer.top)
 
 
-def draw(design, name="gilbert", with_rings=True):
+def draw_rings(layout, top, layout_plan):
+    for group in layout_plan.groups:
+        if not group.ring:
+            continue
+        ring = rings.guard_ring(layout, top, dbox(group.box), rungs=group.rungs)
+        _, _, track, x = next(tie for tie in layout_plan.ring_ties if tie[0] == group.name)
+        side = ring.sides["top"]
+        middle = (side.bottom + side.top) / 2
+        top.shapes(layout.layer(*LAYERS["met2"])).insert(
+            db.DBox(x - plan.RISER_WIDTH / 2, track - 0.2, x + plan.RISER_WIDTH / 2, middle + 0.2))
+        draw_via(layout, top, "via2", x, track)
+        draw_via(layout, top, "via1", x, middle)
+
+
+def draw_via(layout, cell, name, x, y):
+    cut, below, below_pad, above, above_pad = VIAS[name]
+    for key, size in ((name, cut), (below, below_pad), (above, above_pad)):
+        cell.shapes(layout.layer(*LAYERS[key])).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+
+def draw(design, name="gilbert"):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
     layer = {key: layout.layer(*LAYERS[key]) for key in LAYERS}
-    layer.update({"via1": layout.layer(*LAYERS["via1"]), "via2": layout.layer(*LAYERS["via2"]), "via3": layout.layer(*LAYERS["via3"])})
 
     # unit cells, once a size
     cells, units = {}, {}
@@ -84,25 +103,10 @@ def draw(design, name="gilbert", with_rings=True):
     for wire in layout_plan.wires:
         top.shapes(layer[wire.layer]).insert(dbox(wire.box))
     for via in layout_plan.vias:
-        cut, below, below_pad, above, above_pad = VIAS[via.layer]
-        for key, size in ((via.layer, cut), (below, below_pad), (above, above_pad)):
-            top.shapes(layer[key]).insert(db.DBox(via.x - size / 2, via.y - size / 2, via.x + size / 2, via.y + size / 2))
+        draw_via(layout, top, via.layer, via.x, via.y)
 
     # guard rings, each tied to the vss track of its top channel
-    if with_rings:
-        for group in layout_plan.groups:
-            if not group.ring:
-                continue
-            ring = rings.guard_ring(layout, top, dbox(group.box), rungs=group.rungs)
-            tie = next(tie for tie in layout_plan.ring_ties if tie[0] == group.name)
-            side = ring.sides["top"]
-            track, x = tie[2], tie[3]
-            middle = (side.bottom + side.top) / 2
-            top.shapes(layer["met2"]).insert(db.DBox(x - plan.RISER_WIDTH / 2, track - 0.2, x + plan.RISER_WIDTH / 2, middle + 0.2))
-            for via, y in (("via2", track), ("via1", middle)):
-                cut, below, below_pad, above, above_pad = VIAS[via]
-                for key, size in ((via, cut), (below, below_pad), (above, above_pad)):
-                    top.shapes(layer[key]).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    draw_rings(layout, top, layout_plan)
 
     # net labels on the spines
     for net, metal, box in layout_plan.labels:
@@ -112,6 +116,6 @@ def draw(design, name="gilbert", with_rings=True):
     return layout, layout_plan
 
 
-def write(design, path, with_rings=True):
-    layout, _ = draw(design, with_rings=with_rings)
+def write(design, path):
+    layout, _ = draw(design)
     layout.write(path)

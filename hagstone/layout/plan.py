@@ -3,6 +3,7 @@
 import dataclasses
 
 from .. import circuit
+from . import rings
 
 # routing grid, in um
 RISER_WIDTH = 0.32
@@ -16,7 +17,7 @@ SPINE_PITCH = 1.6
 SPINE_MARGIN = 2.0
 GROUP_GAP = 1.5
 GROUP_MARGIN = 1.6
-RUNG_CLEARANCE = 0.6
+RUNG_CLEARANCE = max(0.6, rings.CLEARANCE)
 RUNG_WIDTH = 0.41
 UNIT_GAP = {"nfet": 0.7, "res": 1.0, "mim": 1.5}
 
@@ -198,11 +199,25 @@ def groups(design):
     return found
 
 
-def row_nets(row):
+# nets that carry no signal, placed between signal tracks as shields
+QUIET = ("vss", "vdd", "cs", "ctl1", "ctl2", "iref")
+
+
+def row_nets(row, extra=()):
+    """The row's nets in track order, signal tracks alternating with quiet ones so that no two signals lie side by side."""
     names = []
     for slot in row:
         names += [net for net in slot.nets.values() if net not in names]
-    return sorted(names)
+    names += [net for net in extra if net not in names]
+    signals = sorted(net for net in names if net not in QUIET)
+    quiet = sorted(net for net in names if net in QUIET)
+    ordered = []
+    while signals or quiet:
+        if signals:
+            ordered.append(signals.pop(0))
+        if quiet:
+            ordered.append(quiet.pop(0))
+    return ordered
 
 
 def riser_columns(slot, width, pins):
@@ -264,9 +279,7 @@ def build(design, units, ring_outer):
                 height = max(height, unit_height)
                 slots.append(slot)
             row_top = top + height
-            nets = row_nets(row)
-            if group.ring and "vss" not in nets:
-                nets.append("vss")
+            nets = row_nets(row, ("vss",) if group.ring else ())
             # tap rung between rows, so that no device is far from a substrate tie
             tracks = {net: snap(row_top + CHANNEL_MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
             channel_top = row_top + 2 * CHANNEL_MARGIN + len(nets) * TRACK_PITCH
