@@ -37,7 +37,8 @@ let gain = v(outp)-v(outn)
 wrdata noise_gain.txt gain
 alter @vin[acmag]=0
 
-* measure each segment's transfer impedance
+* measure each segment's transfer impedance with the input off
+* Each echo names the segment's two nets in the cell and its file, which the post script pairs with the netlist.
 alter @izrl1_1[acmag]=1
 ac dec 100 1k 1meg
 let transfer = v(outp)-v(outn)

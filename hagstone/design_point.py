@@ -24,8 +24,15 @@ CORNERS = {
     "ff_cold": {"temp": -40, "vdd": 3.6, "res": 0.85},
 }
 
+# overdrive of the tail sinks at tt, from the same ngspice operating point
+TAIL_OVERDRIVE = 0.26
+
 # slope factor of the quad at its own VSB near 1.25 V (the plan's worst value is taken at every corner)
 SLOPE = 1.45
+
+# input device noise over 1 kHz to 1 MHz at W 20 um, L 1 um and 50 uA (tt), falling as 1 / sqrt(W L)
+INPUT_NOISE_REFERENCE = {"noise": 28.6e-6, "area": 20.0}
+BAND = (1e3, 1e6)
 
 # drain capacitance that the quad adds to each output, per um of one device's width
 QUAD_DRAIN_PER_UM = 0.6e-15
@@ -68,6 +75,19 @@ def feedthrough_3sigma(diode_area, quad_area, temp):
     ut = BOLTZMANN * (temp + 273.15) / CHARGE
     diode, quad = VT_MISMATCH / math.sqrt(diode_area), VT_MISMATCH / math.sqrt(quad_area)
     return 3 * math.sqrt(8 * diode ** 2 + 4 * quad ** 2) / (4 * SLOPE * ut)
+
+
+def input_noise(input_area, rd, rl, gain, tail_gm, temp):
+    """Hand estimate of the input-referred rms noise over the band, and each group's part, in V."""
+    kt4 = 4 * BOLTZMANN * (temp + 273.15)
+    width = BAND[1] - BAND[0]
+    parts = {
+        "input pair": math.sqrt(2) * INPUT_NOISE_REFERENCE["noise"] * math.sqrt(INPUT_NOISE_REFERENCE["area"] / input_area),
+        "tails": math.sqrt(2 * kt4 * (2 / 3) * tail_gm * width) * rd / 2,
+        "degeneration": math.sqrt(kt4 * rd * width),
+        "loads": math.sqrt(2 * kt4 * rl * width) / gain,
+    }
+    return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
 
 def design(targets=TARGETS):
@@ -132,6 +152,9 @@ def design(targets=TARGETS):
             "degeneration_share": round(share_corner, 4),
             "feedthrough_3sigma": round(feedthrough_3sigma(diode["w"] * diode["l"], quad["w"] * quad["l"], corner["temp"]), 4),
         }
+    tail_gm = 2 * targets["side_current"] / TAIL_OVERDRIVE
+    noise, parts = input_noise(devices["M1"]["w"] * devices["M1"]["l"], rd, rl, 10 ** (predicted["tt"]["gain_max_db"] / 20), tail_gm, 27)
+    predicted["tt"]["input_noise_uv"] = round(noise * 1e6, 2)
 
     return {
         "generator": "hagstone design-point (hagstone/design_point.py); do not edit, run make design",
@@ -148,6 +171,7 @@ def design(targets=TARGETS):
             "ft_mhz": round(ft * 1e-6, 1),
             "bypass_pf": round(bypass * 1e12, 4),
             "degeneration_x": round((tt["gm"] + tt["gmb"]) * rd / 2, 4),
+            "noise_parts_uv": {name: round(value * 1e6, 2) for name, value in parts.items()},
         },
         "predicted": predicted,
     }

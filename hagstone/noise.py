@@ -283,6 +283,10 @@ def input_noise(folder, netlist_text, cell, res, temp):
     measured = {ends: read_complex(folder / name, "transfer") for ends, name in transfers.items()}
     for ends, name in transfers.items():
         same_grid(frequency, measured[ends][0], name)
+        # A probe on a net that the cell lacks makes a new floating node, which reads 0 or near 1/gmin.
+        size = np.abs(measured[ends][1])
+        if np.max(size) < 1e-6 or np.max(size) > 1e9:
+            raise BenchError(f"{name} peaks at {np.max(size):.3g} Ohm, so its probe net floats")
 
     used = set()
     body_psd = np.zeros_like(frequency)
