@@ -12,6 +12,7 @@ RISER_MARGIN = 0.4
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 1.0
 CHANNEL_MARGIN = 0.8
+TRACK_MARGIN = 0.5
 SPINE_WIDTH = 0.6
 SPINE_PITCH = 1.6
 SPINE_MARGIN = 2.0
@@ -257,7 +258,8 @@ def snap(value, grid=0.005):
 
 
 def build(design, units, ring_outer):
-    """Place every slot and route every net. units maps a UnitKey to (width, height, pins) with pins as
+    """Place every slot and route every net. Trunks run on met3 over the rows, so the
+    units use nothing above met1, or in a channel above a row of MIM units. units maps a UnitKey to (width, height, pins) with pins as
     name -> (layer, (left, bottom, right, top)); ring_outer maps an inner box to the ring's outer box."""
     all_groups = groups(design)
     slots, wires, vias, ties = [], [], [], []
@@ -280,18 +282,25 @@ def build(design, units, ring_outer):
                 slots.append(slot)
             row_top = top + height
             nets = row_nets(row, ("vss",) if group.ring else ())
+
+            # tracks over the row where its units leave met3 free, else in a channel above it
+            over = all(slot.key.kind != "mim" for slot in row) and len(nets) * TRACK_PITCH <= height - 2 * TRACK_MARGIN
+            base = top + TRACK_MARGIN if over else row_top + CHANNEL_MARGIN
+            tracks = {net: snap(base + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
+            channel_top = row_top if over else row_top + 2 * CHANNEL_MARGIN + len(nets) * TRACK_PITCH
+
             # tap rung between rows, so that no device is far from a substrate tie
-            tracks = {net: snap(row_top + CHANNEL_MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
-            channel_top = row_top + 2 * CHANNEL_MARGIN + len(nets) * TRACK_PITCH
             if group.ring and row_index < len(group.rows) - 1:
                 group.rungs.append((snap(channel_top + RUNG_CLEARANCE), snap(channel_top + RUNG_CLEARANCE + RUNG_WIDTH)))
                 channel_top += 2 * RUNG_CLEARANCE + RUNG_WIDTH
+            elif over:
+                channel_top += CHANNEL_MARGIN
 
             # risers from each pin up to its track
             for slot in row:
                 width, _, pins = units[slot.key]
                 for net, column in riser_columns(slot, width, pins).items():
-                    lowest = None
+                    lowest = highest = None
                     for pin, pin_net in slot.nets.items():
                         if pin_net != net:
                             continue
@@ -301,9 +310,11 @@ def build(design, units, ring_outer):
                         middle = slot.y + (bottom + pin_top) / 2
                         vias.append(Via(PIN_VIAS[layer], net, column, snap(middle)))
                         lowest = middle if lowest is None else min(lowest, middle)
+                        highest = middle if highest is None else max(highest, middle)
                     track = tracks[net]
-                    wires.append(Wire("met2", net, (snap(column - RISER_WIDTH / 2), snap(lowest - 0.2),
-                                                    snap(column + RISER_WIDTH / 2), snap(track + 0.2))))
+                    low, high = min(lowest, track, highest), max(highest, track, lowest)
+                    wires.append(Wire("met2", net, (snap(column - RISER_WIDTH / 2), snap(low - 0.2),
+                                                    snap(column + RISER_WIDTH / 2), snap(high + 0.2))))
                     vias.append(Via("via2", net, column, track))
                     trunks.setdefault(net, []).append((track, column))
             top = snap(channel_top)
