@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of the Gilbert synapse was reviewed before any design work. Each finding below names the case that failed, how the project answers it, and the test or run that covers it. Where the part that covers a finding is not built yet, its row in ``signoff/pending`` stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Quad and diodes at L = 0.5 um. DIBL at the diodes' low VDS skews the split, 2% to 4.6% law error.
+     - blocks law_error
+     - Quad at L = 1 um and diodes at L = 3.75 um in the design point.
+     - The law row at every corner of the configuration, and the crossings run of doc/first_cut.md (ss -40 C, ff 85 C). The unit test of the model against an L = 0.5 um quad waits for the sizer (``hagstone:sizer``).
+   * - R2
+     - The slope factor of the quad is 1.45 to 1.53, not 2.1, so the plan's example misses the feedthrough row at ff and -40 C.
+     - blocks feedthrough
+     - The design point takes n = 1.45 at every corner and aims the predicted 3 sigma at 0.026 or less (0.0255 at ff_cold).
+     - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The calibration of the sigma model against a schematic Monte Carlo waits for ``hagstone:predict``.
+   * - R3
+     - Least-current sizing drives RD to its smallest value, and the half-RD fault escapes.
+     - planted fault uncaught
+     - The design point keeps the degeneration share at one third or more and x = (gm + gmb) RD / 2 at 0.5 or more at tt (0.3365 and 0.787).
+     - The half-RD fault and ``make predict``, which catches it, wait for ``hagstone:fault_half_rd`` and ``hagstone:predict``. A unit test holds the design point's RD at both bounds.
+   * - R4
+     - The prediction check read report.json before any report exists in a fault copy, and ``make check`` would start signoff inside signoff.
+     - sign-off fails or never ends
+     - No fault entry calls ``make check``. The prediction steps are not built yet.
+     - ``hagstone:predict``.
+   * - R5
+     - The klayout.db fallback only placed units, so it had no wires.
+     - flow fails
+     - The plan (``hagstone/layout/plan.py``) holds every unit's place and every wire as a track, a span and its vias, and klayout.db draws it whole. That drawing passes DRC and LVS in every sign-off run.
+     - The laygo2 path, the forced fallback and their XOR wait for ``hagstone:laygo2``.
+   * - R6
+     - ngspice gives the res_xhigh_po body no thermal noise and no temperature coefficient.
+     - noise row passes falsely
+     - The noise testbench adds each body's thermal noise from its value at the corner and its measured transfer, and prints the ngspice-only and physical figures as well.
+     - ``tests/test_noise.py`` compares the method with a deck of ideal noisy resistors within 2%. The noise row at every corner.
+   * - R7
+     - The lowest gain falls at ss and 85 C with low resistors, outside the locked corners.
+     - blocks gain_max at a crossing
+     - RL is set for a gain of 2.6 at tt. The crossing gave 6.46 dB and is kept as the corner ``ss_hot_low_passives`` of the configuration.
+     - The crossings run of doc/first_cut.md, and every sign-off run through that corner.
+   * - R8
+     - Removing one ring of several leaves the substrate tied, so LVS passes.
+     - planted fault uncaught
+     - Two faults. The fault with every ring removed is built.
+     - ``[[fault]] no_guard_rings`` (fails lvs). The input-ring fault and the ring check wait for ``hagstone:fault_input_ring`` and ``hagstone:ring_check``.
+   * - R9
+     - The quad's drain capacitance needs RL near 4.4 kOhm, and the plan's Gm left out gmb.
+     - blocks gain_max or supply_current
+     - Quad at L = 1 um and W = 420 um, M1 at W = 200 um, Gm = gm / (1 + (gm + gmb) RD / 2) in the design point.
+     - The ac rows at every corner, and ``tests/test_hand_against_benches.py`` (hand Gmax against the ac testbench at tt). ``make predict`` waits for ``hagstone:predict``.
+   * - R10
+     - Input pair at W = 20 um gives 28.6 uV per device and 58 uV in total.
+     - blocks input_noise
+     - M1 and M2 at W = 200 um.
+     - The noise row at every corner (15.3 uV at most).
+   * - R11
+     - A table grid fine enough for weak inversion takes 44 minutes on 2 cores.
+     - CI past 60 minutes
+     - Not built yet.
+     - ``hagstone:tables``.
+   * - R12
+     - The locked row gilbert:* hides a regression of a row once met.
+     - regressions hidden
+     - ``signoff/pending`` holds no gilbert row, because every gilbert item passes.
+     - ``signoff lock`` in every sign-off run.
+   * - R13
+     - Diodes less dense than the quad compress the DC split, 2.6% to 3.4% of Gmax.
+     - blocks law_error or bandwidth
+     - The diodes carry exactly the quad's current per square (0.179 uA per square).
+     - The law row at every corner. The unit test of the model against a cell with diodes at a tenth of the quad's density waits for ``hagstone:sizer``.
+   * - R14
+     - 4 n UT at ff and -40 C is 117 mV, not 160 mV.
+     - blocks feedthrough at ff_cold
+     - UT at each corner's temperature. Diodes of 1575 um2 and quad devices of 420 um2.
+     - The feedthrough row at ff_cold (0.019 at 3 sigma). The calibration run waits for ``hagstone:predict``.
+
+Cases from a second review
+--------------------------
+
+A second review of the plan raised one case. It was run in probes of the cell's schematic, a scratch ngspice deck with ideal bias sources on the kit's models that is not part of the project, and then in the sign-off run of doc/first_cut.md.
+
+Equal current density in diodes and quad was said to leave no size that meets both the law and bandwidth rows, from an inversion coefficient near 1 at 0.28 uA per square. The case does not hold for this kit's model. At 75 uA a side, a quad of 420/1 um (0.179 uA per square) with density-matched diodes gave law errors of 0.4% to 1.0% at six corners of the schematic and 0.8% at most after extraction, with a bandwidth of 23.3 MHz at ss_hot. The law error does rise steeply with density: the same cell with a quad of 320/1.3 um (0.30 uA per square) gave 2.0% to 2.5%, and a quad of 240/1.75 um (0.55 uA per square) gave 5.4% to 6.1%. Running the diodes at 1.5 to 2 times the quad's density, as the case suggests, brought that last cell down to 1.6% to 2.5%, which agrees with the case's mechanism. The density ratio stays a free variable for the sizer.

@@ -13,7 +13,7 @@ On a fresh machine, run these two commands from the project's root:
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
-laygo2 is served by PyPI and stands in the design as the main layout path, but this release draws the layout with klayout.db alone. The laygo2 path is an open item in `signoff/pending`.
+The design names laygo2 as the main layout path. This release draws the layout plan with klayout.db alone, and the laygo2 path is an open item in `signoff/pending`.
 
 ## Steps
 
@@ -56,5 +56,5 @@ To run one testbench on the schematic while you work, use `signoff sim signoff/g
 ## Documents
 
 - `doc/design_point.md` gives the hand calculation behind the design point.
-- `doc/first_cut.md` gives the figures of a whole sign-off run.
+- `doc/first_cut.md` gives the figures of a whole sign-off run at every corner and at the crossings.
 - `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.
