@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Gilbert synapse was reviewed before any design work. Each finding below names the case that failed, how the project answers it, and the test or run that covers it. Where the part that covers a finding is not built yet, its row in ``signoff/pending`` stands for it.
+The findings below come from the design review of the plan, held before any design work. Each names the case that failed, how the project answers it, and the test or run that covers it. Where the part that covers a finding is not built yet, its row in ``signoff/pending`` stands for it.
 
 .. list-table::
    :header-rows: 1

@@ -5,20 +5,7 @@ import pytest
 
 from hagstone.layout import mos, rings
 from hagstone.layout.tech import LAYERS
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def region(layout, cell, key):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[key])))
-
-
-def on_grid(value):
-    return abs(value / 0.005 - round(value / 0.005)) < 1e-6
+from tests.geometry import new_layout, on_grid, region
 
 
 SIZES = [(2.0, 1.0, 2), (4.0, 2.0, 4), (0.42, 0.5, 1), (20.0, 4.5, 3), (1.0, 8.0, 2)]

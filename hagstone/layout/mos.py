@@ -1,11 +1,11 @@
 """Thick-oxide nfet finger group."""
 
 import numbers
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from hagstone.layout.tech import DBU, GRID, LAYERS
+from hagstone.layout.tech import DBU, GRID, LAYERS, Unit
 
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -71,11 +71,7 @@ def cut_positions(start, stop, size, space):
 
 
 @dataclass
-class Unit:
-    cell: db.Cell
-    width: float
-    height: float
-    pins: dict = field(default_factory=dict)
+class NfetUnit(Unit):
     fingers: int = 0
     finger_width: float = 0.0
     length: float = 0.0
@@ -201,7 +197,7 @@ def nfet_unit(layout, name, width, length, fingers):
         box("met1", strap_left, bottom, strap_right, top)
         pins[terminal] = db.DBox(to_um(strap_left), to_um(bottom), to_um(strap_right), to_um(top))
 
-    return Unit(
+    return NfetUnit(
         cell=cell,
         width=to_um(outline_right),
         height=to_um(outline_top),

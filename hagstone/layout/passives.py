@@ -1,11 +1,11 @@
 """Resistor and MIM unit cells."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from hagstone.layout.tech import DBU, GRID, LAYERS, snap
+from hagstone.layout.tech import DBU, GRID, LAYERS, Unit, snap
 
 # res_xhigh_po widths that have a model of their own, in um
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -65,13 +65,7 @@ MIM_MET3_CLEARANCE = MIM_MET3_SPACING - CAPM_MARGIN
 
 
 @dataclass
-class Unit:
-    """A drawn unit cell with its outline and pins."""
-
-    cell: db.Cell
-    width: float
-    height: float
-    pins: dict = field(default_factory=dict)
+class PassiveUnit(Unit):
     w: float = 0.0
     l: float = 0.0
 
@@ -239,8 +233,8 @@ def xhigh_po_segment(layout, name, width, length):
     pin_a = _head(layout, cell, left, right, bottom_marker, -1)
     pin_b = _head(layout, cell, left, right, top_marker, +1)
 
-    return Unit(cell=cell, width=outline_width, height=outline_height,
-                pins={"a": pin_a, "b": pin_b}, w=width, l=length)
+    return PassiveUnit(cell=cell, width=outline_width, height=outline_height,
+                       pins={"a": pin_a, "b": pin_b}, w=width, l=length)
 
 
 def mim_unit(layout, name, width, length):
@@ -282,5 +276,5 @@ def mim_unit(layout, name, width, length):
                    snap(contact[0] - MET4_OVER_CONTACT), snap(contact[1] - MET4_OVER_CONTACT),
                    snap(contact[2] + MET4_OVER_CONTACT), snap(contact[3] + MET4_OVER_CONTACT))
 
-    return Unit(cell=cell, width=outline_width, height=outline_height,
-                pins={"top": top_pin, "bottom": bottom_pin}, w=width, l=length)
+    return PassiveUnit(cell=cell, width=outline_width, height=outline_height,
+                       pins={"top": top_pin, "bottom": bottom_pin}, w=width, l=length)

@@ -102,102 +102,77 @@ def dummy(key, name):
     return Slot(name, key, {pin: "vss" for pin in TERMINALS[key.kind] if pin != body})
 
 
-def interleave(pattern, pools):
-    """Take the next unit of each device in the order that pattern names them."""
-    taken = {name: 0 for name in pools}
-    row = []
-    for name in pattern:
-        if taken[name] >= len(pools[name]):
-            raise ValueError(f"the pattern asks for more units of {name} than the design has")
-        row.append(pools[name][taken[name]])
-        taken[name] += 1
-    return row, taken
-
-
-def used_all(pools, taken_counts):
+def used_all(pools, offsets):
     for name, pool in pools.items():
-        if taken_counts.get(name, 0) != len(pool):
-            raise ValueError(f"the pattern places {taken_counts.get(name, 0)} of the {len(pool)} units of {name}")
+        if offsets[name] != len(pool):
+            raise ValueError(f"the pattern places {offsets[name]} of the {len(pool)} units of {name}")
+
+
+def fill(patterns, pools, key, prefix):
+    """Rows of units in the order that the patterns name their devices, each row with a dummy at both ends."""
+    offsets = {name: 0 for name in pools}
+    rows = []
+    for index, pattern in enumerate(patterns):
+        row = []
+        for name in pattern:
+            if offsets[name] >= len(pools[name]):
+                raise ValueError(f"the pattern asks for more units of {name} than the design has")
+            row.append(pools[name][offsets[name]])
+            offsets[name] += 1
+        rows.append([dummy(key, f"dummy_{prefix}_{index}_l")] + row + [dummy(key, f"dummy_{prefix}_{index}_r")])
+    used_all(pools, offsets)
+    return rows
 
 
 def groups(design):
     """The matched groups, each a list of rows of slots, from the bottom up."""
     pools = slots_by_device(design)
-    found = []
+
+    def some(*names):
+        return {name: pools[name] for name in names}
 
     # tail mirror: ABBA runs with MB in the centre, MS after the row
     count = len(pools["M7"]) + len(pools["M8"])
     left = [("M7" if index % 4 in (0, 3) else "M8") for index in range(count // 2)]
-    pattern = left + ["MB"] + list(reversed(left))
-    row, taken = interleave(pattern, {name: pools[name] for name in ("M7", "M8", "MB")})
-    used_all({name: pools[name] for name in ("M7", "M8", "MB")}, taken)
-    tail_key, level_key = pools["M7"][0].key, pools["MS"][0].key
-    row = [dummy(tail_key, "dummy_tail_l")] + row + [dummy(tail_key, "dummy_tail_r")] + pools["MS"] + [dummy(level_key, "dummy_level")]
-    found.append(Group("tail", [row]))
+    tail = fill([left + ["MB"] + list(reversed(left))], some("M7", "M8", "MB"), pools["M7"][0].key, "tail")
+    tail[0] += pools["MS"] + [dummy(pools["MS"][0].key, "dummy_level")]
 
-    # control quad: point symmetry about the array's centre, diodes in the middle
+    # control quad: four rows in point symmetry about the array's centre, diodes in the middle
     quad_names = ("M3", "M4", "M5", "M6")
-    quad_pools = {name: pools[name] for name in quad_names + ("MD1", "MD2")}
-    per_row = len(pools["M3"])
     rows = 4
-    diodes_per_row = len(pools["MD1"]) * 2 // rows
-    if per_row * 4 % rows or len(pools["MD1"]) * 2 % rows or len(pools["MD1"]) != len(pools["MD2"]):
+    quad_slots = len(pools["M3"]) * 4 // rows
+    diode_slots = len(pools["MD1"]) * 2 // rows
+    if len(pools["M3"]) * 4 % rows or len(pools["MD1"]) * 2 % rows or len(pools["MD1"]) != len(pools["MD2"]):
         raise ValueError("the quad array needs unit counts that fill four rows")
-    quad_slots = per_row * 4 // rows
     lower = []
     for row_index in range(rows // 2):
-        start = row_index * 2
-        quad = [quad_names[(start + k) % 4] for k in range(quad_slots)]
-        diode = [("MD1", "MD2")[(row_index + k) % 2] for k in range(diodes_per_row)]
+        quad = [quad_names[(2 * row_index + k) % 4] for k in range(quad_slots)]
+        diode = [("MD1", "MD2")[(row_index + k) % 2] for k in range(diode_slots)]
         lower.append(quad[: quad_slots // 2] + diode + quad[quad_slots // 2:])
     upper = [list(reversed(row)) for row in reversed(lower)]
-    taken_total = {}
-    quad_rows = []
-    quad_key, diode_key = pools["M3"][0].key, pools["MD1"][0].key
-    offsets = {name: 0 for name in quad_pools}
-    for index, pattern in enumerate(lower + upper):
-        row = []
-        for name in pattern:
-            row.append(quad_pools[name][offsets[name]])
-            offsets[name] += 1
-        quad_rows.append([dummy(quad_key, f"dummy_quad_{index}_l")] + row + [dummy(quad_key, f"dummy_quad_{index}_r")])
-    used_all(quad_pools, offsets)
-    found.append(Group("quad", quad_rows))
+    quad = fill(lower + upper, some(*quad_names, "MD1", "MD2"), pools["M3"][0].key, "quad")
 
     # input pair: ABBA over BAAB, dummies at both ends
-    input_pools = {name: pools[name] for name in ("M1", "M2")}
     units = len(pools["M1"])
     if units % 2:
         raise ValueError("the input pair needs an even unit count")
     first = (["M1", "M2", "M2", "M1"] * units)[:units]
     second = [("M2" if name == "M1" else "M1") for name in first]
-    offsets = {name: 0 for name in input_pools}
-    input_rows = []
-    input_key = pools["M1"][0].key
-    for index, pattern in enumerate((first, second)):
-        row = []
-        for name in pattern:
-            row.append(input_pools[name][offsets[name]])
-            offsets[name] += 1
-        input_rows.append([dummy(input_key, f"dummy_input_{index}_l")] + row + [dummy(input_key, f"dummy_input_{index}_r")])
-    used_all(input_pools, offsets)
-    found.append(Group("input", input_rows))
+    inputs = fill([first, second], some("M1", "M2"), pools["M1"][0].key, "input")
 
-    # loads interdigitated with end dummies, degeneration segments in a row of their own
-    load = pools["RL1"], pools["RL2"]
-    if len(load[0]) != len(load[1]):
+    # degeneration segments in a row of their own, loads interdigitated above them
+    if len(pools["RL1"]) != len(pools["RL2"]):
         raise ValueError("RL1 and RL2 need equal segment counts")
-    pattern = []
-    for index in range(len(load[0])):
-        pattern += [load[index % 2][index], load[1 - index % 2][index]]
-    load_key, degeneration_key = load[0][0].key, pools["RD"][0].key
-    load_row = [dummy(load_key, "dummy_load_l")] + pattern + [dummy(load_key, "dummy_load_r")]
-    degeneration_row = [dummy(degeneration_key, "dummy_rd_l")] + pools["RD"] + [dummy(degeneration_key, "dummy_rd_r")]
-    found.append(Group("resistors", [degeneration_row, load_row]))
+    loads = []
+    for index in range(len(pools["RL1"])):
+        loads += [("RL1", "RL2")[index % 2], ("RL2", "RL1")[index % 2]]
+    resistors = fill([["RD"] * len(pools["RD"])], some("RD"), pools["RD"][0].key, "rd")
+    resistors += fill([loads], some("RL1", "RL2"), pools["RL1"][0].key, "load")
 
     # bypass halves side by side, cross-connected by their nets
-    found.append(Group("bypass", [pools["CD1"] + pools["CD2"]]))
-    return found
+    bypass = [pools["CD1"] + pools["CD2"]]
+    return [Group("tail", tail), Group("quad", quad), Group("input", inputs), Group("resistors", resistors),
+            Group("bypass", bypass)]
 
 
 # nets that carry no signal, placed between signal tracks as shields

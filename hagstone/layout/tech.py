@@ -1,5 +1,7 @@
 """SKY130 layer map and grid."""
 
+from dataclasses import dataclass, field
+
 # GDS layer and datatype of each drawing layer
 LAYERS = {
     "nwell": (64, 20),
@@ -51,3 +53,13 @@ GRID = 0.005
 def snap(value, grid=GRID):
     """Round a length in um to the manufacturing grid."""
     return round(round(value / grid) * grid, 6)
+
+
+@dataclass
+class Unit:
+    """A drawn unit cell: its outline from the origin and its pins by name."""
+
+    cell: object
+    width: float
+    height: float
+    pins: dict = field(default_factory=dict)
