@@ -27,3 +27,12 @@ def test_gmax_against_ac_bench(tmp_path):
     # 15% catches a factor of 2 or a lost degeneration, and leaves room for the hand model's gm
     assert simulated == pytest.approx(hand, rel=0.15)
     assert math.isfinite(figures["bandwidth_mhz"])
+
+
+def test_degeneration_share_against_simulation(tmp_path):
+    print("running the degeneration share deck on the schematic at tt")
+    figures = spice.run(tmp_path, "tests/cases/degeneration_share.sp")
+    hand = DESIGN["predicted"]["tt"]["degeneration_share"]
+    print(f"hand share {hand:.4f}, ngspice {figures['degeneration_share']:.4f}")
+    # halving RD takes the share from 0.34 to 0.21, so 10% tells the two apart
+    assert figures["degeneration_share"] == pytest.approx(hand, rel=0.10)
