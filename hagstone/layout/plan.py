@@ -233,9 +233,12 @@ def snap(value, grid=0.005):
 
 
 def build(design, units, ring_outer):
-    """Place every slot and route every net. Trunks run on met3 over the rows, so the
-    units use nothing above met1, or in a channel above a row of MIM units. units maps a UnitKey to (width, height, pins) with pins as
-    name -> (layer, (left, bottom, right, top)); ring_outer maps an inner box to the ring's outer box."""
+    """Place every slot and route every net.
+
+    units maps a UnitKey to (width, height, pins), with pins as name -> (layer, (left, bottom, right, top)), and
+    ring_outer maps an inner box and its rungs to the ring's outer box. Trunks run on met3 over a row whose units
+    use nothing above met1, and in a channel above a row of MIM units.
+    """
     all_groups = groups(design)
     slots, wires, vias, ties = [], [], [], []
     trunks = {}
