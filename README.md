@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make check
 
-`make` installs the Python packages that the project imports (from `requirements.txt`), writes the design point (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests and then `signoff run signoff/gilbert.toml` whole.
+`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), writes the design point (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests and then `signoff run signoff/gilbert.toml` whole.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
@@ -19,6 +19,7 @@ The design names laygo2 as the main layout path. This release draws the layout p
 
 | Command | Reads | Writes |
 |---|---|---|
+| `make tables` | the kit's models | `build/tables/DEVICE_CORNER.npz` |
 | `make design` | the hand equations in `hagstone/design_point.py` | `design/gilbert.json` |
 | `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice` |
 | `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
@@ -55,6 +56,7 @@ To run one testbench on the schematic while you work, use `signoff sim signoff/g
 
 ## Documents
 
+- `doc/tables.md` tells you how the device tables are built and looked up, and how far the lone-device method misses on the cell's own devices.
 - `doc/design_point.md` gives the hand calculation behind the design point.
 - `doc/first_cut.md` gives the figures of a whole sign-off run at every corner and at the crossings.
 - `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.
