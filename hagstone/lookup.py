@@ -305,6 +305,38 @@ class Table:
         vgs = self.bias_for_density(id / w, l, vd - vs, vs, interpolate_l)
         return self.operating_point(w, l, vgs, vd - vs, vs, fingers, interpolate_l)
 
+    def source_fed(self, w, l, id, vg, vd, fingers=1, interpolate_l=False):
+        """The device with gate at vg and drain at vd whose source a current source feeds with id (A), source solved.
+
+        Voltages are taken from the body, and the source voltage is also VSB.
+        """
+        id, vg, vd = finite_scalar(id, "drain current"), finite_scalar(vg, "gate voltage"), finite_scalar(vd, "drain voltage")
+        if id <= 0:
+            raise TableError(f"drain current must be positive, not {id:g} A")
+        self.scale(w, fingers)
+        target = math.log(id)
+
+        def mismatch(vs):
+            current = float(self.at("id", w, l, vg - vs, vd - vs, vs, fingers, interpolate_l))
+            return math.log(max(current, 1e-300)) - target
+
+        # Bracket the source voltage inside the grid
+        vgs, vds, vsb = self.axes["vgs"], self.axes["vds"], self.axes["vsb"]
+        lows = [(vsb[0], "VSB"), (vg - vgs[-1], "VGS"), (vd - vds[-1], "VDS")]
+        highs = [(vsb[-1], "VSB"), (vg - vgs[0], "VGS"), (vd - vds[0], "VDS")]
+        low, low_limit = max(lows, key=lambda item: item[0])
+        high, high_limit = min(highs, key=lambda item: item[0])
+        where = f"ID = {id:.4g} A, VG = {vg:g} V, VD = {vd:g} V in {self.path.name}"
+        if low > high + EDGE:
+            raise TableError(f"no source voltage keeps the device inside the grid at {where}")
+        high = max(low, high)
+        if mismatch(low) < 0:
+            raise TableError(f"the source voltage lies below {low:.4g} V, where {low_limit} leaves the grid, at {where}")
+        if mismatch(high) > 0:
+            raise TableError(f"the source voltage lies above {high:.4g} V, where {high_limit} leaves the grid, at {where}")
+        vs = low if low == high else brentq(mismatch, low, high, xtol=VOLTAGE_TOLERANCE)
+        return self.operating_point(w, l, vg - vs, vd - vs, vs, fingers, interpolate_l)
+
     def degenerated(self, w, l, vg, vd, rs, vsource=0.0, fingers=1, interpolate_l=False):
         """The device with gate at vg, drain at vd and a resistor rs (ohm) from its source to a node at vsource.
 

@@ -302,6 +302,46 @@ def test_degenerated_with_body_effect(table):
         table.degenerated(20.0, 1.0, 3.6, 3.6, 1e9, vsource=1.9)
 
 
+def test_source_fed_against_the_formula(table):
+    vg, vd = 1.6, 2.5
+    for vs in (0.3, 0.9):
+        id = 2 * ekv_current(1.0, vg - vs, vd - vs, vs)
+        point = table.source_fed(20.0, 1.0, id, vg, vd, fingers=2)
+        print(f"{id:.4e} A fed to the source: VS {point.vs:.5f} V against {vs} V")
+        assert point.vs == pytest.approx(vs, abs=5e-4)
+        assert point.id == pytest.approx(id, rel=1e-8)
+        assert point.vg == pytest.approx(vg) and point.vd == pytest.approx(vd)
+
+    # Agree with the degenerated solve at the same current
+    degenerated = table.degenerated(20.0, 1.0, vg, vd, 4e3)
+    assert table.source_fed(20.0, 1.0, degenerated.id, vg, vd).vs == pytest.approx(degenerated.vs, abs=1e-6)
+
+
+def test_source_fed_just_past_the_grid(table):
+    vg, vd = 1.6, 2.5
+
+    # Lowest source voltage is VSB = 0, highest is where VGS reaches 0
+    floor = 2 * ekv_current(1.0, vg, vd, 0.0)
+    print(f"{floor:.4e} A puts the source at VSB = 0")
+    assert table.source_fed(20.0, 1.0, 0.999 * floor, vg, vd).vs > 0
+    with pytest.raises(TableError, match="source voltage lies below 0 V, where VSB leaves the grid"):
+        table.source_fed(20.0, 1.0, 1.01 * floor, vg, vd)
+    ceiling = float(table.at("id", 20.0, 1.0, 0.0, vd - vg, vg))
+    assert table.source_fed(20.0, 1.0, 1.01 * ceiling, vg, vd).vs < vg
+    with pytest.raises(TableError, match="source voltage lies above 1.6 V, where VGS leaves the grid"):
+        table.source_fed(20.0, 1.0, 0.99 * ceiling, vg, vd)
+
+    # Refuse a gate so high that no source voltage is on the grid
+    with pytest.raises(TableError, match="no source voltage keeps the device inside the grid"):
+        table.source_fed(20.0, 1.0, 1e-6, 5.7, 5.7)
+
+    # Refuse a current that is not a positive number
+    for id, message in [(0.0, "must be positive"), (-1e-6, "must be positive"), ("lots", "must be a number"),
+                        (float("nan"), "must be finite")]:
+        with pytest.raises(TableError, match=message):
+            table.source_fed(20.0, 1.0, id, vg, vd)
+
+
 # Cut table against ngspice
 
 def test_cut_table_loads():

@@ -1,0 +1,281 @@
+# Device tables
+
+The sizer never treats a transistor as a lone device with its source grounded. It looks every device up at its own VGS, VDS and VSB in tables of the kit's thick-oxide devices, sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, which batch ngspice runs build at every process corner and temperature that the specification and its crossings name. This page tells you how to build the tables, what they hold and how to look a device up, and then shows how far the usual lone-device method misses on the cell's own devices.
+
+## Building the tables
+
+Run this from the project's root:
+
+    make tables
+
+It builds 14 tables, one for each device at each of the seven corners, into `build/tables/DEVICE_CORNER.npz` (for example `build/tables/nfet_g5v0d10v5_tt_27.npz`). Each table is one ngspice run with a single thread in its own folder, so `make -j N tables` runs N of them side by side, one a core. A table is built again only when `hagstone/tables.py` changes. `make` with no target builds the tables as one of its steps.
+
+Each run prints a line when it starts, and the last line totals the runs:
+
+    tables: nfet_g5v0d10v5_tt_27 started, 610200 points (12 L x 18 VSB x 25 VDS x 113 VGS), 480 noise points
+    tables: total 14 runs, 8542800 points, 217.5 s of runs, 111.4 s from first start to last end, 606.3 MB
+
+The line at the end of each run gives its time, its point count, the size of its table and the table's path (13.4 s and 43.6 MB for nfet_g5v0d10v5_tt_27). These figures are from the measured build below, `make -j2 tables` in a fresh clone of commit 1cf2867 on 2026-12-22.
+
+| Measured build | Value |
+|---|---|
+| Command | `make -j2 tables` |
+| Cores | 2 runs side by side on a machine with 8 cores (AMD EPYC) |
+| Runs | 14, from 12.9 s to 16.7 s each |
+| Points | 610,200 a table, 8,542,800 in all, and 480 noise points a table |
+| Time | 217.5 s of runs, 111.4 s from the first start to the last end, 1 min 53 s for the whole make |
+| Size | about 43 MB a table, 606.3 MB in all |
+
+An earlier build of the same source (commit 610394a, 104.4 s from the first start to the last end) gave identical arrays. The build is repeatable. Each run keeps its deck, its ngspice log and a summary (`run.json`) in `build/tables/runs/DEVICE_CORNER/`, and deletes its raw files once the table is written. Any error or warning in the ngspice log fails the run, no table is written, and make stops after a line that begins `tables: failed:` with the cause.
+
+`tools/benchmark_tables.py` prints the build time on your cores and the look-up rate. With `--lookup-only --folder build` on the same clone, a table loaded in 0.40 s, single look-ups of gm ran at 4901 a second, and one look-up of an array of 2000 points ran at about 1.7 million points a second. When you sweep a bias, pass the whole array to `Table.at` in one call.
+
+## What a table holds
+
+A table holds one instance of the device, 10 um wide with one finger, at one corner. Its source is at 0 V, its gate at VGS, its drain at VDS and its body at -VSB. For the pfet every voltage is negated, and every voltage in a pfet table is a magnitude.
+
+| Axis | Values |
+|---|---|
+| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 3.75, 4, 5, 6 and 8 um |
+| VGS | 0 V to 2 V in 25 mV steps, then 2.05 V to 3.6 V in 50 mV steps (113 values) |
+| VDS | 0 V to 0.2 V in 50 mV steps, 0.3 V to 0.8 V in 0.1 V steps, 1 V to 3.6 V in 0.2 V steps (25 values) |
+| VSB | 0 V to 1 V in 0.1 V steps, then 1.2 V to 2.4 V in 0.2 V steps (18 values) |
+| Noise subgrid | every L, VSB of 0 and 1 V, VDS of 0.5 and 2 V, VGS of 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.6, 2.0 and 2.5 V |
+| Corners | tt_27, ss_85, ss_m40, ff_m40, ff_85, sf_27 and fs_27 (process and temperature in C, m for minus) |
+
+Every quantity comes from ngspice's own BSIM4 instance quantities:
+
+| Quantity | Unit | Formed from ngspice's instance quantities |
+|---|---|---|
+| id | A | the magnitude of id, the channel current |
+| gm, gds | S | gm, gds |
+| gmb | S | gmbs |
+| cgg | F | cgg + cgso + cgdo + cgbo |
+| cgs, cgd | F | cgso - cgs, cgdo - cgd |
+| cdb, csb | F | -cdb, -csb |
+| vth | V | the magnitude of vth |
+| sid | A^2/Hz | the square of the instance's own drain current noise from `.noise`, at 1 kHz and 10 MHz, on the noise subgrid |
+
+Note that ngspice's cgg alone leaves out the overlap capacitances. For the input device M1 at tt it gives 370.7 fF against 498.6 fF for the sum that the tables hold (from the study run below), so do not take cgg from an operating point printout on its own.
+
+Some things are not in the tables:
+
+- Junction capacitance and leakage of the drain and source. The sweeps set ad, as, pd and ps to 0, and you must add the diffusion capacitance from the layout's own areas and perimeters.
+- Other finger widths. The look-up scales every quantity but vth by W / 10 um, which is exact only for 10 um fingers, because the kit's model bins and its narrow-width terms depend on the finger width. The study below measures the error for the cell's 12.5 um, 10.5 um and 6 um fingers.
+- Lengths between the table's lengths. Each length falls in its own model bin. With `interpolate_l=True` the look-up blends the two nearest lengths in log L, which is a blend of two models, not a model of the length.
+- Points outside the grid. The look-up refuses them with a `TableError` and never extrapolates.
+
+## Looking a device up
+
+`hagstone.lookup` reads a table and returns any quantity of a device of total width W and length L (both in um) at any bias inside the grid. Voltages are taken from the body, and VSB is the source voltage of an nfet whose body is on vss.
+
+```python
+from hagstone.lookup import Table, worst
+
+table = Table.open("nfet_g5v0d10v5", "tt_27")
+
+# One quantity at a known bias
+gm = table.at("gm", 420, 1.0, vgs=1.18, vds=1.76, vsb=1.28, fingers=40)
+
+# Every quantity at once, as an OperatingPoint (gm, gmb, gds, cgg, ..., gm_id, density, vg, vd, vs)
+point = table.operating_point(420, 1.0, 1.18, 1.76, 1.28, fingers=40)
+
+# The gate voltage for a current, drain and source known (a quad device)
+quad = table.with_current(420, 1.0, 73.9e-6, vd=3.04, vs=1.275, fingers=40)
+
+# The source voltage for a current, gate and drain known (the input device fed by its tail)
+m1 = table.source_fed(200, 1.0, 73.9e-6, vg=1.5, vd=1.275, fingers=16)
+
+# A source resistor to a node at a known voltage, source solved
+degenerated = table.degenerated(200, 1.0, vg=1.5, vd=1.275, rs=6.6e3, vsource=0.0, fingers=16)
+
+# The VGS of a current density (A/um) at a VDS and VSB
+vgs = table.bias_for_density(0.37e-6, 1.0, vds=0.79, vsb=0.49)
+
+# The least gm of the input device over three corners, and the corner that gives it
+tables = {corner: Table.open("nfet_g5v0d10v5", corner) for corner in ("tt_27", "ss_85", "ff_m40")}
+least, corner = worst(tables, lambda table: table.source_fed(200, 1.0, 73.9e-6, 1.5, 1.275, fingers=16).gm, pick=min)
+```
+
+`Table.at` also takes the derived quantities `density` (A/um), `gm_id` (1/V), `ft` (Hz), `gain` (gm / gds) and `n`. Note that `n` there is 1 / (UT gm/ID), the slope of the current in weak inversion, which is not the n = 1 + gmb / gm of the study below. The two agree only in deep weak inversion. `Table.noise` returns sid at the table's two frequencies for a point inside the noise subgrid. The `fingers` argument is checked and kept on the OperatingPoint, but it does not change the numbers, because the tables hold one finger width only.
+
+L must be one of the table's lengths unless you set `interpolate_l=True`. A point outside the grid, a missing, truncated or garbled table, and a wrong device, corner or kit name each raise a `TableError` that names the cause.
+
+## How far the lone-device method misses
+
+### Method
+
+The study compares three answers for four of the cell's own devices, at two corners, for gm, gmb, gm/ID, the slope factor n, Cgg and gds. The slope factor is n = 1 + gmb / gm in all three answers.
+
+| Device | Role | W / L (um) | Fingers | The one voltage that the own-bias look-up solves |
+|---|---|---|---|---|
+| M1 | input device, source fed by its tail | 200 / 1 | 16 of 12.5 um | the source, from VG = 1.5 V (the input common mode), VD = V(xa) and ID |
+| MD1 | control diode, VDS = VGS | 420 / 3.75 | 40 of 10.5 um | VGS = VDS, from the source at V(cs) and ID |
+| M3 | quad device, conducting | 420 / 1 | 40 of 10.5 um | VGS, from the source at V(xa), the drain at V(outn) and ID |
+| M7 | tail | 72 / 4 | 12 of 6 um | VGS, from VSB = 0, VDS = V(sa) and ID |
+
+1. **ngspice.** The op testbench of the cell (Ib2 = 0, Ib1 = 20 uA, Iref = 12.5 uA, both inputs at 1.5 V) runs on the schematic netlist. It saves the BSIM4 quantities of one finger of each device and the node voltages, and each finger is scaled to the whole device by its finger count. Cgg is formed as the tables form it (cgg + cgso + cgdo + cgbo). Every node voltage and current of the other two answers comes from this run.
+2. **Lone device.** The look-up at the device's own current density, at VDS = VDD / 2 = 1.65 V and VSB = 0 (`bias_for_density`, then `operating_point`). This is the method of the flows that this tool replaces.
+3. **Own bias.** The look-up at the device's own VDS and VSB, with the one voltage in the table above solved from the device's current (`source_fed` for M1, a diode solve for MD1, `with_current` for M3 and M7).
+
+The two corners are tt_27 (tt, 27 C, 3.3 V, typical resistors and capacitors) and ss_85 at the specification's ss_hot corner (ss, 85 C, 3.0 V, high resistors and capacitors). ss_85 is taken as the worst corner because it gives the least gain and bandwidth of the three locked corners in the sign-off of the first cut (8.04 dB and 23.26 MHz against 8.22 dB and 26.70 MHz at tt, from "First cut of the Gilbert synapse", section "Figures at every corner"). Of the seven tables it also gives M1 the least gm at its own current and node voltages, as the last table of the results shows. At a fixed current, heat lowers gm through the mobility and the thermal voltage, while the process moves it by only about 1% at 85 C. The supply and the passives do not enter the tables, but they move the node voltages, so the quad device runs at VDS = 1.76 V at tt and at 1.42 V at ss_hot.
+
+To separate the error of the method from the error of the width bins, a lone 10 um finger of each device also runs in ngspice at the device's own current density, VDS and VSB, with the same voltage left free as in the own-bias look-up, and it is scaled by W / 10 um. The look-up's errors against this finger are the method's own, and the finger's error against the cell is the width-bin error. A lone finger of each device's own width at the cell's node voltages carries the cell finger's current within 0.002%, which shows that the lone fingers see the same models as the cell.
+
+Every number in this section comes from one run of `python3 tools/study_tables.py` in the project's root on 2026-12-22, on commit 1cf2867 ("README: tables step and document") with the study script and `Table.source_fed` of this change added, with ngspice-45, on tables identical to those of the measured build above. The script runs at most two ngspice processes at a time, takes about 11 s, writes its numbers to `build/study/study.json` and `build/study/study.md`, and draws the two figures in `doc/figures/`.
+
+### Bias
+
+| Device | Corner | ID (uA) | VGS (V) | VDS (V) | VSB (V) | own bias solves (V) | lone device VGS (V) |
+|---|---|---|---|---|---|---|---|
+| M1 | tt_27 | 73.91 | 1.0130 | 0.7882 | 0.4870 | VS = 0.4869 | 0.8411 |
+| M1 | ss_85 | 73.91 | 0.9895 | 0.7728 | 0.5105 | VS = 0.5105 | 0.8069 |
+| MD1 | tt_27 | 20.00 | 1.2110 | 1.2110 | 1.2479 | VGS = 1.2113 | 0.7991 |
+| MD1 | ss_85 | 20.00 | 1.1667 | 1.1667 | 1.2690 | VGS = 1.1670 | 0.7422 |
+| M3 | tt_27 | 73.91 | 1.1836 | 1.7649 | 1.2752 | VGS = 1.1838 | 0.7988 |
+| M3 | ss_85 | 73.91 | 1.1523 | 1.4200 | 1.2833 | VGS = 1.1524 | 0.7568 |
+| M7 | tt_27 | 73.91 | 1.0742 | 0.4870 | 0.0000 | VGS = 1.0728 | 1.0696 |
+| M7 | ss_85 | 73.91 | 1.0646 | 0.5105 | 0.0000 | VGS = 1.0622 | 1.0583 |
+
+ID, VGS, VDS and VSB are those of the ngspice run. The own-bias look-up puts M1's source within 0.11 mV of ngspice and the gates of MD1 and M3 within 0.4 mV. M7's gate lands 1.4 mV to 2.4 mV low because of its 6 um fingers (see the width bins below). The lone-device method puts the gates of MD1 and M3 about 0.4 V too low and that of M1 about 0.18 V too low, because it leaves out the body effect.
+
+### Results at tt_27
+
+| Device | Quantity | ngspice | lone device | error (%) | own bias | error (%) |
+|---|---|---|---|---|---|---|
+| M1 | gm (uS) | 1307 | 1238 | -5.3 | 1295 | -0.9 |
+| M1 | gmb (uS) | 403.4 | 491.7 | +21.9 | 399.5 | -1.0 |
+| M1 | gm/ID (1/V) | 17.69 | 16.75 | -5.3 | 17.53 | -0.9 |
+| M1 | n | 1.309 | 1.397 | +6.8 | 1.308 | -0.0 |
+| M1 | Cgg (fF) | 498.6 | 502.6 | +0.8 | 501.6 | +0.6 |
+| M1 | gds (uS) | 4.754 | 2.894 | -39.1 | 5.405 | +13.7 |
+| MD1 | gm (uS) | 393.3 | 352.8 | -10.3 | 387.5 | -1.5 |
+| MD1 | gmb (uS) | 102.4 | 155.7 | +52.1 | 100.9 | -1.4 |
+| MD1 | gm/ID (1/V) | 19.67 | 17.64 | -10.3 | 19.38 | -1.5 |
+| MD1 | n | 1.26 | 1.441 | +14.4 | 1.26 | +0.0 |
+| MD1 | Cgg (fF) | 3356 | 3484 | +3.8 | 3355 | -0.0 |
+| MD1 | gds (uS) | 0.2917 | 0.2055 | -29.5 | 0.2914 | -0.1 |
+| M3 | gm (uS) | 1498 | 1350 | -9.9 | 1475 | -1.5 |
+| M3 | gmb (uS) | 358 | 544.9 | +52.2 | 352.8 | -1.4 |
+| M3 | gm/ID (1/V) | 20.26 | 18.26 | -9.9 | 19.96 | -1.5 |
+| M3 | n | 1.239 | 1.404 | +13.3 | 1.239 | +0.0 |
+| M3 | Cgg (fF) | 1022 | 1049 | +2.6 | 1024 | +0.1 |
+| M3 | gds (uS) | 3.56 | 3.223 | -9.5 | 3.612 | +1.4 |
+| M7 | gm (uS) | 484 | 493.2 | +1.9 | 484.8 | +0.2 |
+| M7 | gmb (uS) | 198.6 | 202.2 | +1.8 | 198.8 | +0.1 |
+| M7 | gm/ID (1/V) | 6.549 | 6.672 | +1.9 | 6.559 | +0.2 |
+| M7 | n | 1.41 | 1.41 | -0.0 | 1.41 | -0.0 |
+| M7 | Cgg (fF) | 678.9 | 651.2 | -4.1 | 680.4 | +0.2 |
+| M7 | gds (uS) | 5.231 | 0.5233 | -90.0 | 5.575 | +6.6 |
+
+### Results at ss_85
+
+| Device | Quantity | ngspice | lone device | error (%) | own bias | error (%) |
+|---|---|---|---|---|---|---|
+| M1 | gm (uS) | 1103 | 1045 | -5.2 | 1095 | -0.7 |
+| M1 | gmb (uS) | 343.2 | 422.4 | +23.1 | 340.4 | -0.8 |
+| M1 | gm/ID (1/V) | 14.92 | 14.14 | -5.2 | 14.81 | -0.7 |
+| M1 | n | 1.311 | 1.404 | +7.1 | 1.311 | -0.0 |
+| M1 | Cgg (fF) | 487.7 | 491.7 | +0.8 | 490.6 | +0.6 |
+| M1 | gds (uS) | 4.536 | 2.643 | -41.7 | 5.171 | +14.0 |
+| MD1 | gm (uS) | 331.4 | 297 | -10.4 | 327.2 | -1.2 |
+| MD1 | gmb (uS) | 87.3 | 133.3 | +52.6 | 86.25 | -1.2 |
+| MD1 | gm/ID (1/V) | 16.57 | 14.85 | -10.4 | 16.36 | -1.2 |
+| MD1 | n | 1.263 | 1.449 | +14.7 | 1.264 | +0.0 |
+| MD1 | Cgg (fF) | 3287 | 3410 | +3.7 | 3286 | -0.0 |
+| MD1 | gds (uS) | 0.279 | 0.1906 | -31.7 | 0.2797 | +0.3 |
+| M3 | gm (uS) | 1261 | 1134 | -10.0 | 1248 | -1.0 |
+| M3 | gmb (uS) | 307.3 | 466.9 | +52.0 | 304.3 | -1.0 |
+| M3 | gm/ID (1/V) | 17.06 | 15.35 | -10.0 | 16.88 | -1.0 |
+| M3 | n | 1.244 | 1.412 | +13.5 | 1.244 | +0.0 |
+| M3 | Cgg (fF) | 1001 | 1023 | +2.2 | 1002 | +0.1 |
+| M3 | gds (uS) | 3.56 | 2.9 | -18.5 | 3.638 | +2.2 |
+| M7 | gm (uS) | 414.2 | 423.4 | +2.2 | 415.4 | +0.3 |
+| M7 | gmb (uS) | 171.6 | 175.3 | +2.1 | 172.1 | +0.3 |
+| M7 | gm/ID (1/V) | 5.604 | 5.728 | +2.2 | 5.621 | +0.3 |
+| M7 | n | 1.414 | 1.414 | -0.0 | 1.414 | -0.0 |
+| M7 | Cgg (fF) | 673.3 | 645.7 | -4.1 | 674.2 | +0.1 |
+| M7 | gds (uS) | 5.583 | 0.5178 | -90.7 | 5.882 | +5.4 |
+
+### Method and width bins apart
+
+The first two columns of each corner give the error of each look-up against the lone 10 um finger in ngspice and hold no width-bin error. The third gives the error of that finger, scaled by W / 10 um, against the cell. All figures are in percent.
+
+| Device | Quantity | tt_27: lone device | tt_27: own bias | tt_27: width bins | ss_85: lone device | ss_85: own bias | ss_85: width bins |
+|---|---|---|---|---|---|---|---|
+| M1 | gm | -5.0 | -0.6 | -0.3 | -4.9 | -0.4 | -0.3 |
+| M1 | gmb | +22.3 | -0.6 | -0.4 | +23.6 | -0.4 | -0.4 |
+| M1 | gm/ID | -5.0 | -0.6 | -0.3 | -4.9 | -0.4 | -0.3 |
+| M1 | n | +6.8 | +0.0 | -0.0 | +7.1 | +0.0 | -0.0 |
+| M1 | Cgg | +0.2 | -0.0 | +0.6 | +0.2 | -0.0 | +0.6 |
+| M1 | gds | -46.4 | +0.2 | +13.5 | -48.7 | +0.3 | +13.7 |
+| MD1 | gm | -10.3 | -1.5 | -0.0 | -10.4 | -1.2 | -0.0 |
+| MD1 | gmb | +52.1 | -1.4 | -0.0 | +52.7 | -1.2 | -0.0 |
+| MD1 | gm/ID | -10.3 | -1.5 | -0.0 | -10.4 | -1.2 | -0.0 |
+| MD1 | n | +14.4 | +0.0 | -0.0 | +14.7 | +0.0 | -0.0 |
+| MD1 | Cgg | +3.8 | -0.0 | +0.0 | +3.7 | -0.0 | +0.0 |
+| MD1 | gds | -29.5 | -0.1 | -0.0 | -31.7 | +0.3 | -0.0 |
+| M3 | gm | -9.8 | -1.5 | -0.0 | -10.0 | -1.0 | -0.0 |
+| M3 | gmb | +52.2 | -1.4 | -0.0 | +52.0 | -1.0 | -0.0 |
+| M3 | gm/ID | -9.8 | -1.5 | -0.0 | -10.0 | -1.0 | -0.0 |
+| M3 | n | +13.3 | +0.0 | +0.0 | +13.5 | +0.0 | +0.0 |
+| M3 | Cgg | +2.5 | -0.0 | +0.1 | +2.0 | -0.0 | +0.1 |
+| M3 | gds | -11.2 | -0.5 | +1.9 | -20.4 | -0.1 | +2.3 |
+| M7 | gm | +1.7 | -0.1 | +0.2 | +1.9 | -0.1 | +0.4 |
+| M7 | gmb | +1.6 | -0.1 | +0.2 | +1.8 | -0.1 | +0.3 |
+| M7 | gm/ID | +1.7 | -0.1 | +0.2 | +1.9 | -0.1 | +0.4 |
+| M7 | n | -0.0 | +0.0 | -0.0 | -0.0 | +0.0 | -0.0 |
+| M7 | Cgg | -4.1 | +0.2 | -0.0 | -4.1 | +0.2 | -0.0 |
+| M7 | gds | -90.4 | +1.8 | +4.7 | -91.1 | +1.3 | +4.0 |
+
+At the cell's own node voltages, a 10 um finger carries more current per um than the cell's finger: 0.3% to 0.4% more than M1's 12.5 um finger, 0.0% to 0.3% more than the 10.5 um fingers of MD1 and M3, and 1.0% (tt) to 1.5% (ss_85) more than M7's 6 um finger. This is why the look-up solves M7's gate a little low.
+
+### The look-up across the VSB steps
+
+The own-bias look-up misses gm and gm/ID of MD1 and M3 by 1.0% to 1.5%, with no width-bin error to explain it. Both sit at VSB near 1.25 V, where the grid's VSB step is 0.2 V. To show the cause, the script also runs a lone 10 um finger of M3 at tt at M3's own current density and VDS, over VSB from 0.8 V to 1.4 V, and compares its gm/ID with the look-up's.
+
+| VSB (V) | gm/ID, ngspice (1/V) | gm/ID, look-up (1/V) | error (%) |
+|---|---|---|---|
+| 0.80 | 19.763 | 19.696 | -0.34 |
+| 0.85 | 19.823 | 19.739 | -0.42 |
+| 0.90 | 19.882 | 19.815 | -0.34 |
+| 0.95 | 19.938 | 19.840 | -0.49 |
+| 1.00 | 19.992 | 19.927 | -0.33 |
+| 1.05 | 20.045 | 19.820 | -1.12 |
+| 1.10 | 20.095 | 19.758 | -1.68 |
+| 1.15 | 20.144 | 19.893 | -1.25 |
+| 1.20 | 20.191 | 20.124 | -0.33 |
+| 1.25 | 20.237 | 20.030 | -1.02 |
+| 1.30 | 20.281 | 19.960 | -1.58 |
+| 1.35 | 20.324 | 20.106 | -1.07 |
+| 1.40 | 20.366 | 20.292 | -0.36 |
+
+On a grid point the look-up is within 0.36%, the error of the VDS and VGS steps. Midway across a 0.1 V step of VSB it is within 0.5%, and midway across a 0.2 V step it reaches 1.7%. The look-up interpolates log(gm) and log(ID) linearly at a fixed VGS, and at a fixed VGS the two VSB neighbours sit at different inversion levels, so gm/ID comes out low between them. If you need the quad and the diodes to better than 1.7%, a grid with 0.1 V steps of VSB up to about 1.6 V would bring them to the accuracy of M1.
+
+### Corners
+
+| Corner | tt_27 | ss_85 | ss_m40 | ff_m40 | ff_85 | sf_27 | fs_27 |
+|---|---|---|---|---|---|---|---|
+| gm of M1 (uS) | 1295.5 | 1094.7 | 1628.3 | 1634.0 | 1105.5 | 1299.7 | 1287.5 |
+
+This is the own-bias look-up of M1 at its current and node voltages of the tt run, at every corner. ss_85 gives the least gm, with ff_85 close behind. At a fixed current the temperature sets gm far more than the process does.
+
+![gm/ID against ID/W at the seven corners](figures/gm_id_corners.png)
+
+The figure plots gm/ID against ID/W at the seven corners for both devices at L = 1 um, VDS = 1.65 V and VSB = 0, straight from the tables. Corners of the same temperature lie almost on one curve (tt, sf and fs at 27 C, ss and ff at -40 C and at 85 C). A gm/ID design therefore moves with temperature and hardly with the process.
+
+### The control diode against the quad device
+
+![gm/ID of the control diode and the quad device over the current per square](figures/diode_quad.png)
+
+The figure plots gm/ID of the control diode MD1 (L = 3.75 um, VDS = VGS, source at V(cs)) and of the quad device M3 (L = 1 um, at its own VDS and VSB) against the current per square, ID L / W, which the cell makes equal for the two. Solid lines are the own-bias look-up and dashed lines the lone-device method. The grey line marks the cell's 0.18 uA per square. Each device's VSB, and M3's VDS, are held at the values of the ngspice run while the current varies, so the curves are exact only at the marked point. At that point ngspice gives the quad device a gm/ID of 20.26 and the diode 19.67 at tt, and the lone-device method puts both about 2 1/V lower (18.26 and 17.64).
+
+### Findings
+
+- The lone-device method gives gm and gm/ID 5% low for the input device and 10% low for the quad device and the control diode, at both corners. It gives gmb 22% to 23% high for the input device and 52% to 53% high for the quad device and the diode, so it overstates the body's share of Gm = gm / (1 + (gm + gmb) RD / 2). n comes out 7% high for the input device and 13% to 15% high for the quad device and the diode.
+- The same method places the gates of the quad device and the diode about 0.4 V too low and the input device's about 0.18 V too low, because the body effect at VSB of 0.49 V to 1.28 V is left out. A headroom budget built on it is wrong by that much.
+- Its Cgg is 0.8% to 3.8% high for the devices with a raised source, and 4.1% low for the tail, whose VDS of about 0.5 V is far below 1.65 V. Its gds is 9.5% to 91% low, because every device runs at a VDS well away from 1.65 V.
+- Only the VDS of the tail differs, because its source is on vss, and the lone-device method gets its gm within 2.2%.
+- The own-bias look-up gets gm, gmb and gm/ID within 1.5% of ngspice, n within 0.02%, and Cgg within 0.6%, at both corners. Its largest remaining error is gds, 13.7% to 14.0% high for the input device, and nearly all of that is the width bin of the 12.5 um fingers.
+- The width bins move gm, gmb and gm/ID by less than 0.5% and Cgg by 0.6% or less for the cell's 12.5 um, 10.5 um and 6 um fingers. They move gds by 13.5% to 13.7% (12.5 um fingers), 4.0% to 4.7% (6 um) and 1.9% to 2.3% (10.5 um). Take gds of a device whose fingers are not 10 um wide from an ngspice run, not from the tables.
+- The slope factor n = 1 + gmb / gm is 1.24 for the quad device at tt, while 1 / (UT gm/ID), the quantity that `Table.at("n")` returns, is 1.908 for the same device in the same run (UT = 25.86 mV), because 0.18 uA per square is not deep weak inversion. Use gm/ID itself wherever the current's slope matters, as in the feedthrough and the law error.
