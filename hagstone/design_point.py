@@ -10,11 +10,13 @@ CHARGE = 1.602176634e-19
 VT_MISMATCH = 8.2e-3  # V um, the kit's sw_mm_vth0 for the thick-oxide nfet
 LOAD = 1e-12
 
-# operating point of M1 (W 200 um, L 1 um) at 75 uA, VDS 0.8 V, VSB 0.49 V, from ngspice on the kit's models
+# operating point of M1 (W 200 um, L 1 um) at 75 uA, VDS 0.8 V, VSB 0.49 V, from ngspice on the kit's models.
+# The gate capacitance holds the overlaps (cgg + cgso + cgdo + cgbo), as the device tables do, because
+# BSIM4's cgg alone is about a quarter lower and would undersize the bypass.
 M1_POINT = {
-    "tt": {"gm": 1.321e-3, "gmb": 0.408e-3, "cgg": 368e-15},
-    "ss_hot": {"gm": 1.126e-3, "gmb": 0.351e-3, "cgg": 362e-15},
-    "ff_cold": {"gm": 1.655e-3, "gmb": 0.507e-3, "cgg": 375e-15},
+    "tt": {"gm": 1.321e-3, "gmb": 0.408e-3, "cgg": 498.6e-15},
+    "ss_hot": {"gm": 1.126e-3, "gmb": 0.351e-3},
+    "ff_cold": {"gm": 1.655e-3, "gmb": 0.507e-3},
 }
 
 # corners of the specification, with the sheet resistance factor of each
