@@ -20,7 +20,7 @@ The findings below come from the design review of the plan, held before any desi
    * - R2
      - The slope factor of the quad is 1.45 to 1.53, not 2.1, so the plan's example misses the feedthrough row at ff and -40 C.
      - blocks feedthrough
-     - The design point takes n = 1.45 at every corner and aims the predicted 3 sigma at 0.026 or less (0.0255 at ff_cold).
+     - The design point takes n = 1.45 at every corner and aims the predicted 3 sigma at 0.026 or less (0.0255 at ff_cold). The device tables now give n at the quad's own bias (doc/tables.md), which the sizer will read.
      - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The calibration of the sigma model against a schematic Monte Carlo waits for ``hagstone:predict``.
    * - R3
      - Least-current sizing drives RD to its smallest value, and the half-RD fault escapes.
@@ -65,8 +65,8 @@ The findings below come from the design review of the plan, held before any desi
    * - R11
      - A table grid fine enough for weak inversion takes 44 minutes on 2 cores.
      - CI past 60 minutes
-     - Not built yet.
-     - ``hagstone:tables``.
+     - One ngspice run a device and corner holds every length on shared bias sources, with nested .dc sweeps of VGS and VDS and the control script stepping VSB. Noise runs on a subgrid. ``make -j N tables`` runs the 14 runs side by side, and each prints its point count and time.
+     - The CI log's time for the tables step (doc/tables.md gives a measured build), ``tests/test_tables.py`` (a table point against a direct ngspice operating point) and ``tests/test_lookup.py`` (an interpolated point and the degenerated solve against ngspice).
    * - R12
      - The locked row gilbert:* hides a regression of a row once met.
      - regressions hidden

@@ -10,7 +10,7 @@ The first cut of the Gilbert synapse is sized by hand equations in `hagstone/des
 | Control current Ib1 + Ib2 | 20 uA | the plan's first estimate |
 | Tail mirror ratio | 6, so Iref = 12.5 uA | six tail units of W = 12 um against one for MB |
 | Input common mode | 1.5 V | keeps the tail at about 0.2 V above its saturation voltage at ss and 85 C |
-| gm, gmb, Cgg of M1 (W 200 um, L 1 um, 75 uA) | 1.321 mS, 0.408 mS, 368 fF at tt | ngspice operating point of the cell on the kit's models (constants `M1_POINT`) |
+| gm, gmb, Cgg of M1 (W 200 um, L 1 um, 75 uA) | 1.321 mS, 0.408 mS, 498.6 fF at tt | ngspice operating point of the cell on the kit's models (constants `M1_POINT`). Cgg holds the overlap capacitances (cgg + cgso + cgdo + cgbo), as the device tables do, from the study run of doc/tables.md |
 | Threshold mismatch | 8.2 mV um / sqrt(W L) | the kit's `sw_mm_vth0` for nfet_g5v0d10v5 |
 | Slope factor of the quad | 1.45 | the plan's value at ff and -40 C, taken at every corner |
 | Quad drain capacitance | 0.6 fF per um of one device, per output | the plan's figure of 0.17 pF to 0.3 pF for 300 um to 500 um |
@@ -22,7 +22,7 @@ The first cut of the Gilbert synapse is sized by hand equations in `hagstone/des
 |---|---|---|
 | M1, M2 | W 200 um, L 1 um, 4 units of 4 fingers of 12.5 um | gm/ID near 17.6 at 75 uA, and flicker noise well under the budget |
 | RD | two res_xhigh_po_5p73 segments, L 1.2 um each, 910 Ohm | the least RD that keeps both bounds below, rounded up |
-| CD1, CD2 | cap_mim_m3_1, 8.6 um x 8.6 um, 153 fF each | half of 1 / (2 pi RD fT) |
+| CD1, CD2 | cap_mim_m3_1, 10.03 um x 10.03 um, 207 fF each | half of 1 / (2 pi RD fT) |
 | M7, M8 | W 72 um, L 4 um, 6 units of 2 fingers | low gm/ID, so the tail noise is small |
 | MB | W 12 um, L 4 um, one tail unit | mirror ratio 6 |
 | M3 to M6 | W 420 um, L 1 um, 10 units of 4 fingers of 10.5 um | 420 um2 each for the feedthrough row, L of 1 um against DIBL |
@@ -48,8 +48,10 @@ Two 5.73 um segments of 1.2 um give 910 Ohm from the kit's model equations, so x
 
 The bypass follows the reference "Broadband HBT amplifiers" (opening section), with fT of M1 at its own bias:
 
-    fT = gm / (2 pi Cgg) = 1.321 mS / (2 pi x 368 fF) = 571 MHz
-    C = 1 / (2 pi RD fT) = 0.306 pF, so CD1 = CD2 = 0.153 pF
+    fT = gm / (2 pi Cgg) = 1.321 mS / (2 pi x 498.6 fF) = 422 MHz
+    C = 1 / (2 pi RD fT) = 0.414 pF, so CD1 = CD2 = 0.207 pF
+
+Note that Cgg must hold the overlap capacitances. BSIM4's own cgg leaves them out and is about a quarter lower (370.7 fF for M1 at tt in the study of doc/tables.md), which would make the bypass a quarter too small.
 
 ## Gain
 
