@@ -12,23 +12,23 @@ It builds 14 tables, one for each device at each of the seven corners, into `bui
 
 Each run prints a line when it starts, and the last line totals the runs:
 
-    tables: nfet_g5v0d10v5_tt_27 started, 610200 points (12 L x 18 VSB x 25 VDS x 113 VGS), 480 noise points
-    tables: total 14 runs, 8542800 points, 217.5 s of runs, 111.4 s from first start to last end, 606.3 MB
+    tables: nfet_g5v0d10v5_tt_27 started, 711900 points (12 L x 21 VSB x 25 VDS x 113 VGS), 480 noise points
+    tables: total 14 runs, 9966600 points, 206.6 s of runs, 106.0 s from first start to last end, 707.0 MB
 
-The line at the end of each run gives its time, its point count, the size of its table and the table's path (13.4 s and 43.6 MB for nfet_g5v0d10v5_tt_27). These figures are from the measured build below, `make -j2 tables` in a fresh clone of commit 1cf2867 on 2026-12-22.
+The line at the end of each run gives its time, its point count, the size of its table and the table's path (14.1 s and 50.8 MB for nfet_g5v0d10v5_tt_27). These figures are from the measured build below, `make -j2 tables` in a fresh clone of commit 80649aa on 2026-12-22.
 
 | Measured build | Value |
 |---|---|
 | Command | `make -j2 tables` |
 | Cores | 2 runs side by side on a machine with 8 cores (AMD EPYC) |
-| Runs | 14, from 12.9 s to 16.7 s each |
-| Points | 610,200 a table, 8,542,800 in all, and 480 noise points a table |
-| Time | 217.5 s of runs, 111.4 s from the first start to the last end, 1 min 53 s for the whole make |
-| Size | about 43 MB a table, 606.3 MB in all |
+| Runs | 14, from 14.1 s to 16.8 s each |
+| Points | 711,900 a table, 9,966,600 in all, and 480 noise points a table |
+| Time | 206.6 s of runs, 106.0 s from the first start to the last end, 1 min 48 s for the whole make |
+| Size | 49.6 MB to 51.0 MB a table, 707.0 MB in all |
 
-An earlier build of the same source (commit 610394a, 104.4 s from the first start to the last end) gave identical arrays. The build is repeatable. Each run keeps its deck, its ngspice log and a summary (`run.json`) in `build/tables/runs/DEVICE_CORNER/`, and deletes its raw files once the table is written. Any error or warning in the ngspice log fails the run, no table is written, and make stops after a line that begins `tables: failed:` with the cause.
+A second build of the same commit, `make -j2 tables` in the project's root (231.9 s of runs, 117.9 s from the first start to the last end), gave identical arrays. The arrays are repeatable, while the time of the two builds differed by 12%. Each run keeps its deck, its ngspice log and a summary (`run.json`) in `build/tables/runs/DEVICE_CORNER/`, and deletes its raw files once the table is written. Any error or warning in the ngspice log fails the run, no table is written, and make stops after a line that begins `tables: failed:` with the cause.
 
-`tools/benchmark_tables.py` prints the build time on your cores and the look-up rate. With `--lookup-only --folder build` on the same clone, a table loaded in 0.40 s, single look-ups of gm ran at 4901 a second, and one look-up of an array of 2000 points ran at about 1.7 million points a second. When you sweep a bias, pass the whole array to `Table.at` in one call.
+`tools/benchmark_tables.py` prints the build time on your cores and the look-up rate. In four runs with `--lookup-only --folder build` on the same clone, a table loaded in 0.32 s to 0.42 s, single look-ups of gm ran at 3100 to 5200 a second, and one look-up of an array of 2000 points ran at 1.6 to 1.7 million points a second. When you sweep a bias, pass the whole array to `Table.at` in one call.
 
 ## What a table holds
 
@@ -39,7 +39,7 @@ A table holds one instance of the device, 10 um wide with one finger, at one cor
 | L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 3.75, 4, 5, 6 and 8 um |
 | VGS | 0 V to 2 V in 25 mV steps, then 2.05 V to 3.6 V in 50 mV steps (113 values) |
 | VDS | 0 V to 0.2 V in 50 mV steps, 0.3 V to 0.8 V in 0.1 V steps, 1 V to 3.6 V in 0.2 V steps (25 values) |
-| VSB | 0 V to 1 V in 0.1 V steps, then 1.2 V to 2.4 V in 0.2 V steps (18 values) |
+| VSB | 0 V to 1.6 V in 0.1 V steps, then 1.8 V to 2.4 V in 0.2 V steps (21 values) |
 | Noise subgrid | every L, VSB of 0 and 1 V, VDS of 0.5 and 2 V, VGS of 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.6, 2.0 and 2.5 V |
 | Corners | tt_27, ss_85, ss_m40, ff_m40, ff_85, sf_27 and fs_27 (process and temperature in C, m for minus) |
 
@@ -97,7 +97,7 @@ tables = {corner: Table.open("nfet_g5v0d10v5", corner) for corner in ("tt_27", "
 least, corner = worst(tables, lambda table: table.source_fed(200, 1.0, 73.9e-6, 1.5, 1.275, fingers=16).gm, pick=min)
 ```
 
-`Table.at` also takes the derived quantities `density` (A/um), `gm_id` (1/V), `ft` (Hz), `gain` (gm / gds) and `n`. Note that `n` there is 1 / (UT gm/ID), the slope of the current in weak inversion, which is not the n = 1 + gmb / gm of the study below. The two agree only in deep weak inversion. `Table.noise` returns sid at the table's two frequencies for a point inside the noise subgrid. The `fingers` argument is checked and kept on the OperatingPoint, but it does not change the numbers, because the tables hold one finger width only.
+`Table.at` also takes the derived quantities `density` (A/um), `gm_id` (1/V), `ft` (Hz), `gain` (gm / gds) and `n`. Note that `n` there is 1 / (UT gm/ID), the slope of the current against VGS, which is not the n = 1 + gmb / gm of the study below. In this kit's model the two differ even in deep weak inversion. At L = 1 um, VDS = 1.8 V and VSB = 1.3 V at tt_27, below 10 pA/um, the table gives 1 / (UT gm/ID) = 1.92 and 1 + gmb / gm = 1.26 to 1.29 (table nfet_g5v0d10v5_tt_27 of the measured build, read at its own grid points). Take `n` for anything that converts a voltage into a current ratio, such as threshold mismatch in the feedthrough, and 1 + gmb / gm only where the body's transconductance enters, as in the degeneration. `Table.noise` returns sid at the table's two frequencies for a point inside the noise subgrid. The `fingers` argument is checked and kept on the OperatingPoint, but it does not change the numbers, because the tables hold one finger width only.
 
 L must be one of the table's lengths unless you set `interpolate_l=True`. A point outside the grid, a missing, truncated or garbled table, and a wrong device, corner or kit name each raise a `TableError` that names the cause.
 
@@ -122,7 +122,7 @@ The two corners are tt_27 (tt, 27 C, 3.3 V, typical resistors and capacitors) an
 
 To separate the error of the method from the error of the width bins, a lone 10 um finger of each device also runs in ngspice at the device's own current density, VDS and VSB, with the same voltage left free as in the own-bias look-up, and it is scaled by W / 10 um. The look-up's errors against this finger are the method's own, and the finger's error against the cell is the width-bin error. A lone finger of each device's own width at the cell's node voltages carries the cell finger's current within 0.002%, which shows that the lone fingers see the same models as the cell.
 
-Every number in this section comes from one run of `python3 tools/study_tables.py` in the project's root on 2026-12-22, on commit 1cf2867 ("README: tables step and document") with the study script and `Table.source_fed` of this change added, with ngspice-45, on tables identical to those of the measured build above. The script runs at most two ngspice processes at a time, takes about 11 s, writes its numbers to `build/study/study.json` and `build/study/study.md`, and draws the two figures in `doc/figures/`.
+Every number in this section comes from one run of `python3 tools/study_tables.py` in the project's root on 2026-12-22, on commit 80649aa ("Device tables: VSB in 0.1 V steps up to 1.6 V, where the quad device and the control diode sit") with none of the study's inputs changed, with ngspice-45, on tables identical to those of the measured build above. The script runs at most two ngspice processes at a time, takes about 14 s, writes its numbers to `build/study/study.json` and `build/study/study.md`, and draws the two figures in `doc/figures/`.
 
 ### Bias
 
@@ -130,14 +130,14 @@ Every number in this section comes from one run of `python3 tools/study_tables.p
 |---|---|---|---|---|---|---|---|
 | M1 | tt_27 | 73.91 | 1.0130 | 0.7882 | 0.4870 | VS = 0.4869 | 0.8411 |
 | M1 | ss_85 | 73.91 | 0.9895 | 0.7728 | 0.5105 | VS = 0.5105 | 0.8069 |
-| MD1 | tt_27 | 20.00 | 1.2110 | 1.2110 | 1.2479 | VGS = 1.2113 | 0.7991 |
-| MD1 | ss_85 | 20.00 | 1.1667 | 1.1667 | 1.2690 | VGS = 1.1670 | 0.7422 |
-| M3 | tt_27 | 73.91 | 1.1836 | 1.7649 | 1.2752 | VGS = 1.1838 | 0.7988 |
-| M3 | ss_85 | 73.91 | 1.1523 | 1.4200 | 1.2833 | VGS = 1.1524 | 0.7568 |
+| MD1 | tt_27 | 20.00 | 1.2110 | 1.2110 | 1.2479 | VGS = 1.2112 | 0.7991 |
+| MD1 | ss_85 | 20.00 | 1.1667 | 1.1667 | 1.2690 | VGS = 1.1668 | 0.7422 |
+| M3 | tt_27 | 73.91 | 1.1836 | 1.7649 | 1.2752 | VGS = 1.1837 | 0.7988 |
+| M3 | ss_85 | 73.91 | 1.1523 | 1.4200 | 1.2833 | VGS = 1.1523 | 0.7568 |
 | M7 | tt_27 | 73.91 | 1.0742 | 0.4870 | 0.0000 | VGS = 1.0728 | 1.0696 |
 | M7 | ss_85 | 73.91 | 1.0646 | 0.5105 | 0.0000 | VGS = 1.0622 | 1.0583 |
 
-ID, VGS, VDS and VSB are those of the ngspice run. The own-bias look-up puts M1's source within 0.11 mV of ngspice and the gates of MD1 and M3 within 0.4 mV. M7's gate lands 1.4 mV to 2.4 mV low because of its 6 um fingers (see the width bins below). The lone-device method puts the gates of MD1 and M3 about 0.4 V too low and that of M1 about 0.18 V too low, because it leaves out the body effect.
+ID, VGS, VDS and VSB are those of the ngspice run. The own-bias look-up puts M1's source within 0.11 mV of ngspice and the gates of MD1 and M3 within 0.23 mV. M7's gate lands 1.4 mV to 2.4 mV low because of its 6 um fingers (see the width bins below). The lone-device method puts the gates of MD1 and M3 about 0.4 V too low and that of M1 about 0.18 V too low, because it leaves out the body effect.
 
 ### Results at tt_27
 
@@ -149,18 +149,18 @@ ID, VGS, VDS and VSB are those of the ngspice run. The own-bias look-up puts M1'
 | M1 | n | 1.309 | 1.397 | +6.8 | 1.308 | -0.0 |
 | M1 | Cgg (fF) | 498.6 | 502.6 | +0.8 | 501.6 | +0.6 |
 | M1 | gds (uS) | 4.754 | 2.894 | -39.1 | 5.405 | +13.7 |
-| MD1 | gm (uS) | 393.3 | 352.8 | -10.3 | 387.5 | -1.5 |
-| MD1 | gmb (uS) | 102.4 | 155.7 | +52.1 | 100.9 | -1.4 |
-| MD1 | gm/ID (1/V) | 19.67 | 17.64 | -10.3 | 19.38 | -1.5 |
+| MD1 | gm (uS) | 393.3 | 352.8 | -10.3 | 390.2 | -0.8 |
+| MD1 | gmb (uS) | 102.4 | 155.7 | +52.1 | 101.6 | -0.8 |
+| MD1 | gm/ID (1/V) | 19.67 | 17.64 | -10.3 | 19.51 | -0.8 |
 | MD1 | n | 1.26 | 1.441 | +14.4 | 1.26 | +0.0 |
-| MD1 | Cgg (fF) | 3356 | 3484 | +3.8 | 3355 | -0.0 |
-| MD1 | gds (uS) | 0.2917 | 0.2055 | -29.5 | 0.2914 | -0.1 |
-| M3 | gm (uS) | 1498 | 1350 | -9.9 | 1475 | -1.5 |
-| M3 | gmb (uS) | 358 | 544.9 | +52.2 | 352.8 | -1.4 |
-| M3 | gm/ID (1/V) | 20.26 | 18.26 | -9.9 | 19.96 | -1.5 |
+| MD1 | Cgg (fF) | 3356 | 3484 | +3.8 | 3356 | -0.0 |
+| MD1 | gds (uS) | 0.2917 | 0.2055 | -29.5 | 0.2917 | +0.0 |
+| M3 | gm (uS) | 1498 | 1350 | -9.9 | 1489 | -0.6 |
+| M3 | gmb (uS) | 358 | 544.9 | +52.2 | 355.9 | -0.6 |
+| M3 | gm/ID (1/V) | 20.26 | 18.26 | -9.9 | 20.14 | -0.6 |
 | M3 | n | 1.239 | 1.404 | +13.3 | 1.239 | +0.0 |
 | M3 | Cgg (fF) | 1022 | 1049 | +2.6 | 1024 | +0.1 |
-| M3 | gds (uS) | 3.56 | 3.223 | -9.5 | 3.612 | +1.4 |
+| M3 | gds (uS) | 3.56 | 3.223 | -9.5 | 3.625 | +1.8 |
 | M7 | gm (uS) | 484 | 493.2 | +1.9 | 484.8 | +0.2 |
 | M7 | gmb (uS) | 198.6 | 202.2 | +1.8 | 198.8 | +0.1 |
 | M7 | gm/ID (1/V) | 6.549 | 6.672 | +1.9 | 6.559 | +0.2 |
@@ -178,18 +178,18 @@ ID, VGS, VDS and VSB are those of the ngspice run. The own-bias look-up puts M1'
 | M1 | n | 1.311 | 1.404 | +7.1 | 1.311 | -0.0 |
 | M1 | Cgg (fF) | 487.7 | 491.7 | +0.8 | 490.6 | +0.6 |
 | M1 | gds (uS) | 4.536 | 2.643 | -41.7 | 5.171 | +14.0 |
-| MD1 | gm (uS) | 331.4 | 297 | -10.4 | 327.2 | -1.2 |
-| MD1 | gmb (uS) | 87.3 | 133.3 | +52.6 | 86.25 | -1.2 |
-| MD1 | gm/ID (1/V) | 16.57 | 14.85 | -10.4 | 16.36 | -1.2 |
-| MD1 | n | 1.263 | 1.449 | +14.7 | 1.264 | +0.0 |
-| MD1 | Cgg (fF) | 3287 | 3410 | +3.7 | 3286 | -0.0 |
-| MD1 | gds (uS) | 0.279 | 0.1906 | -31.7 | 0.2797 | +0.3 |
-| M3 | gm (uS) | 1261 | 1134 | -10.0 | 1248 | -1.0 |
-| M3 | gmb (uS) | 307.3 | 466.9 | +52.0 | 304.3 | -1.0 |
-| M3 | gm/ID (1/V) | 17.06 | 15.35 | -10.0 | 16.88 | -1.0 |
+| MD1 | gm (uS) | 331.4 | 297 | -10.4 | 329.7 | -0.5 |
+| MD1 | gmb (uS) | 87.3 | 133.3 | +52.6 | 86.88 | -0.5 |
+| MD1 | gm/ID (1/V) | 16.57 | 14.85 | -10.4 | 16.49 | -0.5 |
+| MD1 | n | 1.263 | 1.449 | +14.7 | 1.263 | +0.0 |
+| MD1 | Cgg (fF) | 3287 | 3410 | +3.7 | 3287 | -0.0 |
+| MD1 | gds (uS) | 0.279 | 0.1906 | -31.7 | 0.2798 | +0.3 |
+| M3 | gm (uS) | 1261 | 1134 | -10.0 | 1258 | -0.3 |
+| M3 | gmb (uS) | 307.3 | 466.9 | +52.0 | 306.5 | -0.2 |
+| M3 | gm/ID (1/V) | 17.06 | 15.35 | -10.0 | 17.02 | -0.3 |
 | M3 | n | 1.244 | 1.412 | +13.5 | 1.244 | +0.0 |
 | M3 | Cgg (fF) | 1001 | 1023 | +2.2 | 1002 | +0.1 |
-| M3 | gds (uS) | 3.56 | 2.9 | -18.5 | 3.638 | +2.2 |
+| M3 | gds (uS) | 3.56 | 2.9 | -18.5 | 3.644 | +2.3 |
 | M7 | gm (uS) | 414.2 | 423.4 | +2.2 | 415.4 | +0.3 |
 | M7 | gmb (uS) | 171.6 | 175.3 | +2.1 | 172.1 | +0.3 |
 | M7 | gm/ID (1/V) | 5.604 | 5.728 | +2.2 | 5.621 | +0.3 |
@@ -209,18 +209,18 @@ The first two columns of each corner give the error of each look-up against the 
 | M1 | n | +6.8 | +0.0 | -0.0 | +7.1 | +0.0 | -0.0 |
 | M1 | Cgg | +0.2 | -0.0 | +0.6 | +0.2 | -0.0 | +0.6 |
 | M1 | gds | -46.4 | +0.2 | +13.5 | -48.7 | +0.3 | +13.7 |
-| MD1 | gm | -10.3 | -1.5 | -0.0 | -10.4 | -1.2 | -0.0 |
-| MD1 | gmb | +52.1 | -1.4 | -0.0 | +52.7 | -1.2 | -0.0 |
-| MD1 | gm/ID | -10.3 | -1.5 | -0.0 | -10.4 | -1.2 | -0.0 |
+| MD1 | gm | -10.3 | -0.8 | -0.0 | -10.4 | -0.5 | -0.0 |
+| MD1 | gmb | +52.1 | -0.8 | -0.0 | +52.7 | -0.5 | -0.0 |
+| MD1 | gm/ID | -10.3 | -0.8 | -0.0 | -10.4 | -0.5 | -0.0 |
 | MD1 | n | +14.4 | +0.0 | -0.0 | +14.7 | +0.0 | -0.0 |
 | MD1 | Cgg | +3.8 | -0.0 | +0.0 | +3.7 | -0.0 | +0.0 |
-| MD1 | gds | -29.5 | -0.1 | -0.0 | -31.7 | +0.3 | -0.0 |
-| M3 | gm | -9.8 | -1.5 | -0.0 | -10.0 | -1.0 | -0.0 |
-| M3 | gmb | +52.2 | -1.4 | -0.0 | +52.0 | -1.0 | -0.0 |
-| M3 | gm/ID | -9.8 | -1.5 | -0.0 | -10.0 | -1.0 | -0.0 |
+| MD1 | gds | -29.5 | +0.0 | -0.0 | -31.7 | +0.3 | -0.0 |
+| M3 | gm | -9.8 | -0.6 | -0.0 | -10.0 | -0.2 | -0.0 |
+| M3 | gmb | +52.2 | -0.6 | -0.0 | +52.0 | -0.2 | -0.0 |
+| M3 | gm/ID | -9.8 | -0.6 | -0.0 | -10.0 | -0.2 | -0.0 |
 | M3 | n | +13.3 | +0.0 | +0.0 | +13.5 | +0.0 | +0.0 |
-| M3 | Cgg | +2.5 | -0.0 | +0.1 | +2.0 | -0.0 | +0.1 |
-| M3 | gds | -11.2 | -0.5 | +1.9 | -20.4 | -0.1 | +2.3 |
+| M3 | Cgg | +2.5 | -0.0 | +0.1 | +2.0 | +0.0 | +0.1 |
+| M3 | gds | -11.2 | -0.1 | +1.9 | -20.4 | +0.0 | +2.3 |
 | M7 | gm | +1.7 | -0.1 | +0.2 | +1.9 | -0.1 | +0.4 |
 | M7 | gmb | +1.6 | -0.1 | +0.2 | +1.8 | -0.1 | +0.3 |
 | M7 | gm/ID | +1.7 | -0.1 | +0.2 | +1.9 | -0.1 | +0.4 |
@@ -232,7 +232,7 @@ At the cell's own node voltages, a 10 um finger carries more current per um than
 
 ### The look-up across the VSB steps
 
-The own-bias look-up misses gm and gm/ID of MD1 and M3 by 1.0% to 1.5%, with no width-bin error to explain it. Both sit at VSB near 1.25 V, where the grid's VSB step is 0.2 V. To show the cause, the script also runs a lone 10 um finger of M3 at tt at M3's own current density and VDS, over VSB from 0.8 V to 1.4 V, and compares its gm/ID with the look-up's.
+MD1 and M3 both sit at VSB near 1.25 V. On the earlier grid, whose VSB steps were 0.2 V above 1 V, the own-bias look-up missed their gm and gm/ID by 1.0% to 1.5% (the study run recorded with commit fdf4fb3). With 0.1 V steps up to 1.6 V it misses them by 0.3% to 0.8%, with no width-bin error. To show how the VSB step sets the error, the script also runs a lone 10 um finger of M3 at tt at M3's own current density and VDS, over VSB from 0.8 V to 1.4 V, and compares its gm/ID with the look-up's.
 
 | VSB (V) | gm/ID, ngspice (1/V) | gm/ID, look-up (1/V) | error (%) |
 |---|---|---|---|
@@ -241,16 +241,16 @@ The own-bias look-up misses gm and gm/ID of MD1 and M3 by 1.0% to 1.5%, with no 
 | 0.90 | 19.882 | 19.815 | -0.34 |
 | 0.95 | 19.938 | 19.840 | -0.49 |
 | 1.00 | 19.992 | 19.927 | -0.33 |
-| 1.05 | 20.045 | 19.820 | -1.12 |
-| 1.10 | 20.095 | 19.758 | -1.68 |
-| 1.15 | 20.144 | 19.893 | -1.25 |
+| 1.05 | 20.045 | 19.941 | -0.51 |
+| 1.10 | 20.095 | 20.030 | -0.32 |
+| 1.15 | 20.144 | 20.042 | -0.50 |
 | 1.20 | 20.191 | 20.124 | -0.33 |
-| 1.25 | 20.237 | 20.030 | -1.02 |
-| 1.30 | 20.281 | 19.960 | -1.58 |
-| 1.35 | 20.324 | 20.106 | -1.07 |
+| 1.25 | 20.237 | 20.143 | -0.46 |
+| 1.30 | 20.281 | 20.211 | -0.35 |
+| 1.35 | 20.324 | 20.245 | -0.39 |
 | 1.40 | 20.366 | 20.292 | -0.36 |
 
-On a grid point the look-up is within 0.36%, the error of the VDS and VGS steps. Midway across a 0.1 V step of VSB it is within 0.5%, and midway across a 0.2 V step it reaches 1.7%. The look-up interpolates log(gm) and log(ID) linearly at a fixed VGS, and at a fixed VGS the two VSB neighbours sit at different inversion levels, so gm/ID comes out low between them. If you need the quad and the diodes to better than 1.7%, a grid with 0.1 V steps of VSB up to about 1.6 V would bring them to the accuracy of M1.
+On a grid point the look-up is within 0.36%, the error of the VDS and VGS steps, and midway across a 0.1 V step of VSB it is within 0.51%. The look-up interpolates log(gm) and log(ID) linearly at a fixed VGS, and at a fixed VGS the two VSB neighbours sit at different inversion levels, so gm/ID comes out low between them and the error grows with the step. On the earlier grid the same scan reached 1.68% midway across a 0.2 V step, at VSB = 1.1 V (the study run recorded with commit fdf4fb3). Above 1.6 V the steps are still 0.2 V, so expect errors near that size for a device whose source sits higher than 1.6 V.
 
 ### Corners
 
@@ -276,6 +276,6 @@ The figure plots gm/ID of the control diode MD1 (L = 3.75 um, VDS = VGS, source 
 - The same method places the gates of the quad device and the diode about 0.4 V too low and the input device's about 0.18 V too low, because the body effect at VSB of 0.49 V to 1.28 V is left out. A headroom budget built on it is wrong by that much.
 - Its Cgg is 0.8% to 3.8% high for the devices with a raised source, and 4.1% low for the tail, whose VDS of about 0.5 V is far below 1.65 V. Its gds is 9.5% to 91% low, because every device runs at a VDS well away from 1.65 V.
 - Only the VDS of the tail differs, because its source is on vss, and the lone-device method gets its gm within 2.2%.
-- The own-bias look-up gets gm, gmb and gm/ID within 1.5% of ngspice, n within 0.02%, and Cgg within 0.6%, at both corners. Its largest remaining error is gds, 13.7% to 14.0% high for the input device, and nearly all of that is the width bin of the 12.5 um fingers.
+- The own-bias look-up gets gm, gmb and gm/ID within 1.0% of ngspice, n within 0.02%, and Cgg within 0.6%, at both corners. For the quad device and the diode, gm is 0.3% to 0.8% low, where the earlier grid with 0.2 V steps of VSB above 1 V gave 1.0% to 1.5%. The look-up's largest remaining error is gds, 13.7% to 14.0% high for the input device, and nearly all of that is the width bin of the 12.5 um fingers.
 - The width bins move gm, gmb and gm/ID by less than 0.5% and Cgg by 0.6% or less for the cell's 12.5 um, 10.5 um and 6 um fingers. They move gds by 13.5% to 13.7% (12.5 um fingers), 4.0% to 4.7% (6 um) and 1.9% to 2.3% (10.5 um). Take gds of a device whose fingers are not 10 um wide from an ngspice run, not from the tables.
-- The slope factor n = 1 + gmb / gm is 1.24 for the quad device at tt, while 1 / (UT gm/ID), the quantity that `Table.at("n")` returns, is 1.908 for the same device in the same run (UT = 25.86 mV), because 0.18 uA per square is not deep weak inversion. Use gm/ID itself wherever the current's slope matters, as in the feedthrough and the law error.
+- The slope factor n = 1 + gmb / gm is 1.24 for the quad device at tt, while 1 / (UT gm/ID), the quantity that `Table.at("n")` returns, is 1.908 for the same device in the same run (UT = 25.86 mV). The gap is not an effect of the inversion level, because the tables keep the two as far apart in deep weak inversion (see "Looking a device up"). A hand feedthrough divides the threshold mismatch by 4 n UT, and the first cut's n = 1.45 is 0.76 of 1.908. This is consistent with its hand feedthrough lying about 28% above the Monte Carlo figure ("First cut of the Gilbert synapse", section "Known misses"). Use gm/ID itself wherever the current's slope matters, as in the feedthrough and the law error.
