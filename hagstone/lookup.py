@@ -320,21 +320,8 @@ class Table:
             current = float(self.at("id", w, l, vg - vs, vd - vs, vs, fingers, interpolate_l))
             return math.log(max(current, 1e-300)) - target
 
-        # Bracket the source voltage inside the grid
-        vgs, vds, vsb = self.axes["vgs"], self.axes["vds"], self.axes["vsb"]
-        lows = [(vsb[0], "VSB"), (vg - vgs[-1], "VGS"), (vd - vds[-1], "VDS")]
-        highs = [(vsb[-1], "VSB"), (vg - vgs[0], "VGS"), (vd - vds[0], "VDS")]
-        low, low_limit = max(lows, key=lambda item: item[0])
-        high, high_limit = min(highs, key=lambda item: item[0])
         where = f"ID = {id:.4g} A, VG = {vg:g} V, VD = {vd:g} V in {self.path.name}"
-        if low > high + EDGE:
-            raise TableError(f"no source voltage keeps the device inside the grid at {where}")
-        high = max(low, high)
-        if mismatch(low) < 0:
-            raise TableError(f"the source voltage lies below {low:.4g} V, where {low_limit} leaves the grid, at {where}")
-        if mismatch(high) > 0:
-            raise TableError(f"the source voltage lies above {high:.4g} V, where {high_limit} leaves the grid, at {where}")
-        vs = low if low == high else brentq(mismatch, low, high, xtol=VOLTAGE_TOLERANCE)
+        vs = self.solve_source(mismatch, vg, vd, [], where)
         return self.operating_point(w, l, vg - vs, vd - vs, vs, fingers, interpolate_l)
 
     def degenerated(self, w, l, vg, vd, rs, vsource=0.0, fingers=1, interpolate_l=False):
@@ -354,13 +341,17 @@ class Table:
         def mismatch(vs):
             return float(self.at("id", w, l, vg - vs, vd - vs, vs, fingers, interpolate_l)) - (vs - vsource) / rs
 
-        # Bracket the source voltage inside the grid
+        where = f"VG = {vg:g} V, VD = {vd:g} V, RS = {rs:g} ohm to {vsource:g} V in {self.path.name}"
+        vs = self.solve_source(mismatch, vg, vd, [(vsource, "the source node")], where)
+        return self.operating_point(w, l, vg - vs, vd - vs, vs, fingers, interpolate_l, rs=rs)
+
+    def solve_source(self, mismatch, vg, vd, lows, where):
+        """The source voltage where mismatch(vs) crosses zero, bracketed inside the grid and above every bound in lows."""
         vgs, vds, vsb = self.axes["vgs"], self.axes["vds"], self.axes["vsb"]
-        lows = [(vsource, "the source node"), (vsb[0], "VSB"), (vg - vgs[-1], "VGS"), (vd - vds[-1], "VDS")]
+        lows = lows + [(vsb[0], "VSB"), (vg - vgs[-1], "VGS"), (vd - vds[-1], "VDS")]
         highs = [(vsb[-1], "VSB"), (vg - vgs[0], "VGS"), (vd - vds[0], "VDS")]
         low, low_limit = max(lows, key=lambda item: item[0])
         high, high_limit = min(highs, key=lambda item: item[0])
-        where = f"VG = {vg:g} V, VD = {vd:g} V, RS = {rs:g} ohm to {vsource:g} V in {self.path.name}"
         if low > high + EDGE:
             raise TableError(f"no source voltage keeps the device inside the grid at {where}")
         high = max(low, high)
@@ -368,8 +359,7 @@ class Table:
             raise TableError(f"the source voltage lies below {low:.4g} V, where {low_limit} leaves the grid, at {where}")
         if mismatch(high) > 0:
             raise TableError(f"the source voltage lies above {high:.4g} V, where {high_limit} leaves the grid, at {where}")
-        vs = low if low == high else brentq(mismatch, low, high, xtol=VOLTAGE_TOLERANCE)
-        return self.operating_point(w, l, vg - vs, vd - vs, vs, fingers, interpolate_l, rs=rs)
+        return low if low == high else brentq(mismatch, low, high, xtol=VOLTAGE_TOLERANCE)
 
     # Grid
 

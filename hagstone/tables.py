@@ -7,7 +7,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import time
 import zipfile
@@ -15,6 +14,8 @@ import zlib
 from dataclasses import dataclass
 
 import numpy as np
+
+from . import ngspice
 
 FORMAT = 1
 KIT = "sky130A"
@@ -160,12 +161,10 @@ def split_name(name):
 def library(kit=KIT):
     if kit != KIT:
         raise TableError(f"unknown kit {kit!r}, the tables are built for {KIT} only")
-    if "PDK_ROOT" not in os.environ:
-        raise TableError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = pathlib.Path(os.environ["PDK_ROOT"], kit, "libs.tech", "combined", "sky130.lib.spice")
-    if not path.is_file():
-        raise TableError(f"no kit models at {path}")
-    return path
+    try:
+        return ngspice.library(kit)
+    except ngspice.SpiceError as error:
+        raise TableError(str(error)) from error
 
 
 def instance(device, index):
@@ -524,23 +523,18 @@ def build(device, corner, out=TABLES, runs=RUNS, grid=GRID, kit=KIT):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(text)
 
     points, noise_points = grid.points(), grid.noise_points()
     say(f"{name} started, {points} points ({len(grid.lengths)} L x {len(grid.vsb)} VSB x "
         f"{len(grid.axes()['vds'])} VDS x {len(grid.axes()['vgs'])} VGS), {noise_points} noise points")
     start = time.time()
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError as error:
-        raise TableError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise TableError(f"{name}: ngspice ran past {TIMEOUT} s") from error
-    log = done.stdout + done.stderr
-    (folder / LOG).write_text(log)
-    if done.returncode:
-        raise TableError(f"{name}: ngspice exited with {done.returncode}: {log[-1500:]}")
+        done = ngspice.run(folder, text, log=LOG, timeout=TIMEOUT)
+    except ngspice.SpiceError as error:
+        raise TableError(f"{name}: {error}") from error
+    log = done.log
+    if done.code:
+        raise TableError(f"{name}: ngspice exited with {done.code}: {log[-1500:]}")
     try:
         check_log(log)
         version = ngspice_version(log)

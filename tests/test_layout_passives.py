@@ -4,7 +4,6 @@ import klayout.db as db
 import pytest
 
 from hagstone.layout import passives
-from hagstone.layout.tech import LAYERS
 from tests.geometry import new_layout, on_grid, region
 
 

@@ -2,20 +2,17 @@
 
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from hagstone import lookup
+from hagstone import lookup, ngspice
 from hagstone.lookup import Table, TableError
 
 CUT = pathlib.Path(__file__).parent / "cases" / "tables" / "nfet_g5v0d10v5_tt_27.npz"
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 SPICE_QUANTITIES = ("id", "gm", "gmbs", "gds", "cgg", "cgso", "cgdo", "cgbo")
 
@@ -357,11 +354,9 @@ def operating_points(folder, circuits):
     otherwise a resistor rs from the source to ground. Gate capacitance is formed as the
     tables form it, and also measured by an ac run where the source is held.
     """
-    if not LIBRARY.exists():
-        raise FileNotFoundError(f"no kit models at {LIBRARY}")
+    library = ngspice.library()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    lines = ["* look-up against ngspice", f".lib {LIBRARY} tt", ".temp 27"]
+    lines = ["* look-up against ngspice", f".lib {library} tt", ".temp 27"]
     names = []
     for index, (w, l, fingers, vg, vd, vs, rs) in enumerate(circuits):
         lines.append(f"xm{index} d{index} g{index} s{index} 0 {MODEL} w={w} l={l} nf={fingers}")
@@ -373,10 +368,9 @@ def operating_points(folder, circuits):
     gates = [f"imag(i(vg{index}))/(2*pi*1e6)" for index, circuit in enumerate(circuits) if not circuit[-1]]
     lines += [".control", "op", *(f"print {name}" for name in prints), "ac lin 1 1e6 1e6",
               *(f"print {name}" for name in gates), ".endc", ".end"]
-    (folder / "op.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    done = ngspice.run(folder, "\n".join(lines) + "\n", deck="op.sp", timeout=300)
+    if done.code:
+        raise RuntimeError(f"ngspice failed: {done.log[-2000:]}")
     printed = dict(re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)$", done.stdout))
     missing = [name for name in prints + gates if name not in printed]
     if missing:

@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from hagstone import noise
+from hagstone import ngspice, noise
 
 CASES = pathlib.Path(__file__).parent / "cases" / "noise"
 KT_27 = 1.380649e-23 * 300.15
@@ -241,7 +241,7 @@ def run_deck(folder, cell):
     assert pdk, "PDK_ROOT is not set"
     assert shutil.which("ngspice"), "ngspice is not on the path"
     folder.mkdir()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
     title, rest = (CASES / "pair.sp").read_text().split("\n", 1)
     header = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
               f".include {CASES / cell}"]

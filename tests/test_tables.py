@@ -5,12 +5,11 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
-from hagstone import tables
+from hagstone import ngspice, tables
 from hagstone.tables import Grid, Plot, Sweep, TableError
 
 CUT = pathlib.Path(__file__).parent / "cases" / "tables" / "nfet_g5v0d10v5_tt_27.npz"
@@ -381,7 +380,6 @@ def direct_points(folder, device, points):
     models = pathlib.Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     if not models.is_file():
         raise FileNotFoundError(f"no kit models at {models}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     model = f"sky130_fd_pr__{device}"
     sign = 1 if device.startswith("nfet") else -1
     lines = ["* table points against operating points", f".lib {models} tt", ".temp 27"]
@@ -401,11 +399,10 @@ def direct_points(folder, device, points):
         control += [f"noise v(out{index}) vg{index} lin 2 1e3 1e7", "setplot noise1",
                     f"let low_{index} = onoise_spectrum[0]^2", f"let high_{index} = onoise_spectrum[1]^2",
                     f"print low_{index} high_{index}", "destroy all"]
-    (folder / "points.sp").write_text("\n".join(lines + [".control"] + control + [".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "points.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    tables.check_log(done.stdout + done.stderr)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    done = ngspice.run(folder, "\n".join(lines + [".control"] + control + [".endc", ".end", ""]), deck="points.sp", timeout=300)
+    tables.check_log(done.log)
+    if done.code:
+        raise RuntimeError(f"ngspice failed: {done.log[-2000:]}")
     printed = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", done.stdout)}
     results = []
     for index in range(len(points)):

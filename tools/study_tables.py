@@ -24,7 +24,7 @@ from matplotlib import pyplot  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hagstone import lookup, tables  # noqa: E402
+from hagstone import lookup, ngspice, tables  # noqa: E402
 from hagstone.lookup import Table, TableError  # noqa: E402
 
 DESIGN = ROOT / "design" / "gilbert.json"
@@ -39,7 +39,6 @@ INPUTS = ("design/gilbert.json", "cells/gilbert.spice", "benches/op.sp", "benche
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
 PREFIX = "sky130_fd_pr__"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 READ = ("id", "gm", "gmbs", "gds", "cgg", "cgso", "cgdo", "cgbo")
 COMPARED = ("gm", "gmb", "gm_id", "n", "cgg", "gds")
 LABELS = {"gm": "gm (uS)", "gmb": "gmb (uS)", "gm_id": "gm/ID (1/V)", "n": "n", "cgg": "Cgg (fF)", "gds": "gds (uS)"}
@@ -221,20 +220,13 @@ def header(corner, pdk_root=None):
 
 def run_spice(folder, text):
     """Run one ngspice deck in its own folder and return its log, failing on any trouble it reports."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError as error:
-        raise StudyError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise StudyError(f"ngspice ran past {TIMEOUT} s in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode:
-        raise StudyError(f"ngspice exited with {done.returncode} in {folder}: {log[-1500:]}")
+        done = ngspice.run(folder, text, timeout=TIMEOUT)
+    except ngspice.SpiceError as error:
+        raise StudyError(str(error)) from error
+    log = done.log
+    if done.code:
+        raise StudyError(f"ngspice exited with {done.code} in {folder}: {log[-1500:]}")
     try:
         tables.check_log(log)
     except tables.TableError as error:
