@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hagstone.layout import passives
 from hagstone.post import NUMBER, BenchError
 
 BOLTZMANN = 1.380649e-23
@@ -153,19 +154,17 @@ def resistance(segment, res, temp):
     """Body and head resistance from the kit's equations at a resistor corner and temperature in C."""
     if res not in SHEET_OHMS:
         raise BenchError(f"unknown resistor corner {res!r}")
-    sheet = SHEET_OHMS[res]
-    effective_width = segment.width - 0.056 - 0.0672 * max(0.69 - segment.width, 0.0)
-    effective_length = segment.length - 0.0592
-    if effective_width <= 0 or effective_length <= 0:
-        raise BenchError(f"{segment.name} has no body at w={segment.width} l={segment.length}")
+    try:
+        body, heads = passives.xhigh_po_parts(segment.width, segment.length, SHEET_OHMS[res], HEAD_FACTOR[res])
+    except ValueError as error:
+        raise BenchError(f"{segment.name}: {error}") from error
 
-    body = sheet * effective_length / effective_width
+    # ngspice applies the heads' temperature coefficient but not the body's
     delta = temp - TNOM
-    body_tc1 = -1.47e-3 - 5e-7 * sheet
+    body_tc1 = -1.47e-3 - 5e-7 * SHEET_OHMS[res]
     body_physical = body * (1 + body_tc1 * delta + BODY_TC2 * delta ** 2)
-    head = 188.2 / (effective_width + 1.41) * HEAD_FACTOR[res]
-    head *= 1 + HEAD_TC[0] * delta + HEAD_TC[1] * delta ** 2
-    return Resistance(body, body_physical, 2 * head)
+    heads *= 1 + HEAD_TC[0] * delta + HEAD_TC[1] * delta ** 2
+    return Resistance(body, body_physical, heads)
 
 
 def body_current_psd(value, total, temp):

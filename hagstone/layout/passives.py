@@ -92,10 +92,21 @@ def _effective_width(width):
     return weff - XHIGH_PO_CROWDING * max(XHIGH_PO_CROWDING_WIDTH - width, 0.0)
 
 
-def _heads(width):
+def _heads(width, head_factor=XHIGH_PO_HEAD_FACTOR):
     conductive = _effective_width(width)
-    return 2 * XHIGH_PO_HEAD * XHIGH_PO_HEAD_FACTOR / (
-        conductive + XHIGH_PO_HEAD_WIDTH)
+    return 2 * XHIGH_PO_HEAD * head_factor / (conductive + XHIGH_PO_HEAD_WIDTH)
+
+
+def xhigh_po_parts(width, length, sheet=XHIGH_PO_SHEET, head_factor=XHIGH_PO_HEAD_FACTOR):
+    """Body and both heads of one segment, in ohm, at tnom and zero bias, for any drawn width and length.
+
+    The kit's resistor corners move the sheet resistance and the head factor together.
+    """
+    body_width = _effective_width(width)
+    body_length = length - XHIGH_PO_LENGTH_LOSS
+    if body_width <= 0 or body_length <= 0:
+        raise ValueError(f"res_xhigh_po of w={width} l={length} um has no body")
+    return sheet * body_length / body_width, _heads(width, head_factor)
 
 
 def _body_length(length):
@@ -109,10 +120,8 @@ def _body_length(length):
 
 def xhigh_po_resistance(width, length):
     """Resistance in ohm of one segment at the typical corner and zero bias."""
-    width = _standard_width(width)
-    length = _body_length(length)
-    body = XHIGH_PO_SHEET * (length - XHIGH_PO_LENGTH_LOSS) / _effective_width(width)
-    return body + _heads(width)
+    body, heads = xhigh_po_parts(_standard_width(width), _body_length(length))
+    return body + heads
 
 
 def xhigh_po_length(resistance, width):
