@@ -3,15 +3,15 @@
 import json
 import math
 import pathlib
-import pickle
-import zipfile
-import zlib
 from collections.abc import Mapping
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
+
+from . import tables
+from .tables import TableError
 
 FORMAT = 1
 KIT = "sky130A"
@@ -28,7 +28,6 @@ DERIVED = ("density", "gm_id", "n", "ft", "gain")
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 TEXTS = ("device", "kit", "corner", "process", "ngspice", "units", "notes")
 NUMBERS = ("width", "temp", "format")
-REQUIRED = AXES + QUANTITIES + NOISE_AXES + ("noise_frequencies", "sid") + TEXTS + NUMBERS
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -39,10 +38,6 @@ ZERO_CELSIUS = 273.15
 EDGE = 1e-9
 LENGTH_MATCH = 1e-6
 VOLTAGE_TOLERANCE = 1e-10
-
-
-class TableError(Exception):
-    """A table that is missing, unreadable or inconsistent, or a point it does not cover."""
 
 
 def device_name(device):
@@ -222,17 +217,13 @@ class Table:
         path = pathlib.Path(path)
         if not path.is_file():
             raise TableError(f"no table {path} (make tables builds it)")
-        try:
-            with np.load(path, allow_pickle=False) as archive:
-                missing = [name for name in REQUIRED if name not in archive.files]
-                if missing:
-                    raise TableError(f"{path} lacks {', '.join(missing)}")
-                raw = {name: archive[name] for name in REQUIRED}
-        except TableError:
-            raise
-        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error, pickle.UnpicklingError) as error:
-            raise TableError(f"cannot read table {path}: {error}") from error
-        return cls(path, check(path, raw))
+        content = tables.read_table(path)
+        arrays = {name: str(content[name]) for name in TEXTS}
+        arrays |= {name: np.asarray(content[name]).item() for name in NUMBERS}
+        arrays |= {name: np.asarray(content[name], dtype=float) for name in AXES + NOISE_AXES + ("noise_frequencies",)}
+        arrays |= {name: np.asarray(content[name], dtype=float) for name in QUANTITIES + ("sid",)}
+        arrays["units"] = json.loads(arrays["units"])
+        return cls(path, arrays)
 
     # Look-up
 
@@ -434,85 +425,6 @@ def finite_scalar(value, what):
 
 
 # Format checks
-
-def check(path, raw):
-    """The arrays of a table file as Python values, after checking them against format 1."""
-    arrays = {}
-
-    # Read texts and numbers
-    for name in TEXTS:
-        value = raw[name]
-        if value.ndim != 0 or value.dtype.kind != "U":
-            raise TableError(f"{path}: {name} must be a string, not {value.dtype} of shape {value.shape}")
-        arrays[name] = str(value)
-    for name in NUMBERS:
-        value = raw[name]
-        if value.ndim != 0 or value.dtype.kind not in "iuf" or not np.isfinite(value):
-            raise TableError(f"{path}: {name} must be a finite number, not {value!r}")
-        arrays[name] = value.item()
-
-    # Check the identity
-    if arrays["format"] != FORMAT or raw["format"].dtype.kind not in "iu":
-        raise TableError(f"{path}: format {arrays['format']!r}, this look-up reads format {FORMAT}")
-    if arrays["kit"] != KIT:
-        raise TableError(f"{path}: kit {arrays['kit']!r}, the look-up serves {KIT}")
-    if not arrays["device"].startswith(PREFIX) or arrays["device"].removeprefix(PREFIX) not in DEVICES:
-        raise TableError(f"{path}: unknown device {arrays['device']!r}")
-    corner = arrays["corner"]
-    if corner not in CORNERS:
-        raise TableError(f"{path}: unknown corner {corner!r}")
-    if arrays["process"] != corner.split("_")[0] or arrays["temp"] != corner_temperature(corner):
-        raise TableError(f"{path}: process {arrays['process']!r} at {arrays['temp']} C does not match corner {corner}")
-    if arrays["width"] <= 0:
-        raise TableError(f"{path}: width must be positive, not {arrays['width']}")
-
-    # Check the axes and the noise subgrid
-    for name in AXES + NOISE_AXES + ("noise_frequencies",):
-        arrays[name] = axis_values(path, name, raw[name])
-    if arrays["l"][0] <= 0:
-        raise TableError(f"{path}: lengths must be positive")
-    for axis in AXES:
-        main, subset = arrays[axis], arrays[f"noise_{axis}"]
-        if not all(np.any(np.abs(main - value) <= LENGTH_MATCH) for value in subset):
-            raise TableError(f"{path}: noise_{axis} is not a subset of {axis}")
-    frequencies = arrays["noise_frequencies"]
-    if frequencies.shape != (2,) or frequencies[0] <= 0:
-        raise TableError(f"{path}: noise_frequencies must be two positive frequencies, not {frequencies}")
-
-    # Check every quantity against the grid
-    shape = tuple(len(arrays[axis]) for axis in AXES)
-    noise_shape = tuple(len(arrays[f"noise_{axis}"]) for axis in AXES) + (2,)
-    for name, wanted in [(name, shape) for name in QUANTITIES] + [("sid", noise_shape)]:
-        value = raw[name]
-        if value.shape != wanted or value.dtype.kind != "f":
-            raise TableError(f"{path}: {name} has shape {value.shape} and type {value.dtype}, "
-                             f"the grid needs float of shape {wanted}")
-        if not np.all(np.isfinite(value)):
-            raise TableError(f"{path}: {name} holds values that are not finite")
-        arrays[name] = value.astype(float)
-
-    # Parse the units
-    try:
-        units = json.loads(arrays["units"])
-    except json.JSONDecodeError as error:
-        raise TableError(f"{path}: units is not JSON: {error}") from error
-    if not isinstance(units, dict):
-        raise TableError(f"{path}: units must map array names to units")
-    lacking = [name for name in AXES + NOISE_AXES + QUANTITIES + ("noise_frequencies", "sid") if name not in units]
-    if lacking:
-        raise TableError(f"{path}: units lacks {', '.join(lacking)}")
-    arrays["units"] = units
-    return arrays
-
-
-def axis_values(path, name, value):
-    if value.ndim != 1 or not len(value) or value.dtype.kind not in "iuf":
-        raise TableError(f"{path}: {name} must be a non-empty list of numbers, not shape {value.shape} of {value.dtype}")
-    value = value.astype(float)
-    if not np.all(np.isfinite(value)) or np.any(np.diff(value) <= 0):
-        raise TableError(f"{path}: {name} must be finite and strictly increasing")
-    return value
-
 
 # Corners
 

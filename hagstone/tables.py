@@ -5,6 +5,7 @@ import json
 import math
 import os
 import pathlib
+import pickle
 import re
 import shutil
 import sys
@@ -429,7 +430,7 @@ def check_table(content):
         if value.ndim != 0 or value.dtype.kind not in "iuf" or not np.isfinite(value):
             raise TableError(f"{name} must be a finite number, not {content[name]!r}")
     if np.asarray(content["format"]).dtype.kind not in "iu" or int(content["format"]) != FORMAT:
-        raise TableError(f"format must be the integer {FORMAT}, not {content['format']!r}")
+        raise TableError(f"format must be the integer {FORMAT}, not {np.asarray(content['format']).tolist()!r}")
     if str(content["kit"]) != KIT:
         raise TableError(f"unknown kit {str(content['kit'])!r}, the tables are built for {KIT} only")
     device = str(content["device"])
@@ -456,6 +457,8 @@ def check_table(content):
             raise TableError(f"axis {name} must be a non-empty float vector, not {axis.dtype} of shape {axis.shape}")
         if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
             raise TableError(f"axis {name} must be finite and strictly increasing: {axis}")
+    if np.asarray(content["l"])[0] <= 0:
+        raise TableError("lengths must be positive")
     for axis in AXES:
         main, subset = np.asarray(content[axis]), np.asarray(content[f"noise_{axis}"])
         if not all(np.any(np.abs(main - value) <= 1e-9) for value in subset):
@@ -497,7 +500,7 @@ def read_table(path):
     try:
         with np.load(path, allow_pickle=False) as archive:
             content = {name: archive[name] for name in archive.files}
-    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error, pickle.UnpicklingError) as error:
         raise TableError(f"can't read table {path}: {error}") from error
     try:
         check_table(content)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from hagstone import lookup, ngspice
+from hagstone import lookup, ngspice, tables
 from hagstone.lookup import Table, TableError
 
 CUT = pathlib.Path(__file__).parent / "cases" / "tables" / "nfet_g5v0d10v5_tt_27.npz"
@@ -59,8 +59,9 @@ def write_table(path, grid=GRID, corner="tt_27", step=1e-6, **model):
         "cdb": np.full(l.shape, 1e-15 * WIDTH), "csb": np.full(l.shape, 2e-15 * WIDTH), "vth": vth,
     }
 
-    # Keep noise on every other point
+    # Keep noise on every other point, away from VDS = 0, where the drain current and its noise vanish
     noise = {axis: grid[axis][::2] for axis in lookup.AXES}
+    noise["vds"] = grid["vds"][1::2]
     frequencies = np.array([1e3, 1e7])
     picked = np.ix_(*(np.isin(grid[axis], noise[axis]) for axis in lookup.AXES))
     thermal = 4 * lookup.BOLTZMANN * 300.15 * (2 / 3) * gm[picked]
@@ -72,7 +73,7 @@ def write_table(path, grid=GRID, corner="tt_27", step=1e-6, **model):
     arrays.update({
         "noise_frequencies": frequencies, "sid": sid, "width": WIDTH, "device": MODEL, "kit": "sky130A",
         "corner": corner, "process": process, "temp": float(temp.replace("m", "-")), "ngspice": "synthetic",
-        "units": json.dumps({name: "-" for name in lookup.REQUIRED}), "notes": "EKV formula", "format": 1,
+        "units": json.dumps({name: "-" for name in tables.UNITS}), "notes": "EKV formula", "format": 1,
     })
     np.savez_compressed(path, **arrays)
     return path
@@ -226,12 +227,12 @@ def test_missing_truncated_and_garbled_files(folder, table):
     wrong["vds"] = wrong["vds"][::-1]
     cases = [
         (folder / "absent.npz", "no table"),
-        (truncated, "cannot read table"),
-        (garbled, "cannot read table"),
+        (truncated, "can't read table"),
+        (garbled, "can't read table"),
         (rewrite(source, folder / "shape.npz", gm=np.zeros((3, 9, 37, 180))), "gm has shape"),
         (rewrite(source, folder / "dropped.npz", gmb=None), "lacks gmb"),
         (rewrite(source, folder / "order.npz", vds=wrong["vds"]), "vds must be finite and strictly increasing"),
-        (rewrite(source, folder / "format.npz", format=2), "format 2"),
+        (rewrite(source, folder / "format.npz", format=2), "format must be the integer 1, not 2"),
         (rewrite(source, folder / "kit.npz", kit="nokit"), "kit 'nokit'"),
         (rewrite(source, folder / "device.npz", device="sky130_fd_pr__nfet_01v8"), "unknown device"),
         (rewrite(source, folder / "corner.npz", corner="ss_m40"), "does not match corner"),
