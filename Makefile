@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP = build/.installed
 
-.PHONY: all install tables design netlist layout test check clean
+.PHONY: all install tables design netlist layout test predict extracted check clean
 
 all: install tables design netlist layout
 
@@ -19,16 +19,18 @@ $(STAMP): requirements.txt
 
 # One ngspice run per device and corner, so make -j runs them side by side
 TABLE_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
-TABLE_CORNERS = tt_27 ss_85 ss_m40 ff_m40 ff_85 sf_27 fs_27
+TABLE_CORNERS := $(shell $(PYTHON) -m hagstone.corners tables)
 TABLE_FILES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).npz))
 
 tables: $(TABLE_FILES)
+	$(if $(TABLE_CORNERS),,$(error no table corners from $(PYTHON) -m hagstone.corners tables))
 	$(PYTHON) -m hagstone.tables total $(TABLE_FILES)
 
 build/tables/%.npz: hagstone/tables.py | $(STAMP)
 	$(PYTHON) -m hagstone.tables run $*
 
-design: $(STAMP)
+# The model reads the tables of every corner and crossing
+design: $(STAMP) $(TABLE_FILES)
 	$(PYTHON) -m hagstone design
 
 netlist: $(STAMP)
@@ -40,8 +42,18 @@ layout: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+predict: $(STAMP)
+	$(PYTHON) -m hagstone.predict run
+
+extracted: $(STAMP)
+	$(PYTHON) -m hagstone.predict extracted
+
+# The extracted step runs after a failed sign-off too, and check fails if either fails.
 check: test
-	$(SIGNOFF) run signoff/gilbert.toml
+	@status=0; \
+	$(SIGNOFF) run signoff/gilbert.toml || status=$$?; \
+	$(PYTHON) -m hagstone.predict extracted || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -12,12 +12,24 @@ iref vdd iref {iref}
 xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
 cp outp 0 1p
 cn outn 0 1p
-.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
 
 .control
+op
+* print the operating point of every node that bias.spice sets
+foreach net xa xb sa sb cs
+  let node = v(xdut.$net)
+  echo "node_$net = $&node"
+end
+foreach net ctl1 ctl2 iref outp outn
+  let node = v($net)
+  echo "node_$net = $&node"
+end
+
 ac dec 100 1k 1g
 let gain_db = db(v(outp)-v(outn))
 meas ac gain_max_db find gain_db at=1e3
+let share = mag(v(xdut.sa)-v(xdut.sb))/mag(v(inp)-v(inn))
+meas ac degeneration_share find share at=1e3
 let edge = gain_max_db - 3
 meas ac bandwidth when gain_db=edge fall=1
 let bandwidth_mhz = bandwidth/1e6

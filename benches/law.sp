@@ -13,13 +13,22 @@ iref vdd iref {iref}
 xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
 cp outp 0 1p
 cn outn 0 1p
-.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
 
 .control
 foreach step 0 1 2 3 4 5 6 7 8 9 10
   let fraction = $step/10
   alterparam split = $&fraction
   reset
+  op
+  * print the operating point of every node that bias.spice sets
+  foreach net xa xb sa sb cs
+    let node = v(xdut.$net)
+    echo "node_$net = $&node"
+  end
+  foreach net ctl1 ctl2 iref outp outn
+    let node = v($net)
+    echo "node_$net = $&node"
+  end
   ac lin 1 1e3 1e3
   let gain = real(v(outp)-v(outn))
   echo "gain_split_$step = $&gain"

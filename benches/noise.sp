@@ -12,7 +12,6 @@ iref vdd iref {iref}
 xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
 cp outp 0 1p
 cn outn 0 1p
-.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
 
 * test currents across each res_xhigh_po segment, off except in its own ac run
 izrl1_1 vdd xdut.rl1_1 dc 0 ac 0
@@ -25,6 +24,17 @@ izrd_2 xdut.rd_1 xdut.sb dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+op
+* print the operating point of every node that bias.spice sets
+foreach net xa xb sa sb cs
+  let node = v(xdut.$net)
+  echo "node_$net = $&node"
+end
+foreach net ctl1 ctl2 iref outp outn
+  let node = v($net)
+  echo "node_$net = $&node"
+end
 
 * run the noise analysis
 noise v(outp,outn) vin dec 100 1k 1meg

@@ -10,11 +10,19 @@ iref vdd iref {iref}
 xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
 cp outp 0 1p
 cn outn 0 1p
-.nodeset v(outp)={vdd-0.3} v(outn)={vdd-0.3}
 
 .control
 op
 let supply_current_ua = -i(vdd)*1e6
 echo "supply_current_ua = $&supply_current_ua"
+* print the operating point of every node that bias.spice sets
+foreach net xa xb sa sb cs
+  let node = v(xdut.$net)
+  echo "node_$net = $&node"
+end
+foreach net ctl1 ctl2 iref outp outn
+  let node = v($net)
+  echo "node_$net = $&node"
+end
 .endc
 .end

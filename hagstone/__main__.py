@@ -19,8 +19,9 @@ def load(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hagstone", description="Sizing tool for the Gilbert synapse")
     steps = parser.add_subparsers(dest="step", required=True)
-    step = steps.add_parser("design", help="write the first-cut design point")
+    step = steps.add_parser("design", help="write the first-cut design point with the model's predictions")
     step.add_argument("--out", default="design/gilbert.json")
+    step.add_argument("--tables", default=None, help="folder of the device tables (default build/tables)")
     step = steps.add_parser("netlist", help="write the cell's netlist")
     step.add_argument("--design", default="design/gilbert.json")
     step.add_argument("--out", default="cells/gilbert.spice")
@@ -32,7 +33,12 @@ def main(argv=None):
     start = time.monotonic()
 
     if arguments.step == "design":
-        design_point.write(arguments.out)
+        from .model import ModelError
+        from .tables import TableError
+        try:
+            design_point.write(arguments.out, arguments.tables)
+        except (ModelError, TableError) as error:
+            raise SystemExit(f"hagstone design: {error}; {arguments.out} is left as it was")
     elif arguments.step == "netlist":
         design = load(arguments.design)
         pathlib.Path(arguments.out).write_text(netlist.write(design))

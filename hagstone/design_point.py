@@ -2,7 +2,10 @@
 
 import json
 import math
+import os
+import pathlib
 
+from . import corners
 from .layout import passives
 
 BOLTZMANN = 1.380649e-23
@@ -19,12 +22,9 @@ M1_POINT = {
     "ff_cold": {"gm": 1.655e-3, "gmb": 0.507e-3},
 }
 
-# corners of the specification, with the sheet resistance factor of each
-CORNERS = {
-    "tt": {"temp": 27, "vdd": 3.3, "res": 1.0},
-    "ss_hot": {"temp": 85, "vdd": 3.0, "res": 1.15},
-    "ff_cold": {"temp": -40, "vdd": 3.6, "res": 0.85},
-}
+# sheet resistance factor of each resistor corner
+SHEET_FACTOR = {"typical": 1.0, "high": 1.15, "low": 0.85}
+HAND_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # overdrive of the tail sinks at tt, from the same ngspice operating point
 TAIL_OVERDRIVE = 0.26
@@ -141,9 +141,10 @@ def design(targets=TARGETS):
     predicted = {}
     quad_density = targets["side_current"] / (quad["w"] / quad["l"])
     diode_density = targets["control_current"] / (diode["w"] / diode["l"])
-    for name, corner in CORNERS.items():
+    for name in HAND_CORNERS:
+        corner = corners.by_name(name)
         point = M1_POINT[name]
-        scale = corner["res"]
+        scale = SHEET_FACTOR[corner.res]
         gm_corner, share_corner = transconductance(point, rd * scale)
         gain = gm_corner * rl * scale
         capacitance = LOAD + 2 * quad["w"] * QUAD_DRAIN_PER_UM
@@ -152,14 +153,14 @@ def design(targets=TARGETS):
             "gain_max_db": round(20 * math.log10(gain), 2),
             "bandwidth_mhz": round(1e-6 / (2 * math.pi * rl * scale * capacitance), 2),
             "degeneration_share": round(share_corner, 4),
-            "feedthrough_3sigma": round(feedthrough_3sigma(diode["w"] * diode["l"], quad["w"] * quad["l"], corner["temp"]), 4),
+            "feedthrough_3sigma": round(feedthrough_3sigma(diode["w"] * diode["l"], quad["w"] * quad["l"], corner.temp), 4),
         }
     tail_gm = 2 * targets["side_current"] / TAIL_OVERDRIVE
     noise, parts = input_noise(devices["M1"]["w"] * devices["M1"]["l"], rd, rl, 10 ** (predicted["tt"]["gain_max_db"] / 20), tail_gm, 27)
     predicted["tt"]["input_noise_uv"] = round(noise * 1e6, 2)
 
     return {
-        "generator": "hagstone design-point (hagstone/design_point.py); do not edit, run make design",
+        "generator": "hagstone design (sizes from hagstone/design_point.py, predictions from hagstone/model.py); do not edit, run make design",
         "bias": {
             "side_current_ua": targets["side_current"] * 1e6,
             "control_current_ua": targets["control_current"] * 1e6,
@@ -174,13 +175,30 @@ def design(targets=TARGETS):
             "bypass_pf": round(bypass * 1e12, 4),
             "degeneration_x": round((tt["gm"] + tt["gmb"]) * rd / 2, 4),
             "noise_parts_uv": {name: round(value * 1e6, 2) for name, value in parts.items()},
+            "predicted": predicted,
         },
-        "predicted": predicted,
     }
 
 
-def write(path):
-    text = json.dumps(design(), indent=2) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+def write(path, tables_folder=None):
+    """The hand design point with the model's predictions at every corner and crossing, written whole or not at all."""
+    from . import model
+    result = design()
+    result["predicted"] = model.every_corner(result, tables_folder)
+    text = json.dumps(rounded(result), indent=2) + "\n"
+    partial = pathlib.Path(str(path) + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
     return text
+
+
+def rounded(value, digits=6):
+    """Floats to a fixed count of significant digits, so that the written file is stable."""
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, float) or hasattr(value, "dtype"):
+        number = float(value)
+        return 0.0 if number == 0 else float(f"{number:.{digits}g}")
+    return value

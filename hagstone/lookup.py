@@ -7,17 +7,17 @@ from collections.abc import Mapping
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import tables
 from .tables import TableError
 
-FORMAT = 1
-KIT = "sky130A"
-PREFIX = "sky130_fd_pr__"
-DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-CORNERS = ("tt_27", "ss_85", "ss_m40", "ff_m40", "ff_85", "sf_27", "fs_27")
+FORMAT = tables.FORMAT
+KIT = tables.KIT
+PREFIX = tables.PREFIX
+DEVICES = tables.DEVICES
+CORNERS = tuple(tables.CORNERS)
 FOLDER = pathlib.Path(__file__).resolve().parent.parent / "build" / "tables"
 
 AXES = ("l", "vsb", "vds", "vgs")
@@ -38,6 +38,9 @@ ZERO_CELSIUS = 273.15
 EDGE = 1e-9
 LENGTH_MATCH = 1e-6
 VOLTAGE_TOLERANCE = 1e-10
+
+# A frequency within this fraction of the table's first or last counts as on it
+FREQUENCY_MATCH = 1e-9
 
 
 def device_name(device):
@@ -62,7 +65,9 @@ def find(device, corner, folder=None, kit=KIT):
 
 
 def corner_temperature(corner):
-    return float(corner.split("_", 1)[1].replace("m", "-"))
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner {corner!r}, the tables cover {', '.join(CORNERS)}")
+    return float(tables.CORNERS[corner][1])
 
 
 @dataclass(frozen=True)
@@ -159,7 +164,7 @@ class Interpolant:
 
 
 class Table:
-    """One device at one corner, read from a table file of format 1.
+    """One device at one corner, read from a table file of the current format.
 
     Every quantity is held for one instance of width `width` um and scaled by W / width,
     where W is the total width over all fingers. ngspice evaluates the kit's model for
@@ -193,6 +198,8 @@ class Table:
         self.frequencies = arrays["noise_frequencies"]
         self.thermal_voltage = BOLTZMANN * (self.temp + ZERO_CELSIUS) / CHARGE
         self.interpolants = {}
+        self.logarithms = {}
+        self.diagonals = {}
 
     def __repr__(self):
         return f"Table({self.name} {self.corner}, {self.path})"
@@ -258,9 +265,36 @@ class Table:
         return get("gm") / get("gds")
 
     def noise(self, w, l, vgs, vds, vsb, fingers=1, interpolate_l=False):
-        """Drain current noise density (A^2/Hz) at the table's two frequencies, last axis of the result."""
+        """Drain current noise density (A^2/Hz) at the table's frequencies, last axis of the result."""
         scale = self.scale(w, fingers)
         return self.interpolate("sid", l, vgs, vds, vsb, interpolate_l) * scale
+
+    def noise_at(self, w, l, vgs, vds, vsb, frequencies, fingers=1, interpolate_l=False):
+        """Drain current noise density (A^2/Hz) at any frequencies from the table's first to its last.
+
+        The result has the shape of the broadcast bias followed by that of frequencies.
+        log sid follows a monotone cubic (PCHIP) in log f through the table's frequencies,
+        which keeps the bend of the flicker corner that a power law per decade cuts off.
+        """
+        try:
+            wanted = np.asarray(frequencies, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise TableError(f"frequencies must be numbers, not {frequencies!r}") from error
+        known = np.log(self.frequencies)
+        flat = wanted.ravel()
+        bad = ~np.isfinite(flat) | (flat <= 0)
+        if not bad.any():
+            logs = np.log(flat)
+            bad = (logs < known[0] - FREQUENCY_MATCH) | (logs > known[-1] + FREQUENCY_MATCH)
+        if bad.any():
+            first = int(np.flatnonzero(bad)[0])
+            raise TableError(f"frequency {flat[first]:.6g} Hz{at_point((first,) if wanted.ndim else ())} is outside "
+                             f"the table's {self.frequencies[0]:g} Hz to {self.frequencies[-1]:g} Hz in {self.path.name}")
+
+        density = np.log(self.noise(w, l, vgs, vds, vsb, fingers, interpolate_l))
+        curve = PchipInterpolator(known, density, axis=-1)
+        values = np.exp(curve(np.clip(logs, known[0], known[-1]).reshape(wanted.shape)))
+        return float(values) if values.ndim == 0 else values
 
     def operating_point(self, w, l, vgs, vds, vsb, fingers=1, interpolate_l=False, rs=0.0):
         """Every table quantity of the device at one bias, as an OperatingPoint."""
@@ -273,21 +307,145 @@ class Table:
     def bias_for_density(self, density, l, vds, vsb, interpolate_l=False):
         """The VGS (V) at which the drain current per width is density (A/um) at this VDS and VSB."""
         density = finite_scalar(density, "current density")
-        if density <= 0:
-            raise TableError(f"current density must be positive, not {density:g} A/um")
-        target = math.log(density * self.width)
-        low, high = self.axes["vgs"][0], self.axes["vgs"][-1]
+        return float(self.vgs_for_density(density, l, vds, vsb, interpolate_l=interpolate_l))
 
-        def mismatch(vgs):
-            current = float(self.interpolate("id", l, vgs, vds, vsb, interpolate_l))
-            return math.log(max(current, 1e-300)) - target
+    def vgs_for_density(self, density, l, vds, vsb, diode=False, interpolate_l=False):
+        """The VGS (V) at which the drain current per width is density (A/um), over broadcast arrays.
 
-        if mismatch(low) > 0 or mismatch(high) < 0:
-            reach = [math.exp(mismatch(vgs) + target) / self.width for vgs in (low, high)]
-            raise TableError(f"{density:.4g} A/um is outside the {reach[0]:.4g} A/um to {reach[1]:.4g} A/um that "
-                             f"VGS {low:g} V to {high:g} V gives at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V "
-                             f"in {self.path.name}")
-        return brentq(mismatch, low, high, xtol=VOLTAGE_TOLERANCE)
+        With diode set, the drain is on the gate (VDS = VGS) and vds must be None. At a fixed
+        VDS the look-up's log id is a straight line in VGS between two grid values, so the
+        solve inverts that line exactly. With VDS = VGS it is a parabola between the grid
+        values of VGS and VDS, which the solve inverts through its midpoint, and a fixed
+        count of bisection steps settles any point that the parabola leaves more than
+        VOLTAGE_TOLERANCE from its current.
+        """
+        if diode != (vds is None):
+            raise TableError("a diode has VDS = VGS, so vds must be None with diode set and a number without it")
+        density, vds, vsb = self.bias_arrays({"density": density, "vds": vds, "vsb": vsb})
+        bad = ~np.isfinite(density) | (density <= 0)
+        if bad.any():
+            first = first_point(bad)
+            raise TableError(f"current density must be positive and finite, not {density[first]:g} A/um"
+                             f"{at_point(first)}")
+        target = np.log(density * self.width)
+
+        # log id at every grid value of VGS, and of VDS too for a diode
+        if diode:
+            gates, diagonal = self.diagonal("id")
+            vsb = self.clip("vsb", self.axes["vsb"], vsb)
+            logs, = self.blend(l, [(self.axes["vsb"], vsb)], interpolate_l, diagonal)
+        else:
+            gates = self.axes["vgs"]
+            logs, values = self.gate_rows("id", l, vds, vsb, interpolate_l)
+            lines = np.isfinite(logs[..., :-1]) & np.isfinite(logs[..., 1:])
+            with np.errstate(divide="ignore"):
+                logs = np.where(np.isfinite(logs), logs, np.log(np.maximum(values, 0)))
+
+        # Find the step of the grid that holds each target
+        start, end = logs[..., :-1], logs[..., 1:]
+        inside = (start <= target[..., None]) & (end >= target[..., None]) & (end > start)
+        outside = ~inside.any(axis=-1)
+        if outside.any():
+            first = first_point(outside)
+            reach = np.exp(logs[first][[0, -1]]) / self.width
+            drain = "VDS = VGS" if diode else f"VDS = {vds[first]:g} V"
+            raise TableError(f"{density[first]:.4g} A/um{at_point(first)} is outside the {reach[0]:.4g} A/um to "
+                             f"{reach[1]:.4g} A/um that VGS {gates[0]:g} V to {gates[-1]:g} V gives at L = {l:g} um, "
+                             f"{drain}, VSB = {vsb[first]:g} V in {self.path.name}")
+        step = np.argmax(inside, axis=-1)[..., None]
+        low, high = gates[step[..., 0]], gates[step[..., 0] + 1]
+        start, end = (np.take_along_axis(side, step, axis=-1)[..., 0] for side in (start, end))
+
+        # Invert the line, in log id or, where a corner of the step is not positive, in id
+        if diode:
+            result = self.invert_parabola(l, vsb, interpolate_l, target, low, high, start, end)
+        else:
+            line = np.take_along_axis(lines, step, axis=-1)[..., 0]
+            below, above = (np.take_along_axis(values, step + shift, axis=-1)[..., 0] for shift in (0, 1))
+            fraction = np.where(line, (target - start) / (end - start), (np.exp(target) - below) / (above - below))
+            result = low + (high - low) * fraction
+        return float(result) if result.ndim == 0 else result
+
+    def invert_parabola(self, l, vsb, interpolate_l, target, low, high, start, end):
+        """The VGS in [low, high] of a diode where log id, a parabola in VGS from start to end, reaches target."""
+        current = self.along_gate("id", l, None, vsb, interpolate_l)
+        middle = current((low + high) / 2)
+        a = 2 * start - 4 * middle + 2 * end
+        b = -3 * start + 4 * middle - end
+        c = start - target
+        with np.errstate(divide="ignore", invalid="ignore"):
+            root = np.sqrt(np.maximum(b * b - 4 * a * c, 0))
+            curved = np.where(b >= 0, 2 * c / (-b - root), (-b + root) / (2 * a))
+            fraction = np.where(np.abs(a) > 1e-12 * np.abs(b), curved, -c / b)
+        result = low + (high - low) * np.clip(np.nan_to_num(fraction, nan=0.5), 0, 1)
+
+        # Settle by bisection the points that the parabola left off their current, where a corner is not positive
+        slope = (end - start) / (high - low)
+        missed = np.abs(current(result) - target) > VOLTAGE_TOLERANCE * slope
+        if missed.any():
+            current = self.along_gate("id", l, None, vsb[missed], interpolate_l)
+            below, above, wanted = low[missed], high[missed], target[missed]
+            for _ in range(math.ceil(math.log2(np.max(above - below) / VOLTAGE_TOLERANCE))):
+                middle = (below + above) / 2
+                rising = current(middle) < wanted
+                below, above = np.where(rising, middle, below), np.where(rising, above, middle)
+            result = np.array(result, dtype=float)
+            result[missed] = (below + above) / 2
+        return result
+
+    def bias_for_gm_id(self, gm_id, l, vds, vsb, interpolate_l=False):
+        """VGS (V) and current density (A/um) at which gm/ID is gm_id (1/V) at this L, VDS and VSB.
+
+        Takes broadcast arrays. gm/ID is not monotonic in VGS for every device (the
+        thick-oxide nfet's levels off in weak inversion and peaks again near threshold),
+        so a gm/ID that more than one VGS of the grid's range gives is refused with the
+        VGS values that give it, as is a gm/ID that none gives. The answers are exact for
+        the look-up, because log gm and log id are straight lines in VGS between grid values.
+        """
+        gm_id, vds, vsb = self.bias_arrays({"gm/ID": gm_id, "vds": vds, "vsb": vsb})
+        bad = ~np.isfinite(gm_id) | (gm_id <= 0)
+        if bad.any():
+            first = first_point(bad)
+            raise TableError(f"gm/ID must be positive and finite, not {gm_id[first]:g} 1/V{at_point(first)}")
+
+        # log(gm/ID) at every VGS of the grid, less the target
+        gates = self.axes["vgs"]
+        ratio = self.gate_rows("gm", l, vds, vsb, interpolate_l)[0] - self.gate_rows("id", l, vds, vsb, interpolate_l)[0]
+        undefined = ~np.isfinite(ratio).any(axis=-1)
+        if undefined.any():
+            first = first_point(undefined)
+            raise TableError(f"gm/ID is not defined over VGS at L = {l:g} um, VDS = {vds[first]:g} V, "
+                             f"VSB = {vsb[first]:g} V in {self.path.name}")
+        excess = ratio - np.log(gm_id)[..., None]
+
+        # Count the grid points on the target and the steps across it
+        on = excess == 0
+        across = excess[..., :-1] * excess[..., 1:] < 0
+        count = on.sum(axis=-1) + across.sum(axis=-1)
+        wrong = count != 1
+        if wrong.any():
+            first = first_point(wrong)
+            where = (f"gm/ID = {gm_id[first]:g} 1/V{at_point(first)}, L = {l:g} um, VDS = {vds[first]:g} V, "
+                     f"VSB = {vsb[first]:g} V in {self.path.name}")
+            if count[first] == 0:
+                span = np.exp(ratio[first])
+                raise TableError(f"no VGS from {gates[0]:g} V to {gates[-1]:g} V gives {where}, "
+                                 f"where gm/ID runs from {np.nanmin(span):.4g} to {np.nanmax(span):.4g} 1/V")
+            answers = crossings(gates, excess[first])
+            raise TableError(f"{count[first]} VGS values give {where}: "
+                             f"{', '.join(f'{value:.4f} V' for value in answers)}; the mode refuses to pick one")
+
+        # Take the one grid point or step of each bias
+        step = np.argmax(across, axis=-1)
+        start = np.take_along_axis(excess, step[..., None], axis=-1)[..., 0]
+        end = np.take_along_axis(excess, step[..., None] + 1, axis=-1)[..., 0]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            vgs = gates[step] + (gates[step + 1] - gates[step]) * start / (start - end)
+        vgs = np.where(on.any(axis=-1), gates[np.argmax(on, axis=-1)], vgs)
+        density = self.interpolate("id", l, vgs, vds, vsb, interpolate_l) / self.width
+        if vgs.ndim == 0:
+            return float(vgs), float(density)
+        return vgs, density
 
     def with_current(self, w, l, id, vd, vs, fingers=1, interpolate_l=False):
         """The device carrying id (A) with its drain at vd and its source at vs (V from the body), gate solved."""
@@ -354,6 +512,103 @@ class Table:
 
     # Grid
 
+    def bias_arrays(self, named):
+        """Named numbers or arrays as float arrays broadcast to one shape, None passed through."""
+        given = {name: np.asarray(value, dtype=float) for name, value in named.items() if value is not None}
+        try:
+            arrays = dict(zip(given, np.broadcast_arrays(*given.values())))
+        except ValueError as error:
+            raise TableError(f"{', '.join(given)} must broadcast to one shape: {error}") from error
+        return [arrays.get(name) for name in named]
+
+    def gate_rows(self, name, l, vds, vsb, interpolate_l):
+        """A table array at every grid value of VGS for broadcast L, VDS and VSB: its log blend and its plain blend.
+
+        The blends weigh the grid's rows as the Interpolant does, so between two grid values
+        of VGS the look-up follows a straight line in log (or in value, where the log blend
+        is not finite because a corner is not positive).
+        """
+        vsb = self.clip("vsb", self.axes["vsb"], np.asarray(vsb, dtype=float))
+        vds = self.clip("vds", self.axes["vds"], np.asarray(vds, dtype=float))
+        if name not in self.logarithms:
+            with np.errstate(divide="ignore", invalid="ignore"):
+                self.logarithms[name] = np.where(self.arrays[name] > 0, np.log(self.arrays[name]), np.nan)
+        return self.blend(l, [(self.axes["vsb"], vsb), (self.axes["vds"], vds)], interpolate_l,
+                          self.logarithms[name], self.arrays[name])
+
+    def diagonal(self, name):
+        """The log of a table array along VDS = VGS at every grid L and VSB, at every grid value of VGS and VDS.
+
+        Returns the gate voltages and the logs, [nL, nB, nV]. Between two of these gate
+        voltages the look-up's log is a parabola.
+        """
+        if name not in self.diagonals:
+            vgs, vds = self.axes["vgs"], self.axes["vds"]
+            gates = np.union1d(vgs, vds)
+            gates = gates[(gates >= max(vgs[0], vds[0])) & (gates <= min(vgs[-1], vds[-1]))]
+            vsb, gate = np.meshgrid(self.axes["vsb"], gates, indexing="ij")
+            with np.errstate(divide="ignore"):
+                logs = np.stack([np.log(self.interpolant(name, length, False)([vsb, gate, gate]))
+                                 for length in self.axes["l"]])
+            self.diagonals[name] = gates, logs
+        return self.diagonals[name]
+
+    def blend(self, l, fixed, interpolate_l, *arrays):
+        """Rows of arrays [nL, ..., n] blended at broadcast points on the fixed axes after L, as the Interpolant weighs them.
+
+        fixed lists (axis, point) for each axis after L, the points inside the grid. L is
+        matched, or with interpolate_l blended in log L.
+        """
+        if interpolate_l:
+            lengths = self.clip("l", self.axes["l"], np.full(np.shape(fixed[0][1]), finite_scalar(l, "L")))
+            fixed = [(np.log(self.axes["l"]), np.log(lengths))] + fixed
+        else:
+            index = self.length_index(self.axes["l"], l, False)
+            arrays = [array[index] for array in arrays]
+
+        # Lower grid index and weight of the upper one on each fixed axis
+        places = []
+        for axis, point in fixed:
+            if len(axis) == 1:
+                places.append((np.zeros(point.shape, dtype=int), np.zeros(point.shape)))
+                continue
+            lower = np.clip(np.searchsorted(axis, point, side="right") - 1, 0, len(axis) - 2)
+            places.append((lower, (point - axis[lower]) / (axis[lower + 1] - axis[lower])))
+
+        # Blend the rows at the corners of each point's cell
+        blends = [0.0] * len(arrays)
+        for corner in np.ndindex(*(2,) * len(places)):
+            weight, rows = 1.0, []
+            for (lower, upper), side, (axis, _) in zip(places, corner, fixed):
+                weight = weight * (upper if side else 1 - upper)
+                rows.append(np.minimum(lower + side, len(axis) - 1))
+            weight = np.asarray(weight)[..., None]
+            with np.errstate(invalid="ignore"):
+                blends = [blend + weight * array[tuple(rows)] for blend, array in zip(blends, arrays)]
+        return blends
+
+    def along_gate(self, name, l, vds, vsb, interpolate_l, shape=None):
+        """A function of VGS that gives the log of a table array at fixed L, VSB and VDS, the grid checked once.
+
+        With vds None the drain follows the gate (a diode). shape is that of the VGS values
+        the function will take, when it differs from that of vsb.
+        """
+        shape = np.shape(vsb) if shape is None else shape
+        fixed = [self.clip("vsb", self.axes["vsb"], np.broadcast_to(vsb, shape))]
+        if vds is not None:
+            fixed.append(self.clip("vds", self.axes["vds"], np.broadcast_to(vds, shape)))
+        if interpolate_l:
+            fixed.insert(0, np.log(self.clip("l", self.axes["l"], np.full(shape, finite_scalar(l, "L")))))
+        interpolant = self.interpolant(name, l, interpolate_l)
+
+        def value(vgs):
+            vgs = np.broadcast_to(vgs, shape)
+            coordinates = fixed + ([vgs] if vds is not None else [vgs, vgs])
+            with np.errstate(divide="ignore", invalid="ignore"):
+                return np.log(interpolant(coordinates))
+
+        return value
+
     def scale(self, w, fingers):
         w = finite_scalar(w, "width")
         if w <= 0:
@@ -364,19 +619,23 @@ class Table:
 
     def interpolate(self, name, l, vgs, vds, vsb, interpolate_l):
         """A table array at one point or a broadcast set of points, for one instance of the table's width."""
-        noise = name == "sid"
-        axes = self.noise_axes if noise else self.axes
+        axes = self.noise_axes if name == "sid" else self.axes
         inputs = (l if interpolate_l else 1.0, vsb, vds, vgs)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in inputs))
         coordinates = [self.clip(axis, axes[axis], value) for axis, value in zip(AXES[1:], points[1:])]
-
-        # Match or interpolate the length
         if interpolate_l:
-            key = (name, None)
             coordinates.insert(0, np.log(self.clip("l", axes["l"], points[0])))
-        else:
-            key = (name, self.length_index(axes["l"], l, noise))
 
+        values = self.interpolant(name, l, interpolate_l)(coordinates)
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{name} is not finite at L = {l}, VGS = {vgs}, VDS = {vds}, VSB = {vsb} in {self.path.name}")
+        return float(values) if values.ndim == 0 else values
+
+    def interpolant(self, name, l, interpolate_l):
+        """The Interpolant of a table array at one length, or over log L with interpolate_l, built once."""
+        noise = name == "sid"
+        axes = self.noise_axes if noise else self.axes
+        key = (name, None if interpolate_l else self.length_index(axes["l"], l, noise))
         interpolant = self.interpolants.get(key)
         if interpolant is None:
             values = self.arrays[name]
@@ -387,11 +646,7 @@ class Table:
                 values = values[key[1]]
             interpolant = Interpolant(grid, values, logarithmic=noise or name in LOGARITHMIC)
             self.interpolants[key] = interpolant
-
-        values = interpolant(coordinates)
-        if not np.all(np.isfinite(values)):
-            raise TableError(f"{name} is not finite at L = {l}, VGS = {vgs}, VDS = {vds}, VSB = {vsb} in {self.path.name}")
-        return float(values) if values.ndim == 0 else values
+        return interpolant
 
     def length_index(self, lengths, l, noise):
         l = finite_scalar(l, "L")
@@ -414,6 +669,25 @@ class Table:
         return np.clip(point, low, high)
 
 
+def first_point(mask):
+    """The index of the first true element of a boolean array, as a tuple."""
+    return tuple(int(index) for index in np.unravel_index(int(np.flatnonzero(mask.ravel())[0]), mask.shape))
+
+
+def at_point(index):
+    """' at point (i, j)' for an element of an array, nothing for a single value."""
+    return f" at point {index}" if index else ""
+
+
+def crossings(gates, excess):
+    """Every VGS where a quantity that is linear between grid points crosses zero."""
+    found = list(gates[excess == 0])
+    for index in np.flatnonzero(excess[:-1] * excess[1:] < 0):
+        start, end = excess[index], excess[index + 1]
+        found.append(gates[index] + (gates[index + 1] - gates[index]) * start / (start - end))
+    return sorted(found)
+
+
 def finite_scalar(value, what):
     try:
         number = float(value)
@@ -423,8 +697,6 @@ def finite_scalar(value, what):
         raise TableError(f"{what} must be finite, not {value!r}")
     return number
 
-
-# Format checks
 
 # Corners
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hagstone import post
 from hagstone.layout import passives
 from hagstone.post import NUMBER, BenchError
 
@@ -336,6 +337,7 @@ def main(argv=None):
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         folder = environment("SIGNOFF_DIR")
+        print(post.rails(post.run_log(), post.supply(), 1))
         netlist_path = environment("SIGNOFF_NETLIST")
         temp = parse_number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
         res = environment("SIGNOFF_RES")

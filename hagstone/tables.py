@@ -16,22 +16,24 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import ngspice
+from . import corners, ngspice
 
-FORMAT = 1
+FORMAT = 2
 KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-CORNERS = {
-    "tt_27": ("tt", 27),
-    "ss_85": ("ss", 85),
-    "ss_m40": ("ss", -40),
-    "ff_m40": ("ff", -40),
-    "ff_85": ("ff", 85),
-    "sf_27": ("sf", 27),
-    "fs_27": ("fs", 27),
-}
 WIDTH = 10.0
+
+
+def table_corners(configuration=corners.CONFIGURATION, crossings=corners.CROSSINGS):
+    """Process and temperature of every table corner that the corners and crossings name, in their order."""
+    found = {}
+    for corner in corners.everything(configuration, crossings):
+        found.setdefault(corner.table, (corner.process, int(round(corner.temp))))
+    return found
+
+
+CORNERS = table_corners()
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -49,14 +51,16 @@ UNITS = {
 TEXTS = ("device", "kit", "corner", "process", "ngspice", "units", "notes")
 
 # Instance quantities read from ngspice, and how each table quantity is formed from them
-READ = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdb", "csb", "cgso", "cgdo", "cgbo")
+READ = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cbd", "cbs", "cgso", "cgdo", "cgbo")
 NOTES = (
     "One instance of width {width:g} um, nf=1, ad=as=pd=ps=0, so junction capacitance and junction "
     "leakage are not in the tables. The source is at 0 V, the gate at VGS, the drain at VDS and the body "
     "at -VSB (all negated for the pfet). From ngspice's BSIM4 instance quantities: id = |id| (channel "
     "drain current), gm = gm, gds = gds, gmb = gmbs, vth = |vth| (von), cgg = cgg + cgso + cgdo + cgbo, "
-    "cgs = cgso - cgs, cgd = cgdo - cgd, cdb = -cdb, csb = -csb. sid is the square of the instance's own "
-    "total in ngspice's noise summary, with every terminal held by an ideal source."
+    "cgs = cgso - cgs, cgd = cgdo - cgd, cdb = -cbd, csb = -cbs (the body charge's own derivatives, so that each is "
+    "a capacitance that loads its node, where BSIM4's cdb and csb are the drain and source charges' "
+    "transcapacitances to the body). sid is the square of the instance's own "
+    "total in ngspice's noise summary at each of noise_frequencies, with every terminal held by an ideal source."
 )
 
 LOG = "run.log"
@@ -133,10 +137,10 @@ GRID = Grid(
     vsb=(0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6,
          1.8, 2.0, 2.2, 2.4),
     noise_lengths=LENGTHS,
-    noise_vgs=(0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.6, 2.0, 2.5),
-    noise_vds=(0.5, 2.0),
-    noise_vsb=(0.0, 1.0),
-    frequencies=(1e3, 1e7),
+    noise_vgs=(0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3, 1.35, 1.4, 1.6, 2.0),
+    noise_vds=(0.3, 0.5, 0.8, 1.2, 1.6, 2.0, 3.0),
+    noise_vsb=(0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6),
+    frequencies=(1e3, 1e4, 1e5, 1e6, 1e7),
 )
 
 
@@ -170,6 +174,19 @@ def library(kit=KIT):
 
 def instance(device, index):
     return f"@m.x{index}.m{PREFIX}{device}"
+
+
+def noise_sweep(frequencies):
+    """The frequency sweep of ngspice's noise analysis that gives exactly these frequencies."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or len(frequencies) < 2 or not np.all(np.isfinite(frequencies)) \
+            or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise TableError(f"the noise frequencies must be two or more, positive and rising, not {frequencies.tolist()}")
+    per_decade = (len(frequencies) - 1) / math.log10(frequencies[-1] / frequencies[0])
+    even = np.logspace(math.log10(frequencies[0]), math.log10(frequencies[-1]), len(frequencies))
+    if abs(per_decade - round(per_decade)) > 1e-6 or not np.allclose(frequencies, even, rtol=1e-9):
+        raise TableError(f"the noise frequencies {frequencies.tolist()} are not a whole number a decade, evenly spaced")
+    return f"dec {round(per_decade)} {frequencies[0]:g} {frequencies[-1]:g}"
 
 
 # Deck
@@ -209,7 +226,7 @@ def deck(device, corner, grid=GRID, kit=KIT, models=None):
 
     # Run the noise analysis at each subgrid bias
     lines += ["delete all", "destroy all"]
-    low, high = grid.frequencies
+    sweep = noise_sweep(grid.frequencies)
     for vsb in grid.noise_vsb:
         for vds in grid.noise_vds:
             for vgs in grid.noise_vgs:
@@ -217,7 +234,7 @@ def deck(device, corner, grid=GRID, kit=KIT, models=None):
                     f"alter vb dc = {0.0 - vsb:g}",
                     f"alter vd dc = {vds:g}",
                     f"alter vg dc = {vgs:g}",
-                    f"noise v(out) vg lin 2 {low:g} {high:g} 1",
+                    f"noise v(out) vg {sweep} 1",
                     "setplot noise1",
                     f"write {NOISE_RAW}",
                     "destroy all",
@@ -352,14 +369,14 @@ def collect_sweeps(device, grid, plots):
         "cgg": read["cgg"] + read["cgso"] + read["cgdo"] + read["cgbo"],
         "cgs": read["cgso"] - read["cgs"],
         "cgd": read["cgdo"] - read["cgd"],
-        "cdb": -read["cdb"],
-        "csb": -read["csb"],
+        "cdb": -read["cbd"],
+        "csb": -read["cbs"],
         "vth": np.abs(read["vth"]),
     }
 
 
 def collect_noise(device, grid, plots):
-    """sid [nLn, nBn, nDn, nGn, 2] in A^2/Hz from the noise plots in deck order."""
+    """sid [nLn, nBn, nDn, nGn, nF] in A^2/Hz from the noise plots in deck order."""
     noise = grid.noise_axes()
     frequencies = np.array(grid.frequencies, dtype=float)
     expected = len(noise["vsb"]) * len(noise["vds"]) * len(noise["vgs"])
@@ -367,7 +384,7 @@ def collect_noise(device, grid, plots):
         raise TableError(f"the noise raw file holds {len(plots)} plots, expected {expected}")
     positions = [grid.lengths.index(length) for length in grid.noise_lengths]
 
-    sid = np.full(tuple(len(noise[axis]) for axis in AXES) + (2,), np.nan)
+    sid = np.full(tuple(len(noise[axis]) for axis in AXES) + (len(frequencies),), np.nan)
     plot_index = 0
     for b in range(len(noise["vsb"])):
         for d in range(len(noise["vds"])):
@@ -411,7 +428,7 @@ def table(device, corner, grid, quantities, sid, version):
 # Table file
 
 def check_table(content):
-    """Raise TableError unless content (a dict of arrays and scalars) is a table of format 1."""
+    """Raise TableError unless content (a dict of arrays and scalars) is a table of this format."""
     wanted = set(AXES) | {f"noise_{axis}" for axis in AXES} | set(QUANTITIES)
     wanted |= {"noise_frequencies", "sid", "width", "temp", "format"} | set(TEXTS)
     missing = sorted(wanted - set(content))
@@ -463,11 +480,12 @@ def check_table(content):
         main, subset = np.asarray(content[axis]), np.asarray(content[f"noise_{axis}"])
         if not all(np.any(np.abs(main - value) <= 1e-9) for value in subset):
             raise TableError(f"noise_{axis} is not a subset of {axis}")
-    if np.asarray(content["noise_frequencies"]).shape != (2,) or content["noise_frequencies"][0] <= 0:
-        raise TableError(f"noise_frequencies must be two positive frequencies, not {content['noise_frequencies']}")
+    frequencies = np.asarray(content["noise_frequencies"])
+    if len(frequencies) < 2 or frequencies[0] <= 0:
+        raise TableError(f"noise_frequencies must be two or more positive frequencies, not {frequencies.tolist()}")
 
     shape = tuple(len(content[axis]) for axis in AXES)
-    noise_shape = tuple(len(content[f"noise_{axis}"]) for axis in AXES) + (2,)
+    noise_shape = tuple(len(content[f"noise_{axis}"]) for axis in AXES) + (len(frequencies),)
     for name, wanted_shape in [(name, shape) for name in QUANTITIES] + [("sid", noise_shape)]:
         value = np.asarray(content[name])
         if value.shape != wanted_shape or value.dtype != np.float64:
@@ -493,7 +511,7 @@ def write_table(path, content):
 
 
 def read_table(path):
-    """A table file as a dict of arrays, checked against format 1."""
+    """A table file as a dict of arrays, checked against this format."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"no table {path}")
@@ -529,7 +547,9 @@ def build(device, corner, out=TABLES, runs=RUNS, grid=GRID, kit=KIT):
 
     points, noise_points = grid.points(), grid.noise_points()
     say(f"{name} started, {points} points ({len(grid.lengths)} L x {len(grid.vsb)} VSB x "
-        f"{len(grid.axes()['vds'])} VDS x {len(grid.axes()['vgs'])} VGS), {noise_points} noise points")
+        f"{len(grid.axes()['vds'])} VDS x {len(grid.axes()['vgs'])} VGS), {noise_points} noise points "
+        f"({len(grid.noise_lengths)} L x {len(grid.noise_vsb)} VSB x {len(grid.noise_vds)} VDS x "
+        f"{len(grid.noise_vgs)} VGS) at {len(grid.frequencies)} frequencies")
     start = time.time()
     try:
         done = ngspice.run(folder, text, log=LOG, timeout=TIMEOUT)

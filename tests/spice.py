@@ -8,13 +8,18 @@ from hagstone import ngspice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def run(folder, deck, corner="tt", temp=27, vdd=3.3):
-    """Run a bench deck on the schematic at one kit corner, and return what it printed as a dict of figures."""
+def run(folder, deck, corner="tt", temp=27, vdd=3.3, netlist=None, bias=None):
+    """Run a bench deck on the schematic at one kit corner, and return what it printed as a dict of figures.
+
+    netlist and bias are the cell's netlist and the bench bias file, the committed ones unless given.
+    """
     library = ngspice.library()
+    netlist = pathlib.Path(netlist or ROOT / "cells/gilbert.spice")
+    bias = pathlib.Path(bias or ROOT / "benches/bias.spice")
     text = (ROOT / deck).read_text()
-    text = text.replace(".include benches/bias.spice", f".include {ROOT / 'benches/bias.spice'}")
+    text = text.replace(".include benches/bias.spice", f".include {bias.resolve()}")
     title, body = text.split("\n", 1)
-    header = [f".lib {library} {corner}", f".include {ROOT / 'cells/gilbert.spice'}", f".temp {temp}", f".param vdd={vdd}"]
+    header = [f".lib {library} {corner}", f".include {netlist.resolve()}", f".temp {temp}", f".param vdd={vdd}"]
     done = ngspice.run(folder, "\n".join([title, *header, body]))
     if done.code:
         raise RuntimeError(f"ngspice failed: {done.log[-2000:]}")

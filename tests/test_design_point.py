@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from hagstone import design_point
+from hagstone import corners, design_point
 
 TT = design_point.M1_POINT["tt"]
 
@@ -59,14 +59,17 @@ def test_design_keeps_its_rules():
     assert quad["l"] >= 1 and diode["l"] >= 1
     assert quad["w"] * quad["l"] >= 420 - 1e-6 and diode["w"] * diode["l"] >= 1400
     assert design["densities_ua_per_square"]["quad"] == pytest.approx(design["densities_ua_per_square"]["diode"], rel=0.02)
-    assert design["predicted"]["tt"]["degeneration_share"] >= 1 / 3
+    assert design["hand"]["predicted"]["tt"]["degeneration_share"] >= 1 / 3
     assert design["hand"]["degeneration_x"] >= 0.5
-    for corner in design["predicted"].values():
+    for corner in design["hand"]["predicted"].values():
         assert corner["supply_current_ua"] <= 200 and corner["gain_max_db"] >= 6 and corner["bandwidth_mhz"] >= 20
 
 
-def test_committed_design_is_the_generated_one():
+def test_committed_design_holds_the_generated_sizes():
     import json
     import pathlib
     committed = json.loads((pathlib.Path(__file__).resolve().parent.parent / "design/gilbert.json").read_text())
-    assert committed == json.loads(json.dumps(design_point.design()))
+    generated = design_point.rounded(design_point.design())
+    assert {key: committed[key] for key in generated} == json.loads(json.dumps(generated))
+    print(f"the committed design holds the model's predictions at {len(committed['predicted'])} corners and crossings")
+    assert set(committed["predicted"]) == {corner.name for corner in corners.everything()}

@@ -1,5 +1,6 @@
 """Connectivity and netlist"""
 
+import concurrent.futures
 import copy
 import json
 import pathlib
@@ -7,7 +8,7 @@ import re
 
 import pytest
 
-from hagstone import circuit, netlist
+from hagstone import circuit, netlist, ngspice, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
@@ -61,3 +62,125 @@ def test_missing_device_and_bad_width_fail():
         netlist.write(design)
     with pytest.raises(ValueError):
         netlist.bias({"bias": {"input_common_mode_v": "high"}})
+
+
+# Starting point of the benches
+
+# a DC solution at tt, Ib2 = 0 and 3.3 V from ngspice on the schematic, with ctl2 at cs as the model leaves it
+NODES = {"xa": 1.27518, "xb": 1.27518, "sa": 0.487016, "sb": 0.487016, "cs": 1.24786,
+         "ctl1": 2.45882, "ctl2": 1.24786, "iref": 1.07423, "outp": 3.0401, "outn": 3.0401}
+
+
+def with_nodes(nodes=NODES):
+    design = copy.deepcopy(DESIGN)
+    design["predicted"]["tt"]["nodes"] = dict(nodes)
+    return design
+
+
+def test_bias_sets_every_node_from_the_model():
+    text = netlist.bias(with_nodes())
+    print(text)
+    starts = dict(re.findall(r"(v\([\w.]+\))=(\S+)", text))
+    assert starts == {
+        "v(xdut.xa)": "1.27518", "v(xdut.xb)": "1.27518", "v(xdut.sa)": "0.487016", "v(xdut.sb)": "0.487016",
+        "v(xdut.cs)": "1.24786", "v(ctl1)": "2.45882", "v(ctl2)": "2.45882", "v(iref)": "1.07423",
+        "v(outp)": "{vdd-0.2599}", "v(outn)": "{vdd-0.2599}",
+    }
+    assert ".options reltol=1e-06" in text.splitlines()
+
+
+def test_bias_fails_without_a_number_for_each_node():
+    design = copy.deepcopy(DESIGN)
+    design["predicted"]["tt"].pop("nodes", None)
+    with pytest.raises(ValueError, match="no DC node voltages"):
+        netlist.bias(design)
+    with pytest.raises(ValueError, match="empty"):
+        netlist.bias(with_nodes({}))
+    for name, value, message in [("cs", None, "node cs is missing"), ("xa", "1.2", "node xa is '1.2'"),
+                                 ("sb", float("nan"), "node sb is nan"), ("iref", True, "node iref is True"),
+                                 ("sa", -0.01, "node sa is -0.01 V, outside"), ("outn", 3.31, "node outn is 3.31 V")]:
+        nodes = dict(NODES)
+        if value is None:
+            del nodes[name]
+        else:
+            nodes[name] = value
+        with pytest.raises(ValueError, match=message):
+            netlist.bias(with_nodes(nodes))
+
+
+def split_nets(text):
+    """The cell with each labelled inner net cut into NET__N pieces, one for each device, joined to the labelled
+    piece through 2 ohm, as resistance extraction leaves it."""
+    lines, joins = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            for position, word in enumerate(words[1:5], 1):
+                if word in circuit.PROBED:
+                    piece = f"{word}__{len(joins) + 1}"
+                    joins.append(f"rw{len(joins) + 1} {word} {piece} 2")
+                    words[position] = piece
+            line = " ".join(words)
+        if line.startswith(".ends"):
+            lines += joins
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def op_deck(cell_path, bias_text, split=0.0):
+    """The op bench on a netlist of the cell, with a control split x = Ib2 / (Ib1 + Ib2)."""
+    bench = (ROOT / "benches/op.sp").read_text()
+    title, body = bench.split("\n", 1)
+    for old, new in ((".include benches/bias.spice", bias_text), ("ib1 vdd ctl1 {ictl}", f"ib1 vdd ctl1 {{ictl*{1 - split:g}}}"),
+                     ("ib2 vdd ctl2 0", f"ib2 vdd ctl2 {{ictl*{split:g}}}")):
+        assert old in body
+        body = body.replace(old, new)
+    header = [f".lib {ngspice.library()} tt", f".include {cell_path}", ".temp 27", ".param vdd=3.3"]
+    return "\n".join([title, *header, body])
+
+
+def run_decks(tmp_path, decks):
+    """Run each deck in its own folder, three at a time, and return each log."""
+    def run(item):
+        name, text = item
+        done = ngspice.run(tmp_path / name, text)
+        assert done.code == 0, done.log[-2000:]
+        return done.log
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        return dict(zip(decks, pool.map(run, decks.items())))
+
+
+def test_nodeset_reaches_the_inner_nets_of_the_cell_and_of_split_nets(tmp_path):
+    whole, split = tmp_path / "gilbert.spice", tmp_path / "gilbert_split.spice"
+    whole.write_text(netlist.write(DESIGN))
+    split.write_text(split_nets(whole.read_text()))
+    assert "xa__1" in split.read_text()
+    bias_text = netlist.bias(with_nodes())
+    print("running the op bench on the schematic and on a copy with split nets")
+    logs = run_decks(tmp_path, {"whole": op_deck(whole, bias_text), "split": op_deck(split, bias_text),
+                                "misnamed": op_deck(whole, bias_text.replace("xdut.xa", "xdut.xq"))})
+
+    # check that ngspice keeps every start, and that both netlists settle alike
+    for name in ("whole", "split"):
+        print(name, post.rails(logs[name], 3.3, 1))
+    assert "Nodeset on non-existent node" in logs["misnamed"]
+    whole_nodes, split_nodes = post.read_nodes(logs["whole"]), post.read_nodes(logs["split"])
+    for name in netlist.NODESET:
+        assert split_nodes[name][0] == pytest.approx(whole_nodes[name][0], abs=2e-3), name
+
+
+def test_start_keeps_a_law_split_off_the_false_state(tmp_path):
+    cell = tmp_path / "gilbert.spice"
+    cell.write_text(netlist.write(DESIGN))
+    bias_text = netlist.bias(with_nodes())
+    at_cs = bias_text.replace(f"v(ctl2)={NODES['ctl1']:g}", f"v(ctl2)={NODES['ctl2']:g}")
+    assert at_cs != bias_text
+    print("running the op bench at Ib2 = 0.2 of the control current, with ctl2 starting at ctl1 and at cs")
+    logs = run_decks(tmp_path, {"at_ctl1": op_deck(cell, bias_text, 0.2), "at_cs": op_deck(cell, at_cs, 0.2)})
+    print(post.rails(logs["at_ctl1"], 3.3, 1))
+
+    # ctl2 at cs, where the model leaves it at Ib2 = 0, settles with the outputs below ground
+    with pytest.raises(post.BenchError, match="false operating point") as error:
+        post.rails(logs["at_cs"], 3.3, 1)
+    print(error.value)

@@ -31,6 +31,11 @@ def write_complex(path, name, values):
     path.write_text("\n".join(rows) + "\n")
 
 
+# a DC solution of the cell at tt and Ib2 = 0, as the bench prints it
+NODES = {"xa": 1.2752, "xb": 1.2752, "sa": 0.48702, "sb": 0.48702, "cs": 1.2479,
+         "ctl1": 2.4588, "ctl2": 0.0064, "iref": 1.0742, "outp": 3.0401, "outn": 3.0401}
+
+
 def write_run(folder, inoise=10e-9, gain=2.0, transfers=None):
     """A run folder as the deck leaves it, with flat spectra and flat transfers."""
     transfers = {("a", "b"): 1000.0} if transfers is None else transfers
@@ -38,7 +43,7 @@ def write_run(folder, inoise=10e-9, gain=2.0, transfers=None):
     rows += [f"{f:.10e} {inoise:.10e} {inoise * gain:.10e}" for f in GRID]
     (folder / "noise_spectrum.txt").write_text("\n".join(rows) + "\n")
     write_complex(folder / "noise_gain.txt", "gain", np.full(len(GRID), gain + 0j))
-    log = ["Circuit: * test"]
+    log = ["Circuit: * test", *(f"node_{name} = {value}" for name, value in NODES.items())]
     for index, (ends, value) in enumerate(transfers.items()):
         name = f"transfer_{index}.txt"
         write_complex(folder / name, "transfer", np.full(len(GRID), value + 0j))
@@ -223,14 +228,37 @@ def test_main_prints_three_figures_or_an_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert noise.main(["--cell", "cell"]) == 0
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    out = capsys.readouterr().out
+    assert "rails: 10 nodes at 1 operating point" in out
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
     assert set(printed) == {"input_noise_uv", "input_noise_ngspice_uv", "input_noise_physical_uv"}
     assert float(printed["input_noise_ngspice_uv"]) == pytest.approx(10e-9 * math.sqrt(999e3) * 1e6, rel=1e-5)
 
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert noise.main(["--cell", "cell"]) == 1
     assert "Error: noise post script: SIGNOFF_TEMP is not set" in capsys.readouterr().out
+
+
+def test_main_fails_a_node_past_a_rail_or_without_the_supply(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cells.spice").write_text(netlist(segment_line("xr1", "ab")))
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_TEMP", "27"), ("SIGNOFF_RES", "typ"), ("SIGNOFF_VDD", "3.3")):
+        monkeypatch.setenv(name, str(value))
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("node_outn = 3.0401", "node_outn = -1.1"))
+    assert noise.main(["--cell", "cell"]) == 1
+    out = capsys.readouterr().out
+    print(out.strip())
+    assert "Error: noise post script: false operating point, outside 0 V to 3.3 V: outn = -1.1 V" in out
+    assert "input_noise_uv" not in out
+
+    write_run(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert noise.main(["--cell", "cell"]) == 1
+    assert "Error: noise post script: SIGNOFF_VDD is not set" in capsys.readouterr().out
 
 
 # Against ideal resistors (design review R6)

@@ -6,6 +6,7 @@ import pathlib
 import pytest
 from scipy.optimize import brentq
 
+from hagstone import corners
 from hagstone.lookup import Table
 from tests.test_lookup import COARSE, ekv_current, write_table
 
@@ -98,6 +99,12 @@ def test_prints_go_into_the_one_control_section():
         study.with_prints(BENCH + BENCH, ["print v(inp)"])
 
 
+def test_corners_come_from_the_sign_off_configuration():
+    print(", ".join(f"{corner.name} at {corner.table}, {corner.label}" for corner in study.CORNERS))
+    assert study.CORNERS == (corners.by_name("tt"), corners.by_name("ss_hot"))
+    assert [corner.table for corner in study.CORNERS] == ["tt_27", "ss_85"]
+
+
 def test_header_names_the_corner_files(tmp_path):
     corner = study.CORNERS[1]
     combined = tmp_path / "sky130A" / "libs.tech" / "combined"
@@ -112,8 +119,10 @@ def test_header_names_the_corner_files(tmp_path):
     print("\n".join(lines[-4:]))
     assert f".include {combined / 'continuous/parameters_res_high.spice'}" in lines
     assert lines[-2:] == [".temp 85", ".param vdd=3"]
-    with pytest.raises(StudyError, match="unknown passives 'low'"):
-        study.header(study.Corner("ss_85", "ss", 85, 3.0, "low", "ss_hot"), tmp_path)
+    with pytest.raises(StudyError, match="unknown passives 'nominal'"):
+        study.header(corners.Corner("odd", "ss", 3.0, 85.0, res="nominal"), tmp_path)
+    low = study.model_files(corners.by_name("ss_hot_low_passives"))
+    assert "continuous/parameters_res_low.spice" in low and "rescap/res_low__cap_low__lin.spice" in low
 
 
 def test_derived_quantities():
@@ -138,7 +147,7 @@ def test_diode_against_the_formula(folder):
     # Stay just inside the top of the grid, then go just past it
     top = 2 * ekv_current(1.0, 3.6, 3.6, vs)
     assert study.diode(table, 20.0, 1.0, 0.999 * top, vs).vgs < 3.6
-    with pytest.raises(StudyError, match="needs VGS = VDS above 3.6 V"):
+    with pytest.raises(StudyError, match="is outside the .* that VGS 0 V to 3.6 V gives .* VDS = VGS, VSB = 0.5 V"):
         study.diode(table, 20.0, 1.0, 1.01 * top, vs)
     with pytest.raises(StudyError, match="must be positive"):
         study.diode(table, 20.0, 1.0, 0.0, vs)

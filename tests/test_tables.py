@@ -5,15 +5,17 @@ import json
 import os
 import pathlib
 import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from hagstone import ngspice, tables
+from hagstone import corners, ngspice, tables
 from hagstone.tables import Grid, Plot, Sweep, TableError
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 CUT = pathlib.Path(__file__).parent / "cases" / "tables" / "nfet_g5v0d10v5_tt_27.npz"
-CUTTER = pathlib.Path(__file__).resolve().parent.parent / "tools" / "cut_table.py"
+CUTTER = ROOT / "tools" / "cut_table.py"
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 
 TINY = Grid(
@@ -25,7 +27,7 @@ TINY = Grid(
     noise_vgs=(0.5,),
     noise_vds=(2.0,),
     noise_vsb=(0.0, 0.5),
-    frequencies=(1e3, 1e7),
+    frequencies=(1e3, 1e4, 1e5),
 )
 
 
@@ -52,11 +54,14 @@ def sweep_plots(device, grid, short=None):
     return plots
 
 
-def noise_plots(device, grid):
+def noise_plots(device, grid, frequencies=None):
+    """Noise plots in deck order, each instance's density falling tenfold a step in frequency."""
+    frequencies = grid.frequencies if frequencies is None else frequencies
+    densities = 1e-12 * 0.1 ** np.arange(len(frequencies))
     plots = []
     for _ in range(len(grid.noise_vsb) * len(grid.noise_vds) * len(grid.noise_vgs)):
         names = ["frequency"] + [f"onoise.{tables.instance(device, index)[1:]}" for index in range(1, len(grid.lengths) + 1)]
-        data = np.column_stack([grid.frequencies] + [[1e-12, 1e-13]] * len(grid.lengths))
+        data = np.column_stack([frequencies] + [densities] * len(grid.lengths))
         plots.append(Plot("Noise Spectral Density Curves", names, data))
     return plots
 
@@ -104,8 +109,20 @@ def test_deck_for_a_tiny_grid(tmp_path):
         assert sweeps == ["alter vb dc = 0", "dc vg 0 0.5 0.25 vd 0 0.2 0.1", "dc vg 0 0.5 0.25 vd 1 2 0.5",
                           "alter vb dc = -0.5", "dc vg 0 0.5 0.25 vd 0 0.2 0.1", "dc vg 0 0.5 0.25 vd 1 2 0.5",
                           "alter vb dc = 0", "alter vb dc = -0.5"]
-        assert lines.count("noise v(out) vg lin 2 1000 1e+07 1") == 2
+        assert lines.count("noise v(out) vg dec 1 1000 100000 1") == 2
         assert lines.count(f"write {tables.SWEEP_RAW}") == 4 and lines.count(f"write {tables.NOISE_RAW}") == 2
+
+
+def test_noise_sweep_of_whole_points_a_decade():
+    for frequencies, sweep in [((1e3, 1e4), "dec 1 1000 10000"), (tables.GRID.frequencies, "dec 1 1000 1e+07"),
+                               ((1e3, 1e3 * 10 ** 0.5, 1e4), "dec 2 1000 10000")]:
+        print(f"{frequencies}: {sweep}")
+        assert tables.noise_sweep(frequencies) == sweep
+    for frequencies, message in [((1e3,), "two or more"), ((1e4, 1e3), "rising"), ((0.0, 1e3), "positive"),
+                                 ((1e3, 1e7), "not a whole number a decade"), ((1e3, 2e3, 1e4), "evenly spaced")]:
+        print(f"{frequencies}: refused, {message}")
+        with pytest.raises(TableError, match=message):
+            tables.noise_sweep(frequencies)
 
 
 def test_wrong_kit_device_or_corner_fails(tmp_path):
@@ -164,6 +181,16 @@ def test_missing_plot_or_vector_fails():
     noise[1] = Plot(noise[1].name, noise[1].variables[:-1], noise[1].data[:, :-1])
     with pytest.raises(TableError, match="has no vector onoise.m.x2"):
         tables.collect_noise("nfet_g5v0d10v5", TINY, noise)
+    print("noise plots that stop a frequency short")
+    with pytest.raises(TableError, match="frequencies"):
+        tables.collect_noise("nfet_g5v0d10v5", TINY, noise_plots("nfet_g5v0d10v5", TINY, TINY.frequencies[:-1]))
+
+
+def test_noise_lands_at_its_frequencies():
+    print(f"noise plots at {TINY.frequencies} Hz, collected into sid")
+    sid = tables.collect_noise("nfet_g5v0d10v5", TINY, noise_plots("nfet_g5v0d10v5", TINY))
+    assert sid.shape == (1, 2, 1, 1, 3)
+    assert np.allclose(sid[0, 1, 0, 0], [1e-24, 1e-26, 1e-28], rtol=1e-12)
 
 
 def test_log_with_trouble_fails():
@@ -206,10 +233,11 @@ def test_table_round_trip(tmp_path):
     tables.write_table(path, tiny_table())
     content = tables.read_table(path)
     print(f"wrote and read {path.name}: {content['id'].shape}, {str(content['ngspice'])}")
-    assert content["id"].shape == (2, 2, 6, 3) and content["sid"].shape == (1, 2, 1, 1, 2)
+    assert content["id"].shape == (2, 2, 6, 3) and content["sid"].shape == (1, 2, 1, 1, 3)
     assert sorted(json.loads(str(content["units"]))) == sorted(tables.UNITS)
-    assert str(content["device"]) == MODEL and int(content["format"]) == 1
+    assert str(content["device"]) == MODEL and int(content["format"]) == 2
     assert content["sid"][0, 1, 0, 0, 0] == pytest.approx(1e-24)
+    assert np.array_equal(content["noise_frequencies"], [1e3, 1e4, 1e5])
 
 
 def test_writer_refuses_a_quantity_of_the_wrong_shape(tmp_path):
@@ -230,7 +258,8 @@ def test_writer_refuses_a_quantity_of_the_wrong_shape(tmp_path):
 def test_writer_refuses_an_axis_that_is_not_increasing(tmp_path):
     path = tmp_path / "table.npz"
     for label, axis, values in [("decreasing", "vgs", [0.5, 0.25, 0.0]), ("repeated", "vsb", [0.0, 0.0]),
-                                ("decreasing", "noise_vsb", [0.5, 0.0]), ("not finite", "l", [1.0, np.nan])]:
+                                ("decreasing", "noise_vsb", [0.5, 0.0]), ("not finite", "l", [1.0, np.nan]),
+                                ("decreasing", "noise_frequencies", [1e3, 1e5, 1e4])]:
         content = tiny_table()
         content[axis] = np.array(values)
         print(f"{label} {axis}: {values}")
@@ -246,7 +275,8 @@ def test_writer_refuses_a_wrong_identity_or_garbled_content(tmp_path):
         ("device", "sky130_fd_pr__nokit", "unknown device"),
         ("corner", "tt_26", "unknown corner"),
         ("temp", 85.0, "does not match corner tt_27"),
-        ("format", 1.0, "format must be the integer 1"),
+        ("format", 2.0, "format must be the integer 2"),
+        ("format", 1, "format must be the integer 2, not 1"),
         ("units", "{not json", "units is not JSON"),
         ("noise_vgs", np.array([0.6]), "noise_vgs is not a subset of vgs"),
     ]
@@ -260,6 +290,18 @@ def test_writer_refuses_a_wrong_identity_or_garbled_content(tmp_path):
     content["sid"][0, 0, 0, 0, 1] = 0.0
     with pytest.raises(TableError, match="sid holds a density that is not positive"):
         tables.write_table(path, content)
+
+    # Two frequencies are the fewest a table holds
+    for count, message in [(2, None), (1, "two or more positive frequencies")]:
+        content = tiny_table()
+        content["noise_frequencies"] = content["noise_frequencies"][:count]
+        content["sid"] = content["sid"][..., :count]
+        print(f"{count} noise frequencies")
+        if message is None:
+            tables.check_table(content)
+        else:
+            with pytest.raises(TableError, match=message):
+                tables.write_table(path, content)
     content = tiny_table()
     del content["notes"]
     with pytest.raises(TableError, match="lacks notes"):
@@ -342,6 +384,7 @@ def test_cut_table_is_a_table():
     print(f"{CUT.name}: {shape}, {str(content['ngspice'])}, {CUT.stat().st_size / 1e3:.0f} kB")
     assert str(content["corner"]) == "tt_27" and str(content["device"]) == MODEL
     assert {1.0, 3.75, 4.0} <= set(content["l"].tolist())
+    assert np.array_equal(content["noise_frequencies"], tables.GRID.frequencies)
 
 
 def cutter():
@@ -363,14 +406,14 @@ def test_cut_with_a_value_off_the_grid_fails():
     module = cutter()
     content = tables.read_table(CUT)
     for axis, keep, message in [("vsb", [0.0, 0.3], "holds no 0.3"), ("vgs", (2.0, 3.0), "nothing from 2 to 3"),
-                                ("vds", [1.4, 1.6], "no noise_vds value is left")]:
+                                ("vds", [1.4], "no noise_vds value is left")]:
         print(f"cut with {axis} {keep}")
         with pytest.raises(TableError, match=message):
             module.cut(content, {**module.KEEP, axis: keep})
 
 
 def direct_points(folder, device, points):
-    """ID, gm, gmb, gds, Vth, Cgg (from ac) and the drain noise at two frequencies of single devices, in one ngspice run.
+    """ID, gm, gmb, gds, Vth, Cgg (from ac) and the drain noise at the grid's frequencies of single devices, in one run.
 
     The body is grounded and the source is moved to VSB, unlike the table sweep, so that a
     swapped VDS and VSB or a wrong sign in the sweep shows as a mismatch.
@@ -395,10 +438,11 @@ def direct_points(folder, device, points):
     control += ["ac lin 1 1e3 1e3"]
     for index in range(len(points)):
         control += [f"let cgg_{index} = abs(imag(i(vg{index}))) / (2 * pi * 1e3)", f"print cgg_{index}"]
+    frequencies = range(len(tables.GRID.frequencies))
     for index in range(len(points)):
-        control += [f"noise v(out{index}) vg{index} lin 2 1e3 1e7", "setplot noise1",
-                    f"let low_{index} = onoise_spectrum[0]^2", f"let high_{index} = onoise_spectrum[1]^2",
-                    f"print low_{index} high_{index}", "destroy all"]
+        control += [f"noise v(out{index}) vg{index} {tables.noise_sweep(tables.GRID.frequencies)}", "setplot noise1"]
+        control += [f"let sid{step}_{index} = onoise_spectrum[{step}]^2" for step in frequencies]
+        control += ["print " + " ".join(f"sid{step}_{index}" for step in frequencies), "destroy all"]
     done = ngspice.run(folder, "\n".join(lines + [".control"] + control + [".endc", ".end", ""]), deck="points.sp", timeout=300)
     tables.check_log(done.log)
     if done.code:
@@ -406,7 +450,7 @@ def direct_points(folder, device, points):
     printed = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", done.stdout)}
     results = []
     for index in range(len(points)):
-        names = ["id", "gm", "gmbs", "gds", "vth", "cgg", "low", "high"]
+        names = ["id", "gm", "gmbs", "gds", "vth", "cgg"] + [f"sid{step}" for step in frequencies]
         missing = [name for name in names if f"{name}_{index}" not in printed]
         if missing:
             raise RuntimeError(f"ngspice printed no {', '.join(missing)} for point {index}")
@@ -426,8 +470,9 @@ def compare(content, points, direct):
         noise = (index("noise_l", length), index("noise_vsb", vsb), index("noise_vds", vds), index("noise_vgs", vgs))
         pairs = [("id", content["id"][main], spice["id"]), ("gm", content["gm"][main], spice["gm"]),
                  ("gmb", content["gmb"][main], spice["gmbs"]), ("gds", content["gds"][main], spice["gds"]),
-                 ("cgg", content["cgg"][main], spice["cgg"]),
-                 ("sid low", content["sid"][noise][0], spice["low"]), ("sid high", content["sid"][noise][1], spice["high"])]
+                 ("cgg", content["cgg"][main], spice["cgg"])]
+        pairs += [(f"sid at {frequency:g} Hz", content["sid"][noise][step], spice[f"sid{step}"])
+                  for step, frequency in enumerate(content["noise_frequencies"])]
         for name, ours, theirs in pairs:
             print(f"L {length} VGS {vgs} VDS {vds} VSB {vsb} {name}: table {ours:.5e}, ngspice {theirs:.5e}")
             # 1% catches a factor of 2 and a swapped VDS and VSB (at least a factor of 10 in id at these points)
@@ -448,7 +493,7 @@ def test_cut_table_against_operating_points(tmp_path):
 def test_pfet_run_on_a_small_grid_against_operating_points(tmp_path):
     grid = Grid(lengths=(1.0, 4.0), vgs=(Sweep(0.8, 1.2, 0.1),), vds=(Sweep(0.5, 0.5, 0.1), Sweep(1.0, 2.0, 0.5)),
                 vsb=(0.0, 0.5), noise_lengths=(1.0, 4.0), noise_vgs=(1.0, 1.2), noise_vds=(0.5, 2.0), noise_vsb=(0.0, 0.5),
-                frequencies=(1e3, 1e7))
+                frequencies=tables.GRID.frequencies)
     print("pfet: a real run of the builder on a small grid")
     summary = tables.build("pfet_g5v0d10v5", "tt_27", tmp_path / "tables", tmp_path / "runs", grid)
     assert summary["points"] == 2 * 2 * 4 * 5
@@ -460,3 +505,38 @@ def test_pfet_run_on_a_small_grid_against_operating_points(tmp_path):
     folder.mkdir()
     print(f"pfet: ngspice op, ac and noise at (L, VSG, VSD, VBS) = {points}")
     compare(content, points, direct_points(folder, "pfet_g5v0d10v5", points))
+
+
+# Corners
+
+def test_table_corners_come_from_the_corners_and_crossings(tmp_path):
+    found = tables.table_corners()
+    print(f"table corners: {found}")
+    assert list(found) == corners.table_corners()
+    for corner in corners.everything():
+        assert found[corner.table] == (corner.process, round(corner.temp))
+
+    # A corner repeated in temperature gives one table, in the order first named
+    configuration = tmp_path / "cell.toml"
+    configuration.write_text('[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\n')
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text('[[crossing]]\nname = "typical"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
+                         '[[crossing]]\nname = "cold_high"\nprocess = "ss"\nvdd = 3.6\ntemp = -40\nres = "high"\n')
+    assert tables.table_corners(configuration, crossings) == {"ss_m40": ("ss", -40), "tt_27": ("tt", 27)}
+
+    # A garbled list of crossings fails
+    crossings.write_text("[[crossing]\n")
+    with pytest.raises(corners.CornerError, match="can't read"):
+        tables.table_corners(configuration, crossings)
+
+
+def test_makefile_builds_a_table_for_each_device_and_corner():
+    done = subprocess.run(["make", "-n", "-s", "tables"], cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout[-400:] + done.stderr[-400:])
+    assert done.returncode == 0
+    total = re.search(r"(?m)^\S+ -m hagstone\.tables total (.+)$", done.stdout)
+    assert total, "make tables does not total its runs"
+    files = total[1].split()
+    expected = [f"build/tables/{device}_{corner}.npz" for device in tables.DEVICES for corner in corners.table_corners()]
+    print(f"make tables totals {len(files)} tables")
+    assert files == expected

@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import os
 import pathlib
 import subprocess
@@ -31,11 +30,23 @@ def build(name, folder):
     return time.monotonic() - start
 
 
+def timed(label, count, single, batch):
+    """Time count calls of single(index) and one call of batch(), and print both rates."""
+    start = time.monotonic()
+    for index in range(count):
+        single(index)
+    alone = time.monotonic() - start
+    start = time.monotonic()
+    values = batch()
+    together = time.monotonic() - start
+    if np.shape(values)[:1] != (count,):
+        raise SystemExit(f"benchmark: {label} over {count} points gave shape {np.shape(values)}")
+    print(f"benchmark: {label}: {count / alone:.0f} a second one at a time, "
+          f"{count / together:.0f} a second in one array of {count} ({together:.3f} s)")
+
+
 def lookup_rate(path, count):
-    """Print the look-up rate of hagstone.lookup on one table, one point at a time and in one array."""
-    if importlib.util.find_spec("hagstone.lookup") is None:
-        print("benchmark: hagstone.lookup does not exist yet, look-up rate skipped")
-        return
+    """Print the rate of each look-up of hagstone.lookup on one table, one point at a time and in one array."""
     from hagstone import lookup
 
     start = time.monotonic()
@@ -43,23 +54,33 @@ def lookup_rate(path, count):
     print(f"benchmark: loaded {path.name} in {time.monotonic() - start:.2f} s")
 
     # Draw points inside the grid, clear of its edges
-    axes = {name: np.asarray(table.axes[name]) for name in ("vgs", "vds", "vsb")}
     random = np.random.default_rng(1)
+    axes = {name: np.asarray(table.axes[name]) for name in ("vgs", "vds", "vsb")}
     points = {name: random.uniform(axis[0] + 0.01, axis[-1] - 0.01, count) for name, axis in axes.items()}
+    noise = {name: random.uniform(table.noise_axes[name][0], table.noise_axes[name][-1], count) for name in axes}
     length = float(table.lengths[len(table.lengths) // 2])
+    vgs, vds, vsb = points["vgs"], points["vds"], points["vsb"]
 
-    # Time single points, then one array of all of them
-    start = time.monotonic()
-    for index in range(count):
-        table.at("gm", 10.0, length, points["vgs"][index], points["vds"][index], points["vsb"][index])
-    single = time.monotonic() - start
-    print(f"benchmark: {count} single look-ups of gm in {single:.2f} s, {count / single:.0f} per second")
-    start = time.monotonic()
-    values = table.at("gm", 10.0, length, points["vgs"], points["vds"], points["vsb"])
-    batch = time.monotonic() - start
-    if np.shape(values) != (count,):
-        raise SystemExit(f"benchmark: an array look-up of {count} points gave shape {np.shape(values)}")
-    print(f"benchmark: one array look-up of {count} points in {batch:.3f} s, {count / batch:.0f} per second")
+    # Answers that exist: densities of drawn biases, gm/ID in strong inversion, where it falls with VGS
+    density = table.at("density", table.width, length, vgs, vds, vsb)
+    diode = table.at("density", table.width, length, vgs, vgs, vsb)
+    strong = random.uniform(1.6, 3.0, count), random.uniform(1.0, axes["vds"][-1] - 0.01, count), random.uniform(0.0, 1.6, count)
+    gm_id = table.at("gm_id", table.width, length, *strong)
+    band = np.logspace(3, 6, 31)
+
+    print(f"benchmark: L = {length:g} um, {count} points drawn over the grid")
+    timed("gm", count, lambda index: table.at("gm", 10.0, length, vgs[index], vds[index], vsb[index]),
+          lambda: table.at("gm", 10.0, length, vgs, vds, vsb))
+    timed("noise_at, 31 frequencies a point", count,
+          lambda index: table.noise_at(10.0, length, noise["vgs"][index], noise["vds"][index], noise["vsb"][index], band),
+          lambda: table.noise_at(10.0, length, noise["vgs"], noise["vds"], noise["vsb"], band))
+    timed("vgs_for_density", count, lambda index: table.vgs_for_density(density[index], length, vds[index], vsb[index]),
+          lambda: table.vgs_for_density(density, length, vds, vsb))
+    timed("vgs_for_density, diode", count,
+          lambda index: table.vgs_for_density(diode[index], length, None, vsb[index], diode=True),
+          lambda: table.vgs_for_density(diode, length, None, vsb, diode=True))
+    timed("bias_for_gm_id", count, lambda index: table.bias_for_gm_id(gm_id[index], length, strong[1][index], strong[2][index]),
+          lambda: table.bias_for_gm_id(gm_id, length, strong[1], strong[2])[0])
 
 
 def main(argv=None):

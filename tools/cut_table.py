@@ -19,7 +19,7 @@ TARGET = ROOT / "tests" / "cases" / "tables" / "nfet_g5v0d10v5_tt_27.npz"
 KEEP = {
     "l": [1.0, 3.75, 4.0],
     "vsb": [0.0, 0.2, 0.4, 0.6, 0.8, 1.0],
-    "vds": [0.5, 1.4, 1.6, 2.0],
+    "vds": [0.5, 0.8, 1.4, 1.6, 2.0],
     "vgs": (0.5, 1.6),
 }
 
@@ -59,7 +59,8 @@ def cut(content, keep=KEEP):
             raise tables.TableError(f"no noise_{axis} value is left inside the cut")
         noise_picks[axis] = np.flatnonzero(inside)
         result[f"noise_{axis}"] = values[inside]
-    result["sid"] = content["sid"][np.ix_(*(noise_picks[axis] for axis in tables.AXES), [0, 1])]
+    frequencies = np.arange(len(content["noise_frequencies"]))
+    result["sid"] = content["sid"][np.ix_(*(noise_picks[axis] for axis in tables.AXES), frequencies)]
     tables.check_table(result)
     return result
 
@@ -80,7 +81,9 @@ def main(argv=None):
         return 1
     shape = " x ".join(f"{len(small[axis])} {axis}" for axis in tables.AXES)
     size = pathlib.Path(arguments.out).stat().st_size
-    print(f"cut_table: wrote {arguments.out}, {shape}, {small['sid'].shape[:4]} noise points, {size / 1e3:.0f} kB")
+    noise = " x ".join(f"{len(small['noise_' + axis])} {axis}" for axis in tables.AXES)
+    print(f"cut_table: wrote {arguments.out}, {shape}, noise {noise} at {len(small['noise_frequencies'])} frequencies, "
+          f"{size / 1e3:.0f} kB")
     return 0
 
 

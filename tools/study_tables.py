@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import pathlib
 import re
@@ -12,11 +11,10 @@ import subprocess
 import sys
 import threading
 import time
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import matplotlib
 import numpy as np
-from scipy.optimize import brentq
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -24,7 +22,7 @@ from matplotlib import pyplot  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hagstone import lookup, ngspice, tables  # noqa: E402
+from hagstone import corners, lookup, ngspice, tables  # noqa: E402
 from hagstone.lookup import Table, TableError  # noqa: E402
 
 DESIGN = ROOT / "design" / "gilbert.json"
@@ -48,24 +46,11 @@ TRANSRESISTANCE = 1e7
 LANDING = 1e-4
 TIMEOUT = 600
 
-# Transistors at the table corner, supply and passives of the specification's corner of the same process
-PASSIVES = {"typical": ("nom", "nom", "res_typical__cap_typical"), "high": ("high", "high", "res_high__cap_high")}
+# Parameter files of the kit for each corner of the passives
+PASSIVES = {"typical": "nom", "low": "low", "high": "high"}
 
-
-@dataclass(frozen=True)
-class Corner:
-    table: str
-    process: str
-    temp: float
-    vdd: float
-    passives: str
-    specification: str
-
-
-CORNERS = (
-    Corner("tt_27", "tt", 27, 3.3, "typical", "tt"),
-    Corner("ss_85", "ss", 85, 3.0, "high", "ss_hot"),
-)
+# The specification's typical corner and its worst for gain and bandwidth, from the sign-off configuration
+CORNERS = tuple(corners.by_name(name) for name in ("tt", "ss_hot"))
 
 
 @dataclass(frozen=True)
@@ -187,13 +172,14 @@ def instance_vector(device, quantity):
 
 def model_files(corner):
     """The kit's model files of a corner under libs.tech/combined, as the kit's own .lib sections list them."""
-    if corner.passives not in PASSIVES:
-        raise StudyError(f"unknown passives {corner.passives!r}, expected {', '.join(PASSIVES)}")
-    res, cap, rescap = PASSIVES[corner.passives]
+    for passives in (corner.res, corner.cap):
+        if passives not in PASSIVES:
+            raise StudyError(f"unknown passives {passives!r}, expected {', '.join(PASSIVES)}")
+    rescap = f"res_{corner.res}__cap_{corner.cap}"
     return [
         f"continuous/parameters_fet_{corner.process}.spice",
-        f"continuous/parameters_res_{res}.spice",
-        f"continuous/parameters_cap_{cap}.spice",
+        f"continuous/parameters_res_{PASSIVES[corner.res]}.spice",
+        f"continuous/parameters_cap_{PASSIVES[corner.cap]}.spice",
         *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
         f"corners/{corner.process}.spice",
         f"corners/{corner.process}/specialized_cells.spice",
@@ -334,18 +320,11 @@ def diode(table, w, l, id, vs, fingers=1):
     id, vs = lookup.finite_scalar(id, "drain current"), lookup.finite_scalar(vs, "source voltage")
     if id <= 0:
         raise StudyError(f"drain current must be positive, not {id:g} A")
-    target = math.log(id)
-    low = max(table.axes["vgs"][0], table.axes["vds"][0])
-    high = min(table.axes["vgs"][-1], table.axes["vds"][-1])
-
-    def mismatch(vgs):
-        return math.log(max(float(table.at("id", w, l, vgs, vgs, vs, fingers)), 1e-300)) - target
-
-    if mismatch(high) < 0:
-        raise StudyError(f"{id:.4g} A needs VGS = VDS above {high:g} V at VSB = {vs:g} V in {table.path.name}")
-    if mismatch(low) > 0:
-        raise StudyError(f"{id:.4g} A needs VGS = VDS below {low:g} V at VSB = {vs:g} V in {table.path.name}")
-    vgs = brentq(mismatch, low, high, xtol=1e-10)
+    table.scale(w, fingers)
+    try:
+        vgs = table.vgs_for_density(id / w, l, None, vs, diode=True)
+    except TableError as error:
+        raise StudyError(f"diode of {id:.4g} A: {error}") from error
     return table.operating_point(w, l, vgs, vgs, vs, fingers)
 
 
@@ -383,7 +362,7 @@ def study_corner(corner, devices, ports, folder, tables_folder, pool):
     """Run the cell and the lone fingers at one corner and compare the three answers. Returns a dict of results."""
     table = Table.open(NFET, corner.table, tables_folder)
     text, nodes = cell_deck(corner, devices, ports)
-    say(f"{corner.table}: cell op at {corner.vdd:g} V, passives {corner.passives}, started")
+    say(f"{corner.table}: cell op at {corner.vdd:g} V, {corner.res} res, {corner.cap} cap ({corner.name}), started")
     start = time.time()
     log = pool.submit(run_spice, folder / f"cell_{corner.table}", text).result()
     say(f"{corner.table}: cell op done in {time.time() - start:.1f} s")
@@ -473,7 +452,8 @@ def study_corner(corner, devices, ports, folder, tables_folder, pool):
         entry = results[device.name]
         say(f"{corner.table}: {device.name} at {1e6 * current:.2f} uA, VDS {entry['vds']:.3f} V, VSB {entry['vsb']:.3f} V, "
             f"gm/ID error {entry['errors']['lone']['gm_id']:+.1f}% lone, {entry['errors']['own']['gm_id']:+.1f}% at own bias")
-    return {"corner": corner.__dict__, "ngspice": version, "voltages": voltages, "devices": results}
+    return {"corner": {**asdict(corner), "table": corner.table}, "ngspice": version, "voltages": voltages,
+            "devices": results}
 
 
 def vsb_scan(corner, device, entry, folder, tables_folder, pool, steps=np.arange(0.8, 1.401, 0.05)):
@@ -575,8 +555,8 @@ def plot_diode_quad(devices, results, tables_folder, path):
 
 def markdown(report):
     """The study's numbers as the markdown tables of doc/tables.md."""
-    corners = report["corners"]
-    first = next(iter(corners.values()))["devices"]
+    studied = report["corners"]
+    first = next(iter(studied.values()))["devices"]
     lines = [f"Commit {report['commit']}, inputs changed from it: {', '.join(report['dirty']) or 'none'}, "
              f"{report['ngspice']}, tables in {report['tables']}", ""]
 
@@ -584,7 +564,7 @@ def markdown(report):
     lines += ["| Device | Corner | ID (uA) | VGS (V) | VDS (V) | VSB (V) | own bias solves (V) | lone device VGS (V) |",
               "|---|---|---|---|---|---|---|---|"]
     for device in first:
-        for name, result in corners.items():
+        for name, result in studied.items():
             entry = result["devices"][device]
             solved = f"VS = {entry['own_vsb']:.4f}" if device == "M1" else f"VGS = {entry['own_vgs']:.4f}"
             lines.append(f"| {device} | {name} | {1e6 * entry['id']:.2f} | {entry['vgs']:.4f} | {entry['vds']:.4f} | "
@@ -592,7 +572,7 @@ def markdown(report):
     lines.append("")
 
     # Three answers at each corner
-    for name, result in corners.items():
+    for name, result in studied.items():
         lines += [f"#### {name}", "", "| Device | Quantity | ngspice | lone device | error (%) | own bias | error (%) |",
                   "|---|---|---|---|---|---|---|"]
         for device, entry in result["devices"].items():
@@ -606,12 +586,12 @@ def markdown(report):
 
     # Method and width bins apart
     header = "| Device | Quantity | " + " | ".join(f"{name}: lone device | {name}: own bias | {name}: width bins"
-                                                 for name in corners) + " |"
-    lines += [header, "|---|---|" + "---|" * (3 * len(corners))]
+                                                 for name in studied) + " |"
+    lines += [header, "|---|---|" + "---|" * (3 * len(studied))]
     for device in first:
         for quantity in COMPARED:
             cells = []
-            for result in corners.values():
+            for result in studied.values():
                 errors = result["devices"][device]["errors"]
                 cells += [f"{errors['lone_ten'][quantity]:+.1f}", f"{errors['own_ten'][quantity]:+.1f}",
                           f"{errors['width'][quantity]:+.1f}"]
@@ -622,7 +602,7 @@ def markdown(report):
     lines += ["| Device | Corner | own-width finger ID against the cell (%) | 10 um finger ID/W at the cell's voltages (%) | "
               "1 / (UT gm/ID) | ngspice cgg alone (fF) |", "|---|---|---|---|---|---|"]
     for device in first:
-        for name, result in corners.items():
+        for name, result in studied.items():
             entry = result["devices"][device]
             thermal = lookup.BOLTZMANN * (result["corner"]["temp"] + lookup.ZERO_CELSIUS) / lookup.CHARGE
             lines.append(f"| {device} | {name} | {entry['own_finger_id_error']:+.3f} | "
@@ -684,8 +664,8 @@ def main(argv=None):
         # Run both corners side by side, each its cell op and then its lone fingers
         out.mkdir(parents=True, exist_ok=True)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as spice, \
-                concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as corners:
-            futures = {corner.table: corners.submit(study_corner, corner, devices, ports, out, arguments.tables, spice)
+                concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as workers:
+            futures = {corner.table: workers.submit(study_corner, corner, devices, ports, out, arguments.tables, spice)
                        for corner in CORNERS}
             results = {name: future.result() for name, future in futures.items()}
 
