@@ -16,22 +16,22 @@ The findings below come from the design review of the plan, held before any desi
      - Quad and diodes at L = 0.5 um. DIBL at the diodes' low VDS skews the split, 2% to 4.6% law error.
      - blocks law_error
      - Quad at L = 1 um and diodes at L = 3.75 um in the design point.
-     - The law row at every corner of the configuration, and the crossings run of doc/first_cut.md (ss -40 C, ff 85 C). The unit test of the model against an L = 0.5 um quad waits for the sizer (``hagstone:sizer``).
+     - The law row at every corner of the configuration, and the crossings run of doc/first_cut.md (ss -40 C, ff 85 C). ``tests/test_model.py::test_law_error_of_a_short_quad`` holds the model's law error of a quad and diodes at L = 0.5 um against the law bench (6.8% in both, so the mechanism is far stronger in this kit than the review's 2%).
    * - R2
      - The slope factor of the quad is 1.45 to 1.53, not 2.1, so the plan's example misses the feedthrough row at ff and -40 C.
      - blocks feedthrough
      - The design point takes n = 1.45 at every corner and aims the predicted 3 sigma at 0.026 or less (0.0255 at ff_cold). The device tables now give n at the quad's own bias (doc/tables.md), which the sizer will read.
-     - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The calibration of the sigma model against a schematic Monte Carlo waits for ``hagstone:predict``.
+     - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The model (``hagstone/model.py``) takes n from the tables at the quad's own bias (1.85 to 1.87), and ``make predict`` holds its sigma against a 30-sample schematic Monte Carlo at ff_cold within 25%. The 300-sample calibration waits for ``hagstone:datasheet``.
    * - R3
      - Least-current sizing drives RD to its smallest value, and the half-RD fault escapes.
      - planted fault uncaught
      - The design point keeps the degeneration share at one third or more and x = (gm + gmb) RD / 2 at 0.5 or more at tt (0.3365 and 0.787).
-     - The half-RD fault and ``make predict``, which catches it, wait for ``hagstone:fault_half_rd`` and ``hagstone:predict``. A unit test holds the design point's RD at both bounds.
+     - ``[[fault]] half_rd`` (``tests/faults/half_rd.patch``, caught by ``make predict`` on the degeneration share and on Gmax). A unit test holds the design point's RD at both bounds.
    * - R4
      - The prediction check read report.json before any report exists in a fault copy, and ``make check`` would start signoff inside signoff.
      - sign-off fails or never ends
-     - No fault entry calls ``make check``. The prediction steps are not built yet.
-     - ``hagstone:predict``.
+     - ``make predict`` runs the benches on the schematic with ngspice directly and never calls signoff, so ``[[fault]] half_rd`` uses it as its command. The comparison with report.json is a separate step that ``make check`` runs after ``signoff run``.
+     - ``[[fault]] half_rd``, which needs the clean copy to pass ``make predict``.
    * - R5
      - The klayout.db fallback only placed units, so it had no wires.
      - flow fails
@@ -56,12 +56,12 @@ The findings below come from the design review of the plan, held before any desi
      - The quad's drain capacitance needs RL near 4.4 kOhm, and the plan's Gm left out gmb.
      - blocks gain_max or supply_current
      - Quad at L = 1 um and W = 420 um, M1 at W = 200 um, Gm = gm / (1 + (gm + gmb) RD / 2) in the design point.
-     - The ac rows at every corner, and ``tests/test_hand_against_benches.py`` (hand Gmax against the ac testbench at tt). ``make predict`` waits for ``hagstone:predict``.
+     - The ac rows at every corner, ``tests/test_hand_against_benches.py`` (hand Gmax against the ac testbench at tt), and ``make predict`` on Gmax and bandwidth at four corners.
    * - R10
      - Input pair at W = 20 um gives 28.6 uV per device and 58 uV in total.
      - blocks input_noise
      - M1 and M2 at W = 200 um.
-     - The noise row at every corner (15.3 uV at most).
+     - The noise row at every corner (15.3 uV at most), and ``make predict`` on the noise at four corners.
    * - R11
      - A table grid fine enough for weak inversion takes 44 minutes on 2 cores.
      - CI past 60 minutes
@@ -76,12 +76,37 @@ The findings below come from the design review of the plan, held before any desi
      - Diodes less dense than the quad compress the DC split, 2.6% to 3.4% of Gmax.
      - blocks law_error or bandwidth
      - The diodes carry exactly the quad's current per square (0.179 uA per square).
-     - The law row at every corner. The unit test of the model against a cell with diodes at a tenth of the quad's density waits for ``hagstone:sizer``.
+     - The law row at every corner. ``tests/test_model.py::test_law_error_with_diodes_at_a_tenth_of_the_quad_density`` holds the model against the law bench for diodes of the quad's size at 7.5 uA (0.47% in ngspice, 0.78% in the model), so the compression that the review feared is small in this kit.
    * - R14
      - 4 n UT at ff and -40 C is 117 mV, not 160 mV.
      - blocks feedthrough at ff_cold
      - UT at each corner's temperature. Diodes of 1575 um2 and quad devices of 420 um2.
-     - The feedthrough row at ff_cold (0.019 at 3 sigma). The calibration run waits for ``hagstone:predict``.
+     - The feedthrough row at ff_cold (0.019 at 3 sigma), and ``make predict`` on the sigma at ff_cold. The 300-sample calibration run waits for ``hagstone:datasheet``.
+   * - R15
+     - The model's wiring is not in the schematic, so ``make predict`` would fail the clean design on bandwidth.
+     - CI fails on a clean tree
+     - The model predicts two sets. ``make predict`` holds the set without wiring, and the extracted step of ``make check`` reports the set with the wiring estimate (``hagstone/parasitics.py``).
+     - ``make predict`` on the clean design in every CI run, and ``[[fault]] half_rd``, which fails when the clean copy does not pass.
+   * - R16
+     - A 1/f line through two noise frequencies integrates the band 1.5 times low in power, since the kit's flicker exponent is 0.89.
+     - make predict fails on noise
+     - The noise tables hold one frequency a decade from 1 kHz to 10 MHz, and the model integrates between them as power laws.
+     - ``tests/test_lookup.py`` (one device's integrated noise against ngspice's own noise analysis), ``tests/test_model.py`` (the cell's noise against the noise bench at tt) and ``make predict`` on the noise at four corners.
+   * - R17
+     - A least-current search at the old feedthrough target makes the row a lottery.
+     - feedthrough row a lottery
+     - The sizer's target is 0.023 at 3 sigma. The model gives 0.0197 for the first cut at ff_cold.
+     - The feedthrough row at three corners. The sizer and the 300-sample calibration wait for ``hagstone:sizer`` and ``hagstone:datasheet``.
+   * - R18
+     - The plan's example quad runs at a density past the law row, on lengths that are no table length.
+     - blocks law_error
+     - Every length of the first cut is a table length (1, 3.75 and 4 um). The model refuses a length that is not one (``lookup.Table`` without interpolate_l), and ``make predict`` holds the law error within 0.5 points.
+     - The law row at every corner, and ``make predict`` on the law error.
+   * - R19
+     - A search of all nineteen sizes takes hours.
+     - CI past 60 minutes
+     - Not built yet. The model solves one corner in about 5 s, which the sizer's search must take into account.
+     - ``hagstone:sizer``.
 
 Cases from a second review
 --------------------------

@@ -41,8 +41,10 @@ def main(argv=None):
             raise SystemExit(f"hagstone design: {error}; {arguments.out} is left as it was")
     elif arguments.step == "netlist":
         design = load(arguments.design)
-        pathlib.Path(arguments.out).write_text(netlist.write(design))
-        pathlib.Path(arguments.bias).write_text(netlist.bias(design))
+        # write neither file unless both can be written
+        cell, bias = netlist.write(design), netlist.bias(design)
+        pathlib.Path(arguments.out).write_text(cell)
+        pathlib.Path(arguments.bias).write_text(bias)
     elif arguments.step == "layout":
         from .layout import draw
         pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

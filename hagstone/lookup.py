@@ -368,7 +368,7 @@ class Table:
 
     def invert_parabola(self, l, vsb, interpolate_l, target, low, high, start, end):
         """The VGS in [low, high] of a diode where log id, a parabola in VGS from start to end, reaches target."""
-        current = self.along_gate("id", l, None, vsb, interpolate_l)
+        current = self.along_diagonal("id", l, vsb, interpolate_l)
         middle = current((low + high) / 2)
         a = 2 * start - 4 * middle + 2 * end
         b = -3 * start + 4 * middle - end
@@ -383,7 +383,7 @@ class Table:
         slope = (end - start) / (high - low)
         missed = np.abs(current(result) - target) > VOLTAGE_TOLERANCE * slope
         if missed.any():
-            current = self.along_gate("id", l, None, vsb[missed], interpolate_l)
+            current = self.along_diagonal("id", l, vsb[missed], interpolate_l)
             below, above, wanted = low[missed], high[missed], target[missed]
             for _ in range(math.ceil(math.log2(np.max(above - below) / VOLTAGE_TOLERANCE))):
                 middle = (below + above) / 2
@@ -587,25 +587,17 @@ class Table:
                 blends = [blend + weight * array[tuple(rows)] for blend, array in zip(blends, arrays)]
         return blends
 
-    def along_gate(self, name, l, vds, vsb, interpolate_l, shape=None):
-        """A function of VGS that gives the log of a table array at fixed L, VSB and VDS, the grid checked once.
-
-        With vds None the drain follows the gate (a diode). shape is that of the VGS values
-        the function will take, when it differs from that of vsb.
-        """
-        shape = np.shape(vsb) if shape is None else shape
-        fixed = [self.clip("vsb", self.axes["vsb"], np.broadcast_to(vsb, shape))]
-        if vds is not None:
-            fixed.append(self.clip("vds", self.axes["vds"], np.broadcast_to(vds, shape)))
+    def along_diagonal(self, name, l, vsb, interpolate_l):
+        """A function of VGS that gives the log of a table array with the drain on the gate, at fixed L and VSB."""
+        fixed = [np.asarray(self.clip("vsb", self.axes["vsb"], vsb))]
         if interpolate_l:
-            fixed.insert(0, np.log(self.clip("l", self.axes["l"], np.full(shape, finite_scalar(l, "L")))))
+            fixed.insert(0, np.log(self.clip("l", self.axes["l"], np.full(fixed[0].shape, finite_scalar(l, "L")))))
         interpolant = self.interpolant(name, l, interpolate_l)
 
         def value(vgs):
-            vgs = np.broadcast_to(vgs, shape)
-            coordinates = fixed + ([vgs] if vds is not None else [vgs, vgs])
+            vgs = np.broadcast_to(vgs, fixed[-1].shape)
             with np.errstate(divide="ignore", invalid="ignore"):
-                return np.log(interpolant(coordinates))
+                return np.log(interpolant(fixed + [vgs, vgs]))
 
         return value
 

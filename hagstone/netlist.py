@@ -30,13 +30,16 @@ def number(value):
 
 def finger_diffusion(finger_width, index, fingers):
     """Drain and source area and perimeter of one finger. Strips alternate source, drain, source from the left, an
-    inner strip is split between its two fingers and an outer one belongs to its finger alone."""
+    inner strip is split between its two fingers and an outer one belongs to its finger alone.
+
+    A perimeter holds the gate edge, as the kit's cards take it (permod = 1) and as Magic extracts it."""
     strip = mos.SOURCE_DRAIN
 
     def share(position):
+        area, perimeter = finger_width * strip, 2 * (strip + finger_width)
         if position in (0, fingers):
-            return finger_width * strip, 2 * strip + finger_width
-        return finger_width * strip / 2, strip
+            return area, perimeter
+        return area / 2, perimeter / 2
 
     source, drain = (index, index + 1) if index % 2 == 0 else (index + 1, index)
     (drain_area, drain_perimeter), (source_area, source_perimeter) = share(drain), share(source)

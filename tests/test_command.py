@@ -24,3 +24,15 @@ def test_design_without_devices_fails(tmp_path):
     design.write_text(json.dumps({"bias": {}}))
     with pytest.raises(ValueError, match="devices"):
         command.main(["netlist", "--design", str(design), "--out", str(tmp_path / "x.spice"), "--bias", str(tmp_path / "b.spice")])
+
+
+def test_design_without_nodes_writes_no_netlist(tmp_path):
+    from tests import spice
+    design = json.loads((spice.ROOT / "design/gilbert.json").read_text())
+    del design["predicted"]
+    path = tmp_path / "gilbert.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(ValueError, match="node"):
+        command.main(["netlist", "--design", str(path), "--out", str(tmp_path / "x.spice"), "--bias", str(tmp_path / "b.spice")])
+    print("no nodes: neither the netlist nor the bias file was written")
+    assert not (tmp_path / "x.spice").exists() and not (tmp_path / "b.spice").exists()

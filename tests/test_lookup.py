@@ -356,6 +356,20 @@ def test_vgs_for_density_of_a_diode(table):
     assert np.allclose(table.at("density", 10.0, 1.0, found, found, sources), density, rtol=1e-6)
 
 
+def test_solves_between_table_lengths(table):
+    gates = np.array([0.45, 1.3, 2.4])
+    density = table.at("density", 10.0, 2.0, gates, 1.5, 0.5, interpolate_l=True)
+    found = table.vgs_for_density(density, 2.0, 1.5, 0.5, interpolate_l=True)
+    diode = table.at("density", 10.0, 2.0, gates, gates, 0.5, interpolate_l=True)
+    diodes = table.vgs_for_density(diode, 2.0, None, 0.5, diode=True, interpolate_l=True)
+    vgs, _ = table.bias_for_gm_id(12.0, 2.0, 1.5, 0.5, interpolate_l=True)
+    print(f"L = 2 um between 1 and 4 um: VGS {found} V, diodes {diodes} V, gm/ID 12 at {vgs:.4f} V")
+    assert np.allclose(found, gates, atol=1e-9) and np.allclose(diodes, gates, atol=1e-9)
+    assert table.at("gm_id", 10.0, 2.0, vgs, 1.5, 0.5, interpolate_l=True) == pytest.approx(12.0, rel=1e-9)
+    with pytest.raises(TableError, match="not one of the table's lengths"):
+        table.vgs_for_density(density, 2.0, None, 0.5, diode=True)
+
+
 def test_vgs_for_density_just_inside_and_past_its_reach(table):
     drains, sources = np.array([1.0, 1.5, 2.0]), np.array([0.0, 0.2, 0.4])
     top = table.at("density", 10.0, 1.0, GRID["vgs"][-1], drains, sources)

@@ -51,6 +51,14 @@ def test_finger_diffusion_splits_inner_strips():
     assert source == pytest.approx(2 * inner_source) and drain == pytest.approx(inner_drain)
 
 
+def test_finger_perimeters_match_magic_extraction():
+    # Magic extracts an outer 12.5 um strip of the input pair as pd = 25.58 and an inner half as 12.79
+    _, outer_source, inner_drain_perimeter, outer_source_perimeter = netlist.finger_diffusion(12.5, 0, 4)
+    print(f"outer strip {outer_source_perimeter:.3f} um, inner half {inner_drain_perimeter:.3f} um")
+    assert outer_source_perimeter == pytest.approx(25.58) and inner_drain_perimeter == pytest.approx(12.79)
+    assert outer_source == pytest.approx(3.625)
+
+
 def test_missing_device_and_bad_width_fail():
     design = copy.deepcopy(DESIGN)
     del design["devices"]["MS"]

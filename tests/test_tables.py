@@ -540,3 +540,8 @@ def test_makefile_builds_a_table_for_each_device_and_corner():
     expected = [f"build/tables/{device}_{corner}.npz" for device in tables.DEVICES for corner in corners.table_corners()]
     print(f"make tables totals {len(files)} tables")
     assert files == expected
+
+    # A corner list that can't be read stops the step
+    done = subprocess.run(["make", "-n", "-s", "tables", "PYTHON=false"], cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode != 0 and "no table corners" in done.stderr

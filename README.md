@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make check
 
-`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), writes the design point (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests and then `signoff run signoff/gilbert.toml` whole.
+`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), writes the design point with the model's predictions at every corner and crossing (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
@@ -20,13 +20,14 @@ The design names laygo2 as the main layout path. This release draws the layout p
 | Command | Reads | Writes |
 |---|---|---|
 | `make tables` | the kit's models | `build/tables/DEVICE_CORNER.npz` |
-| `make design` | the hand equations in `hagstone/design_point.py` | `design/gilbert.json` |
+| `make design` | the hand equations in `hagstone/design_point.py`, the tables, the model in `hagstone/model.py` | `design/gilbert.json` |
 | `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice` |
 | `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
+| `make predict` | `design/gilbert.json`, `cells/gilbert.spice`, the benches | `build/predict/report.md` (the model against ngspice on the schematic) |
 | `make test` | everything above | the unit tests |
-| `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json` |
+| `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
 
-Each step can run alone and prints its time. `design/gilbert.json`, `cells/gilbert.spice` and `benches/bias.spice` are generated files and are committed with their generator named in them. Edit the generator, not the file.
+Each step can run alone and prints its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice` and `benches/bias.spice` are generated files and are committed with their generator named in them. Edit the generator, not the file.
 
 ## The cell
 
@@ -42,12 +43,12 @@ The signed gain follows G = Gmax [1 - 2 Ib2 / (Ib1 + Ib2)]. With Ib2 = 0 the cel
 
 ## Testbenches
 
-The testbenches are plain ngspice decks in `benches/`, which print "name = value" lines. A figure that needs more than ngspice's own measure statements is computed by a post script in `hagstone/post.py` or `hagstone/noise.py`.
+The testbenches are plain ngspice decks in `benches/`, which print "name = value" lines. A figure that needs more than ngspice's own measure statements is computed by a post script in `hagstone/post.py` or `hagstone/noise.py`. Every bench starts its operating point from the model's DC solution (the `.nodeset` lines of `benches/bias.spice`) and prints the voltage of each of those nodes, and its post script fails a run in which one lies outside the supply rails.
 
 | Testbench | Figures |
 |---|---|
 | op | supply_current_ua |
-| ac | gain_max_db, bandwidth_mhz |
+| ac | gain_max_db, bandwidth_mhz, and degeneration_share (v(sa, sb) over v(inp, inn) at 1 kHz) |
 | noise | input_noise_uv, with the res_xhigh_po body noise added |
 | law | law_error_pct over eleven splits at constant Ib1 + Ib2 |
 | feedthrough | feedthrough_ratio, the signed gain at Ib1 = Ib2 over Gmax of the same sample |
@@ -58,5 +59,6 @@ To run one testbench on the schematic while you work, use `signoff sim signoff/g
 
 - `doc/tables.md` tells you how the device tables are built and looked up, and how far the lone-device method misses on the cell's own devices.
 - `doc/design_point.md` gives the hand calculation behind the design point.
+- `doc/model.md` tells you how the model solves the cell on the tables, what each predicted figure includes, and how close it comes to ngspice and to the extracted cell.
 - `doc/first_cut.md` gives the figures of a whole sign-off run at every corner and at the crossings.
 - `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.

@@ -99,3 +99,11 @@ This gives 0.0198 at tt, 0.0166 at ss_hot and 0.0255 at ff_cold, where UT is 20.
 ## Area
 
 The gate area is about 5900 um2 (quad 1680 um2, diodes 3150 um2, input pair 400 um2, tails and MB 624 um2, MS 32 um2). The stretch row of 20000 um2 is not met by the first cut's layout (see doc/first_cut.md).
+
+## The hand figures as a check of the model
+
+The hand equations stay as a check of the model at tt. The model's figures are those of `design/gilbert.json` (`predicted.tt.schematic`), which `make design` writes from the tables.
+
+MODEL_TT
+
+The hand figures and the model agree on the current, the gain and the share within 3%. The hand bandwidth takes the plan's 0.5 pF of quad drain, about twice what the tables and the junctions give. The hand noise takes RD one to one to the input, where M1's body effect makes it (gm + gmb) / gm, and it leaves the tails' flicker noise out. The hand feedthrough takes n = 1.45, where the tables give 1.86 at the quad's own bias, so it lies 28% above the model, and the model comes within 1% of the Monte Carlo of the sign-off run (doc/model.md).

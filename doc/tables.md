@@ -8,27 +8,37 @@ Run this from the project's root:
 
     make tables
 
-It builds 14 tables, one for each device at each of the seven corners, into `build/tables/DEVICE_CORNER.npz` (for example `build/tables/nfet_g5v0d10v5_tt_27.npz`). Each table is one ngspice run with a single thread in its own folder, so `make -j N tables` runs N of them side by side, one a core. A table is built again only when `hagstone/tables.py` changes. `make` with no target builds the tables as one of its steps.
+It builds one table for each device at each table corner into `build/tables/DEVICE_CORNER.npz` (for example `build/tables/nfet_g5v0d10v5_tt_27.npz`), 14 tables today. The table corners are not listed in the Makefile. `python3 -m hagstone.corners tables` prints them, one for each process and temperature that the corners of `signoff/gilbert.toml` and the crossings of `signoff/crossings.toml` name, and both the Makefile and `hagstone/tables.py` take them from there. Each table is one ngspice run with a single thread in its own folder, so `make -j N tables` runs N of them side by side, one a core. A table is built again only when `hagstone/tables.py` changes. `make` with no target builds the tables as one of its steps.
 
 Each run prints a line when it starts, and the last line totals the runs:
 
-    tables: nfet_g5v0d10v5_tt_27 started, 711900 points (12 L x 21 VSB x 25 VDS x 113 VGS), 480 noise points
-    tables: total 14 runs, 9966600 points, 206.6 s of runs, 106.0 s from first start to last end, 707.0 MB
+    tables: nfet_g5v0d10v5_tt_27 started, 711900 points (12 L x 21 VSB x 25 VDS x 113 VGS), 24276 noise points (12 L x 17 VSB x 7 VDS x 17 VGS) at 5 frequencies
+    tables: total 14 runs, 9966600 points, 608.1 s of runs, 219.1 s from first start to last end, 719.9 MB
 
-The line at the end of each run gives its time, its point count, the size of its table and the table's path (14.1 s and 50.8 MB for nfet_g5v0d10v5_tt_27). These figures are from the measured build below, `make -j2 tables` in a fresh clone of commit 80649aa on 2026-12-22.
+The line at the end of each run gives its time, its point count, the size of its table and the table's path. These figures are from the measured build below, `make -j3 tables` in the project's root on this branch, with the grid of commit e1f1eee.
 
 | Measured build | Value |
 |---|---|
-| Command | `make -j2 tables` |
-| Cores | 2 runs side by side on a machine with 8 cores (AMD EPYC) |
-| Runs | 14, from 14.1 s to 16.8 s each |
-| Points | 711,900 a table, 9,966,600 in all, and 480 noise points a table |
-| Time | 206.6 s of runs, 106.0 s from the first start to the last end, 1 min 48 s for the whole make |
-| Size | 49.6 MB to 51.0 MB a table, 707.0 MB in all |
+| Command | `make -j3 tables` |
+| Cores | 3 runs side by side on a machine with 8 cores (AMD EPYC) shared with other work |
+| Runs | 14, about 41 s to 46 s each |
+| Points | 711,900 a table, 9,966,600 in all, and 24,276 noise points at 5 frequencies a table |
+| Time | 608.1 s of runs, 219.1 s from the first start to the last end, 3 min 41 s for the whole make |
+| Size | 50.6 MB to 51.9 MB a table, 719.9 MB in all |
 
-A second build of the same commit, `make -j2 tables` in the project's root (231.9 s of runs, 117.9 s from the first start to the last end), gave identical arrays. The arrays are repeatable, while the time of the two builds differed by 12%. Each run keeps its deck, its ngspice log and a summary (`run.json`) in `build/tables/runs/DEVICE_CORNER/`, and deletes its raw files once the table is written. Any error or warning in the ngspice log fails the run, no table is written, and make stops after a line that begins `tables: failed:` with the cause.
+Each run now holds 2023 noise analyses of the 12 lengths, against 40 before the noise frequencies and the denser subgrid came in, and the sweeps are unchanged. The runs of commit 80649aa took 14.1 s to 16.8 s each (206.6 s of runs at `make -j2`), so the noise subgrid has made the step about three times as long. A second build of the same grid gave a table nfet_g5v0d10v5_tt_27 from which `tools/cut_table.py` cut arrays identical to those of the test table. Each run keeps its deck, its ngspice log and a summary (`run.json`) in `build/tables/runs/DEVICE_CORNER/`, and deletes its raw files once the table is written. Any error or warning in the ngspice log fails the run, no table is written, and make stops after a line that begins `tables: failed:` with the cause. A table with a density that is not finite or not positive fails in the same way.
 
-`tools/benchmark_tables.py` prints the build time on your cores and the look-up rate. In four runs with `--lookup-only --folder build` on the same clone, a table loaded in 0.32 s to 0.42 s, single look-ups of gm ran at 3100 to 5200 a second, and one look-up of an array of 2000 points ran at 1.6 to 1.7 million points a second. When you sweep a bias, pass the whole array to `Table.at` in one call.
+`tools/benchmark_tables.py` prints the build time on your cores and the rate of each look-up, one point at a time and over an array of 2000 points. These are four runs of `python3 tools/benchmark_tables.py --lookup-only --folder build` on this branch, at L = 3 um on nfet_g5v0d10v5_tt_27, on the shared machine above:
+
+| Look-up | One at a time (a second) | In one array of 2000 (points a second) |
+|---|---|---|
+| `at("gm", ...)` | 1,590 to 2,740 | 710,000 to 1,060,000 |
+| `noise_at`, 31 frequencies a point | 650 to 1,090 | 215,000 to 335,000 |
+| `vgs_for_density` | 1,530 to 2,870 | 79,000 to 108,000 |
+| `vgs_for_density`, diode | 620 to 960 | 81,000 to 93,000 |
+| `bias_for_gm_id` | 690 to 1,050 | 68,000 to 77,000 |
+
+A table loaded in 0.56 s. When you sweep a bias or solve many devices, pass whole arrays in one call.
 
 ## What a table holds
 
@@ -40,8 +50,12 @@ A table holds one instance of the device, 10 um wide with one finger, at one cor
 | VGS | 0 V to 2 V in 25 mV steps, then 2.05 V to 3.6 V in 50 mV steps (113 values) |
 | VDS | 0 V to 0.2 V in 50 mV steps, 0.3 V to 0.8 V in 0.1 V steps, 1 V to 3.6 V in 0.2 V steps (25 values) |
 | VSB | 0 V to 1.6 V in 0.1 V steps, then 1.8 V to 2.4 V in 0.2 V steps (21 values) |
-| Noise subgrid | every L, VSB of 0 and 1 V, VDS of 0.5 and 2 V, VGS of 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.6, 2.0 and 2.5 V |
-| Corners | tt_27, ss_85, ss_m40, ff_m40, ff_85, sf_27 and fs_27 (process and temperature in C, m for minus) |
+| Noise subgrid, L | every L |
+| Noise subgrid, VGS | 0.6 V, 0.7 V, 0.8 V to 1.4 V in 50 mV steps, 1.6 V and 2 V (17 values) |
+| Noise subgrid, VDS | 0.3, 0.5, 0.8, 1.2, 1.6, 2 and 3 V |
+| Noise subgrid, VSB | 0 V to 1.6 V in 0.1 V steps (17 values) |
+| Noise frequencies | 1 kHz, 10 kHz, 100 kHz, 1 MHz and 10 MHz |
+| Corners | those of `python3 -m hagstone.corners tables`: tt_27, ss_85, ff_m40, ss_m40, ff_85, sf_27 and fs_27 today (process and temperature in C, m for minus) |
 
 Every quantity comes from ngspice's own BSIM4 instance quantities:
 
@@ -54,7 +68,7 @@ Every quantity comes from ngspice's own BSIM4 instance quantities:
 | cgs, cgd | F | cgso - cgs, cgdo - cgd |
 | cdb, csb | F | -cdb, -csb |
 | vth | V | the magnitude of vth |
-| sid | A^2/Hz | the square of the instance's own drain current noise from `.noise`, at 1 kHz and 10 MHz, on the noise subgrid |
+| sid | A^2/Hz | the square of the instance's own drain current noise from `.noise`, at each noise frequency, on the noise subgrid |
 
 Note that ngspice's cgg alone leaves out the overlap capacitances. For the input device M1 at tt it gives 370.7 fF against 498.6 fF for the sum that the tables hold (from the study run below), so do not take cgg from an operating point printout on its own.
 
@@ -70,6 +84,8 @@ Some things are not in the tables:
 `hagstone.lookup` reads a table and returns any quantity of a device of total width W and length L (both in um) at any bias inside the grid. Voltages are taken from the body, and VSB is the source voltage of an nfet whose body is on vss.
 
 ```python
+import numpy as np
+
 from hagstone.lookup import Table, worst
 
 table = Table.open("nfet_g5v0d10v5", "tt_27")
@@ -92,14 +108,55 @@ degenerated = table.degenerated(200, 1.0, vg=1.5, vd=1.275, rs=6.6e3, vsource=0.
 # The VGS of a current density (A/um) at a VDS and VSB
 vgs = table.bias_for_density(0.37e-6, 1.0, vds=0.79, vsb=0.49)
 
+# The same over arrays that broadcast, and for diodes (VDS = VGS), without a loop
+gates = table.vgs_for_density(np.array([0.2e-6, 0.37e-6, 1e-6]), 1.0, vds=0.79, vsb=0.49)
+diodes = table.vgs_for_density(np.array([0.05e-6, 0.1e-6]), 3.75, None, vsb=1.25, diode=True)
+
+# VGS and the current density at a gm/ID (1/V), refused when more than one VGS gives it
+vgs, density = table.bias_for_gm_id(10.0, 1.0, vds=0.8, vsb=0.5)
+
+# Drain current noise (A^2/Hz) at any frequencies from 1 kHz to 10 MHz, the bias first in the shape
+sid = table.noise_at(200, 1.0, 1.0, 0.8, 0.5, np.logspace(3, 6, 31), fingers=16)
+
 # The least gm of the input device over three corners, and the corner that gives it
 tables = {corner: Table.open("nfet_g5v0d10v5", corner) for corner in ("tt_27", "ss_85", "ff_m40")}
 least, corner = worst(tables, lambda table: table.source_fed(200, 1.0, 73.9e-6, 1.5, 1.275, fingers=16).gm, pick=min)
 ```
 
-`Table.at` also takes the derived quantities `density` (A/um), `gm_id` (1/V), `ft` (Hz), `gain` (gm / gds) and `n`. Note that `n` there is 1 / (UT gm/ID), the slope of the current against VGS, which is not the n = 1 + gmb / gm of the study below. In this kit's model the two differ even in deep weak inversion. At L = 1 um, VDS = 1.8 V and VSB = 1.3 V at tt_27, below 10 pA/um, the table gives 1 / (UT gm/ID) = 1.92 and 1 + gmb / gm = 1.26 to 1.29 (table nfet_g5v0d10v5_tt_27 of the measured build, read at its own grid points). Take `n` for anything that converts a voltage into a current ratio, such as threshold mismatch in the feedthrough, and 1 + gmb / gm only where the body's transconductance enters, as in the degeneration. `Table.noise` returns sid at the table's two frequencies for a point inside the noise subgrid. The `fingers` argument is checked and kept on the OperatingPoint, but it does not change the numbers, because the tables hold one finger width only.
+`Table.at` also takes the derived quantities `density` (A/um), `gm_id` (1/V), `ft` (Hz), `gain` (gm / gds) and `n`. Note that `n` there is 1 / (UT gm/ID), the slope of the current against VGS, which is not the n = 1 + gmb / gm of the study below. In this kit's model the two differ even in deep weak inversion. At L = 1 um, VDS = 1.8 V and VSB = 1.3 V at tt_27, below 10 pA/um, the table gives 1 / (UT gm/ID) = 1.92 and 1 + gmb / gm = 1.26 to 1.29 (table nfet_g5v0d10v5_tt_27 of the build of commit 80649aa, read at its own grid points). Take `n` for anything that converts a voltage into a current ratio, such as threshold mismatch in the feedthrough, and 1 + gmb / gm only where the body's transconductance enters, as in the degeneration. The `fingers` argument is checked and kept on the OperatingPoint, but it does not change the numbers, because the tables hold one finger width only.
 
 L must be one of the table's lengths unless you set `interpolate_l=True`. A point outside the grid, a missing, truncated or garbled table, and a wrong device, corner or kit name each raise a `TableError` that names the cause.
+
+### Bias from a current density
+
+`vgs_for_density(density, l, vds, vsb, diode=False)` takes numbers or arrays that broadcast to one shape and returns VGS in that shape. At a fixed VDS and VSB the look-up's log id is a straight line in VGS between two grid values of VGS, so the solve finds each point's step of the grid and inverts the line exactly. For a diode (`diode=True`, with `vds=None`) the drain follows the gate, and log id is a parabola between the grid values of VGS and VDS, which the solve inverts through its midpoint. No point needs a loop of its own. A density outside what VGS from 0 V to 3.6 V gives at that bias raises a `TableError` that names the first such point by its index, with the range the table reaches there. `bias_for_density` is the same solve for one point.
+
+### Bias from gm/ID
+
+`bias_for_gm_id(gm_id, l, vds, vsb)` returns VGS and the current density (A/um) at which the look-up's gm/ID equals `gm_id`, over arrays as above. It reads log gm and log id at every grid value of VGS and finds where gm/ID crosses the value, which is exact for the look-up, because both are straight lines in VGS between grid values.
+
+The thick-oxide nfet's gm/ID is not monotonic in VGS. At L = 1 um, VDS = 0.8 V and VSB = 0.5 V at tt_27, it stays at 18.97 to 18.99 from VGS = 0 V to 0.6 V, rises to 20.01 at VGS = 0.925 V and then falls (table nfet_g5v0d10v5_tt_27 of the measured build). So a gm/ID of 19.5 is reached at two gate voltages, and the mode refuses such a query rather than pick one:
+
+    TableError: 2 VGS values give gm/ID = 19.5 1/V, L = 1 um, VDS = 0.8 V, VSB = 0.5 V in nfet_g5v0d10v5_tt_27.npz: 0.8532 V, 0.9716 V; the mode refuses to pick one
+
+A gm/ID that no VGS of the grid gives is refused with the range that gm/ID covers at that bias. For a query that is refused, choose the current density yourself and read gm/ID with `Table.at("gm_id", ...)`. Note that long devices with a raised source reach gm/ID above 1/UT in deep weak inversion (39.1 1/V at L = 3.75 um, VDS = 1.2 V, VSB = 1.2 V and VGS = 0 V, against 1/UT = 38.7 1/V at 27 C), so a high gm/ID can find its one answer there.
+
+### Drain current noise
+
+The kit's flicker exponent is 0.89, not 1. A 1/f line through the noise at two frequencies integrates the band from 1 kHz to 1 MHz too low ("Design review", R16), so the tables hold sid at one frequency a decade from 1 kHz to 10 MHz. `noise(w, l, vgs, vds, vsb)` returns sid at those five frequencies, and `noise_at(w, l, vgs, vds, vsb, frequencies)` returns it at any frequencies between the first and the last. Between the table's frequencies log sid follows a monotone cubic (PCHIP) in log f, which is exact at the table's frequencies and keeps the bend of the flicker corner. A straight power law across each decade cuts that bend off, and at the test point below it integrates the band 4.5% high. A frequency outside 1 kHz to 10 MHz raises a `TableError`. The result has the shape of the broadcast bias followed by that of the frequencies.
+
+The noise subgrid is denser where the cell's devices sit: the input pair near VDS = 0.8 V and VSB = 0.5 V, the tails near VDS = 0.5 V and VSB = 0, the quad at VDS of 1.4 V to 2 V and VSB of 1 V to 1.3 V, and the diodes at VDS = VGS near 1.2 V. Between subgrid points sid is interpolated in log at a fixed VGS, as the main grid's quantities are. The bias must lie inside the subgrid, which is smaller than the main grid (VGS from 0.6 V to 2 V, VDS from 0.3 V to 3 V, VSB up to 1.6 V). The noise analysis of deep triode at high VGS gave a density that was not a number (L = 0.5 um, VDS = 0.3 V, VGS = 2.5 V at 10 MHz at ff_m40), so the subgrid stops at VGS = 2 V.
+
+`test_noise_band_against_ngspice` in `tests/test_lookup.py` integrates one 10 um finger's noise from 1 kHz to 1 MHz at L = 1 um, VGS = 1 V, VDS = 0.8 V and VSB = 0.4 V, a point of the noise subgrid near the input device's bias, from the test table and from ngspice's own noise analysis with 100 points a decade. One run on this branch printed:
+
+| Method | Band power (A^2) | Against ngspice |
+|---|---|---|
+| ngspice, 100 points a decade | 7.846e-18 | |
+| `noise_at`, cubic in log-log | 7.796e-18 | -0.63% |
+| power law across each decade | 8.199e-18 | +4.50% |
+| 1/f line and white floor through 1 kHz and 10 MHz | 5.884e-18 | 1.33 times low |
+
+At this bias the white floor carries part of the band, so the two-frequency line misses by less than the 1.5 times of flicker noise alone. The test fails if `noise_at` is more than 2% off. That test covers the frequencies only. How far the interpolation between subgrid points misses at the cell's own bias has not been measured against ngspice.
 
 ## How far the lone-device method misses
 
@@ -118,11 +175,13 @@ The study compares three answers for four of the cell's own devices, at two corn
 2. **Lone device.** The look-up at the device's own current density, at VDS = VDD / 2 = 1.65 V and VSB = 0 (`bias_for_density`, then `operating_point`). This is the method of the flows that this tool replaces.
 3. **Own bias.** The look-up at the device's own VDS and VSB, with the one voltage in the table above solved from the device's current (`source_fed` for M1, a diode solve for MD1, `with_current` for M3 and M7).
 
-The two corners are tt_27 (tt, 27 C, 3.3 V, typical resistors and capacitors) and ss_85 at the specification's ss_hot corner (ss, 85 C, 3.0 V, high resistors and capacitors). ss_85 is taken as the worst corner because it gives the least gain and bandwidth of the three locked corners in the sign-off of the first cut (8.04 dB and 23.26 MHz against 8.22 dB and 26.70 MHz at tt, from "First cut of the Gilbert synapse", section "Figures at every corner"). Of the seven tables it also gives M1 the least gm at its own current and node voltages, as the last table of the results shows. At a fixed current, heat lowers gm through the mobility and the thermal voltage, while the process moves it by only about 1% at 85 C. The supply and the passives do not enter the tables, but they move the node voltages, so the quad device runs at VDS = 1.76 V at tt and at 1.42 V at ss_hot.
+The two corners are the specification's tt and ss_hot, which the study reads from `signoff/gilbert.toml` through `hagstone.corners`: tt_27 (tt, 27 C, 3.3 V, typical resistors and capacitors) and ss_85 at ss_hot (ss, 85 C, 3.0 V, high resistors and capacitors). ss_85 is taken as the worst corner because it gives the least gain and bandwidth of the three locked corners in the sign-off of the first cut (8.04 dB and 23.26 MHz against 8.22 dB and 26.70 MHz at tt, from "First cut of the Gilbert synapse", section "Figures at every corner"). Of the seven tables it also gives M1 the least gm at its own current and node voltages, as the last table of the results shows. At a fixed current, heat lowers gm through the mobility and the thermal voltage, while the process moves it by only about 1% at 85 C. The supply and the passives do not enter the tables, but they move the node voltages, so the quad device runs at VDS = 1.76 V at tt and at 1.42 V at ss_hot.
 
 To separate the error of the method from the error of the width bins, a lone 10 um finger of each device also runs in ngspice at the device's own current density, VDS and VSB, with the same voltage left free as in the own-bias look-up, and it is scaled by W / 10 um. The look-up's errors against this finger are the method's own, and the finger's error against the cell is the width-bin error. A lone finger of each device's own width at the cell's node voltages carries the cell finger's current within 0.002%, which shows that the lone fingers see the same models as the cell.
 
 Every number in this section comes from one run of `python3 tools/study_tables.py` in the project's root on 2026-12-22, on commit 80649aa ("Device tables: VSB in 0.1 V steps up to 1.6 V, where the quad device and the control diode sit") with none of the study's inputs changed, with ngspice-45, on tables identical to those of the measured build above. The script runs at most two ngspice processes at a time, takes about 14 s, writes its numbers to `build/study/study.json` and `build/study/study.md`, and draws the two figures in `doc/figures/`.
+
+A run on this branch, `python3 tools/study_tables.py` with `--out` and `--figures` set to a scratch folder, on commit e1f1eee with none of the study's inputs changed, on tables of the grid of the measured build above, gave the same figures in every table of this section, but for one rounding in the scan across the VSB steps (-0.52% at 1.05 V, where the earlier run gave -0.51%). The look-up now inverts its own interpolation exactly instead of solving to 0.1 nV, and the figures below are those of this run. It took 21 s.
 
 ### Bias
 
@@ -241,7 +300,7 @@ MD1 and M3 both sit at VSB near 1.25 V. On the earlier grid, whose VSB steps wer
 | 0.90 | 19.882 | 19.815 | -0.34 |
 | 0.95 | 19.938 | 19.840 | -0.49 |
 | 1.00 | 19.992 | 19.927 | -0.33 |
-| 1.05 | 20.045 | 19.941 | -0.51 |
+| 1.05 | 20.045 | 19.941 | -0.52 |
 | 1.10 | 20.095 | 20.030 | -0.32 |
 | 1.15 | 20.144 | 20.042 | -0.50 |
 | 1.20 | 20.191 | 20.124 | -0.33 |
@@ -250,13 +309,13 @@ MD1 and M3 both sit at VSB near 1.25 V. On the earlier grid, whose VSB steps wer
 | 1.35 | 20.324 | 20.245 | -0.39 |
 | 1.40 | 20.366 | 20.292 | -0.36 |
 
-On a grid point the look-up is within 0.36%, the error of the VDS and VGS steps, and midway across a 0.1 V step of VSB it is within 0.51%. The look-up interpolates log(gm) and log(ID) linearly at a fixed VGS, and at a fixed VGS the two VSB neighbours sit at different inversion levels, so gm/ID comes out low between them and the error grows with the step. On the earlier grid the same scan reached 1.68% midway across a 0.2 V step, at VSB = 1.1 V (the study run recorded with commit fdf4fb3). Above 1.6 V the steps are still 0.2 V, so expect errors near that size for a device whose source sits higher than 1.6 V.
+On a grid point the look-up is within 0.36%, the error of the VDS and VGS steps, and midway across a 0.1 V step of VSB it is within 0.52%. The look-up interpolates log(gm) and log(ID) linearly at a fixed VGS, and at a fixed VGS the two VSB neighbours sit at different inversion levels, so gm/ID comes out low between them and the error grows with the step. On the earlier grid the same scan reached 1.68% midway across a 0.2 V step, at VSB = 1.1 V (the study run recorded with commit fdf4fb3). Above 1.6 V the steps are still 0.2 V, so expect errors near that size for a device whose source sits higher than 1.6 V.
 
 ### Corners
 
-| Corner | tt_27 | ss_85 | ss_m40 | ff_m40 | ff_85 | sf_27 | fs_27 |
+| Corner | tt_27 | ss_85 | ff_m40 | ss_m40 | ff_85 | sf_27 | fs_27 |
 |---|---|---|---|---|---|---|---|
-| gm of M1 (uS) | 1295.5 | 1094.7 | 1628.3 | 1634.0 | 1105.5 | 1299.7 | 1287.5 |
+| gm of M1 (uS) | 1295.5 | 1094.7 | 1634.0 | 1628.3 | 1105.5 | 1299.7 | 1287.5 |
 
 This is the own-bias look-up of M1 at its current and node voltages of the tt run, at every corner. ss_85 gives the least gm, with ff_85 close behind. At a fixed current the temperature sets gm far more than the process does.
 

@@ -1,0 +1,73 @@
+# Model of the cell
+
+The model in `hagstone/model.py` predicts every row of the specification from the device tables, with each transistor looked up at its own VGS, VDS and VSB. It solves the cell at every corner of `signoff/gilbert.toml` and every crossing of `signoff/crossings.toml`, and `make design` writes its figures into `design/gilbert.json` under `predicted`. `make predict` then holds the figures against ngspice on the schematic, and `make check` compares them with the extracted cell after `signoff run`.
+
+## DC solution
+
+The model solves the half circuit in the order that the bias flows, with no device at an assumed VDS:
+
+1. MB, MS, MD1 and MD2 are diodes. Each is solved for the gate voltage at which it carries its current with VDS = VGS, MB and MS with the source at vss, MD1 and MD2 with the source at cs. This sets iref, cs, ctl1 and ctl2.
+2. For a trial side current, the outputs sit at vdd less RL times the current. xa is found where M3 and M4 together carry the side current, each at its own gate, its own VDS to the output and VSB = V(xa). sa is found where M1, with its gate at the input common mode and its drain at xa, carries the same current with its body effect.
+3. The side current is the one at which the tail M7, with its gate at iref and its drain at sa, carries exactly that current. This takes in the tail's finite output resistance and the mirror's VDS mismatch, which is why the supply current is 180.1 uA and not the 182.5 uA of a mirror ratio of 6.
+
+A quad device whose VGS falls below the tables (M4 and M5 at Ib2 = 0) is taken as off, with its current carried down from VGS = 0 on a subthreshold slope of 2 UT. At Ib2 = 0 the model puts ctl2 at cs, where MD2 carries no current. ngspice leaves that node nearly floating and settles it near 0 V, so the benches start ctl2 at ctl1's voltage instead.
+
+## Small-signal circuit
+
+At every operating point the model builds the whole cell as a nodal admittance matrix and solves it at each frequency. Every transistor is its table gm, gmb and gds, with Cgs, Cgd and Cgb from the gate's charge and Cdb and Csb from the body's charge, plus its drain and source junctions from the diffusion areas and perimeters that the netlist gives each finger (`hagstone/parasitics.py`, from the kit's junction parameters at the corner and the junction's own reverse bias). Each res_xhigh_po is its chain of segments at the corner's value, with the kit's poly capacitance at each end. CD1 and CD2 are the MIM's value at the cap corner, and each output carries the bench's 1 pF.
+
+Note that the tables record Cdb and Csb as the body charge's derivatives (BSIM4's cbd and cbs). BSIM4's own cdb and csb are the drain and source charges' transcapacitances to the body, and a drain in saturation does not see them. Taken as capacitors they put about 60 fF on each output and held the bandwidth 6% low.
+
+From this circuit the model takes Gmax at 1 kHz, the -3 dB bandwidth by a root search on the gain, the degeneration share v(sa, sb) / v(inp, inn) at 1 kHz, and the noise transfer of every source from one adjoint solve a frequency.
+
+## Figures
+
+| Figure | How the model forms it |
+|---|---|
+| supply_current_ua | 2 x the side current + Ib1 + Ib2 + Iref at Ib2 = 0 |
+| gain_max_db, bandwidth_mhz | the small-signal circuit at Ib2 = 0 |
+| degeneration_share | v(sa, sb) / v(inp, inn) at 1 kHz |
+| input_noise_uv | every transistor's drain noise from the noise tables at its own bias (log-log between the tables' five frequencies), and the thermal noise of every res_xhigh_po segment, each through its own transfer, referred to the input by the gain and integrated from 1 kHz to 1 MHz over 61 points as power laws |
+| input_noise_ngspice_uv | the same with only the resistor heads' noise, which is all that ngspice gives the kit's res_xhigh_po |
+| law_error_pct | the DC solution and the small-signal gain at 1 kHz at each of eleven splits, against Gmax (1 - 2x) |
+| feedthrough_sigma, feedthrough_3sigma | sqrt(8 sD^2 + 4 sQ^2) / (4 n UT), with sD and sQ from 8.2 mV um over the root of the diode's and the quad device's gate area, n = 1 / (UT gm/ID) of M3 at Ib1 = Ib2 from the tables, and UT at the corner's temperature |
+| noise_shares | each group's part of the input noise power at Ib2 = 0 |
+| saturation_margin_v | VDS - max(VGS - VTH, 0) - 4 UT of every device that conducts |
+
+The law error is computed from the split, never from one device carrying the whole side current. At each split the diodes are solved at Ib1 and Ib2, the quad's DC currents follow from the loop through xa, and the signed gain follows from where each side's signal current goes. The model therefore holds both mechanisms of the design review: the diodes' lower VDS (R1) and a DC split compressed by diodes of another density (R13).
+
+A noise voltage in series with RD reaches the input as (gm + gmb) / gm of itself, not one to one, because M1's body effect adds to the degeneration. The model gives 1.309 at tt, so RD takes 14% of the noise power where the hand figure of `doc/design_point.md` gave it 8%.
+
+## Sets of figures
+
+Each corner and crossing holds four sets.
+
+| Set | Wiring | res_xhigh_po bodies | Held against |
+|---|---|---|---|
+| `schematic` | none | as ngspice takes them | ngspice on the schematic, by `make predict` |
+| `wiring` | the layout plan's wiring | as ngspice takes them | the extracted figures, by `make check` (reported, not gated) |
+| `physical_schematic` | none | with the kit's temperature coefficient | nothing directly |
+| `physical` | the layout plan's wiring | with the kit's temperature coefficient | the base of the physical figures in `make check` |
+
+The wiring estimate (`parasitics.wiring`) adds each net's metal in the layout plan, with the kit's area and fringe capacitance per layer from the Magic technology file. ngspice drops the temperature coefficient of the res_xhigh_po body (design-review R6), so the physical sets apply it to RL and RD in the DC solution, the gain, the bandwidth and the noise.
+
+## Against ngspice on the schematic
+
+`make predict` runs the op, ac, noise and law benches at tt, ss_hot, ff_cold and ss_hot_low_passives, and 30 Monte Carlo samples of the feedthrough bench at ff_cold, on `cells/gilbert.spice` with ngspice directly. It writes `build/predict/report.md` and fails on any figure outside its tolerance. The tolerances and their reasons are stated once, in `hagstone/predict.py`.
+
+RUN_PREDICT
+
+## Against the extracted cell
+
+After `signoff run`, `make check` writes `build/predict/extracted.md`. It compares the set with wiring with the extracted figures of `build/signoff/gilbert/spec/values.csv`, and gives each row's physical figure, which is the extracted figure scaled by the model's physical figure over its figure with wiring. A test (`tests/test_predict.py`) checks that scaling at ss_hot_low_passives against a deck in which every res_xhigh_po segment is an ideal resistor of its physical value. A physical figure that misses a row fails the step unless `signoff/pending` lists it.
+
+RUN_EXTRACTED
+
+## Known limits
+
+- The law error comes out 0.05 to 0.3 points above ngspice. At the worst split the tables' linear interpolation on the 25 mV VGS grid gives gm/ID of M3 0.6% low and of M4 0.2% low at tt, and the split follows their ratio.
+- The wiring set counts each net's own metal to the substrate, so its bandwidth lies well above the extracted one (`hagstone:wiring_coupling` in `signoff/pending`).
+- The tables hold one finger width of 10 um, and every device is scaled from it (`hagstone:table_widths`).
+- The physical set leaves the resistors' voltage coefficients out, which move RL by about 0.4%.
+- The feedthrough model counts the threshold mismatch of the diodes and the quad alone. Its calibration against a 300-sample Monte Carlo is not run yet (`hagstone:datasheet`).
+- One corner takes about 5 s on one core, and `make design` solves nine in about 50 s.
