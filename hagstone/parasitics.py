@@ -3,10 +3,13 @@
 import ast
 import dataclasses
 import functools
+import json
 import math
 import os
 import pathlib
 import re
+
+import numpy as np
 
 from . import netlist
 
@@ -26,8 +29,33 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 MICRON = 1e-6
 ATTOFARAD = 1e-18
 
-# the plan's wiring layers and their names in the Magic extract section
-WIRING_LAYERS = {"met2": ("allm2", "metal2"), "met3": ("allm3", "metal3"), "met4": ("allm4", "metal4")}
+DBU = 0.001
+
+# the layout's layers that Magic extracts, by the plane of the technology file that holds each
+PLANES = {"diff": "active", "fet": "active", "poly": "active", "li": "locali", "met1": "metal1", "met2": "metal2",
+          "met3": "metal3", "met4": "metal4"}
+WIRING = ("li", "met1", "met2", "met3", "met4")
+EDGE_LAYERS = ("poly",) + WIRING
+
+# the type lists of the extract section, by the layers that stand for them; wells, deep nwell and met5 are not drawn
+LAYOUT_TYPES = {"allactivenonfet": ("diff",), "allactive": ("diff", "fet"), "*poly": ("poly",),
+                "allpolynonres": ("poly", "fet"), "allli": ("li",), "allm1": ("met1",), "allm2": ("met2",),
+                "allm3": ("met3",), "allm4": ("met4",)}
+ABSENT_TYPES = ("nwell", "pwell", "dnwell", "allm5")
+RULE_WORDS = {"units": (2,), "planeorder": (3,), "sidehalo": (2,), "defaultareacap": (4, 6),
+              "defaultperimeter": (4, 6), "defaultsidewall": (4, 5), "defaultoverlap": (6,), "defaultsideoverlap": (6,)}
+
+# the cut layers of a unit cell, with the conductors below and above each
+CUTS = {"licon": (("sd", "gate"), "li"), "mcon": (("li",), "met1"), "via1": (("met1",), "met2"),
+        "via2": (("met2",), "met3"), "via3": (("met3",), "met4")}
+SHAPE_LAYERS = {"sd": "diff", **{layer: layer for layer in WIRING}}
+
+# Magic's extractor spreads an edge's fringe over the distance d from it as (2/pi) atan(m d), with m this factor
+# times the area or overlap capacitance in aF/um2
+FRINGE_MULT = 0.02
+
+# nets compared with an extracted netlist
+COMPARED = ("outp", "outn", "xa", "sa", "cs")
 
 JUNCTION = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs",
             "tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg", "tnom", "permod")
@@ -258,13 +286,55 @@ def subcircuit(path, name):
 
 # Wiring
 
-def extract_coefficients(kit=KIT):
-    """Area (aF/um2) and perimeter (aF/um) capacitance of each wiring layer to the substrate, from the default
-    variant of the Magic technology file's extract section."""
-    path = kit_file(kit, "magic", f"{kit}.tech")
-    found = {layer: {} for layer in WIRING_LAYERS}
-    section, active = False, True
-    for raw in path.read_text(errors="replace").splitlines():
+@dataclasses.dataclass(frozen=True)
+class Rules:
+    """The capacitance rules of the default variant of the Magic technology file's extract section, for the layers
+    that the layout draws. Area and overlap capacitances are in aF/um2, perimeter and fringe capacitances in aF/um,
+    and a sidewall is (aF, um) for C = aF * run / (gap + um)."""
+
+    order: dict
+    halo: float
+    area: dict
+    perimeter: dict
+    sidewall: dict
+    overlap: dict
+    fringe: tuple
+
+    def plane(self, layer):
+        return self.order[PLANES[layer]]
+
+    def between(self, first, second):
+        """The layers on the planes strictly between the planes of two layers."""
+        low, high = sorted((self.plane(first), self.plane(second)))
+        return tuple(layer for layer in PLANES if low < self.plane(layer) < high)
+
+    def spread(self, layer, other=None):
+        """How fast, in 1/um, the fringe of an edge of layer reaches other, or the substrate if other is None."""
+        if other is None:
+            return FRINGE_MULT * self.area.get(layer, 0.0)
+        return FRINGE_MULT * self.overlap.get((layer, other), self.overlap.get((other, layer), 0.0))
+
+
+def type_list(text, plane, path, raw):
+    """The layout's layers that a type list of the extract section names, checked against the plane it gives."""
+    layers = []
+    for name in text.split(","):
+        if name in ABSENT_TYPES:
+            continue
+        if name not in LAYOUT_TYPES:
+            raise ParasiticError(f"{path}: {raw.strip()!r} names {name}, which no layer of the layout stands for")
+        layers += [layer for layer in LAYOUT_TYPES[name] if layer not in layers]
+    wrong = [layer for layer in layers if PLANES[layer] != plane]
+    if wrong:
+        raise ParasiticError(f"{path}: {raw.strip()!r} puts {', '.join(wrong)} on plane {plane}")
+    return tuple(layers)
+
+
+@functools.lru_cache(maxsize=8)
+def _rules(path, stamp):
+    order, values, overlap, fringe = {}, {}, {}, []
+    halo, microns, section, active = None, False, False, True
+    for raw in pathlib.Path(path).read_text(errors="replace").splitlines():
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
@@ -273,91 +343,548 @@ def extract_coefficients(kit=KIT):
             continue
         if words == ["end"]:
             break
-        if words[0] == "variants":
+        keyword = words[0]
+        if keyword == "variants":
             names = "".join(words[1:]).split(",")
             active = "*" in names or "()" in names
-        elif active and words[0] in ("defaultareacap", "defaultperimeter") and len(words) == 4:
-            for layer, (types, plane) in WIRING_LAYERS.items():
-                if words[1:3] == [types, plane]:
-                    try:
-                        value = float(words[3])
-                    except ValueError as error:
-                        raise ParasiticError(f"{path}: {raw.strip()!r} has no number") from error
-                    if found[layer].setdefault(words[0], value) != value:
-                        raise ParasiticError(f"{path} gives {words[0]} of {types} twice")
+            continue
+        if not active or keyword not in RULE_WORDS:
+            continue
+        if len(words) not in RULE_WORDS[keyword]:
+            raise ParasiticError(f"{path}: {raw.strip()!r} has {len(words) - 1} fields")
+        if keyword == "units":
+            microns = words[1] == "microns"
+            continue
+        try:
+            numbers = [float(word) for word in words[-(2 if keyword == "defaultsidewall" and len(words) == 5 else 1):]]
+        except ValueError as error:
+            raise ParasiticError(f"{path}: {raw.strip()!r} has no number") from error
+        if keyword == "planeorder":
+            order[words[1]] = numbers[0]
+        elif keyword == "sidehalo":
+            halo = numbers[0]
+        elif keyword == "defaultoverlap":
+            # Magic keeps the first overlap capacitance of a pair of types
+            for upper in type_list(words[1], words[2], path, raw):
+                for lower in type_list(words[3], words[4], path, raw):
+                    overlap.setdefault((upper, lower), numbers[0])
+        elif keyword == "defaultsideoverlap":
+            edges, targets = type_list(words[1], words[2], path, raw), type_list(words[3], words[4], path, raw)
+            if edges and targets:
+                fringe.append((edges, targets, numbers[0]))
+        else:
+            key = {"defaultareacap": "area", "defaultperimeter": "perimeter", "defaultsidewall": "sidewall"}[keyword]
+            value = (numbers[0], numbers[1] if len(numbers) > 1 else 0.0) if key == "sidewall" else numbers[0]
+            layers = type_list(words[1], words[2], path, raw)
+            if layers and len(words) == 6:
+                raise ParasiticError(f"{path}: {raw.strip()!r} gives a capacitance to a plane, not to the substrate")
+            for layer in layers:
+                if values.setdefault((key, layer), value) != value:
+                    raise ParasiticError(f"{path} gives {keyword} of {words[1]} twice")
     if not section:
         raise ParasiticError(f"{path} has no extract section")
-    coefficients = {}
-    for layer, values in found.items():
-        missing = [key for key in ("defaultareacap", "defaultperimeter") if key not in values]
-        if missing:
-            raise ParasiticError(f"{path} gives no {' or '.join(missing)} for {WIRING_LAYERS[layer][0]}")
-        coefficients[layer] = (values["defaultareacap"], values["defaultperimeter"])
-    return coefficients
+    if not microns:
+        raise ParasiticError(f"{path}: the extract section is not in units microns")
+    if halo is None:
+        raise ParasiticError(f"{path}: the extract section gives no sidehalo")
+    missing = sorted(set(PLANES.values()) - set(order))
+    if missing:
+        raise ParasiticError(f"{path}: the extract section gives no planeorder for {', '.join(missing)}")
+    table = {key: {layer: value for (kind, layer), value in values.items() if kind == key}
+             for key in ("area", "perimeter", "sidewall")}
+    keywords = {"area": "defaultareacap", "perimeter": "defaultperimeter", "sidewall": "defaultsidewall"}
+    for layer in EDGE_LAYERS:
+        for key, word in keywords.items():
+            if layer not in table[key]:
+                raise ParasiticError(f"{path} gives no {word} for {layer}")
+    return Rules(order, halo, table["area"], table["perimeter"], table["sidewall"], overlap, tuple(fringe))
 
 
-def layout_plan(design):
-    """The layout plan, with the unit cells drawn as the layout draws them to learn their outlines and pins."""
+def extract_rules(kit=KIT):
+    path = kit_file(kit, "magic", f"{kit}.tech")
+    status = path.stat()
+    return _rules(str(path), (status.st_mtime_ns, status.st_size))
+
+
+# Layout
+
+def scratch_layout(design):
+    """The unit cells drawn once a size, the layout plan, and the guard rings with their ties, in a scratch layout."""
     import klayout.db as db
 
     from .layout import draw, plan
 
     layout = db.Layout()
-    layout.dbu = 0.001
-    units = {}
+    layout.dbu = DBU
+    cells, units = {}, {}
     for group in plan.groups(design):
         for row in group.rows:
             for slot in row:
-                if slot.key not in units:
-                    units[slot.key] = draw.draw_unit(layout, slot.key)[1]
-    return plan.build(design, units, draw.ring_outer)
+                if slot.key not in cells:
+                    cells[slot.key], units[slot.key] = draw.draw_unit(layout, slot.key)
+    routes = plan.build(design, units, draw.ring_outer)
+    rings = layout.create_cell("rings")
+    draw.draw_rings(layout, rings, routes)
+    return layout, cells, units, routes, rings
 
 
-def wiring_boxes(design):
-    """The plan's metal of each net on each wiring layer in um: its wires and the via pads on those layers. The via1
-    pads on met1 are left out, since they lie on the units' own met1 pins."""
+def layout_plan(design):
+    return scratch_layout(design)[3]
+
+
+def drawn(layout, cell, name):
+    import klayout.db as db
+
+    from .layout.tech import LAYERS
+
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def unit_shapes(layout, cell, pins):
+    """The shapes of a unit cell on each extracted layer by the pin that they reach through the unit's contacts and
+    vias, and the number of shapes that reach no pin. Poly over diffusion is the gate's fet layer, and diffusion
+    between gates is the source or drain. Resistor poly is left out, since the extract section gives resistor
+    types no capacitance, and so is the MIM's capm, whose plane has no rules."""
+    import klayout.db as db
+
+    poly = drawn(layout, cell, "poly").not_interacting(drawn(layout, cell, "poly_res"))
+    diff = drawn(layout, cell, "diff")
+    conductors = {"sd": diff - poly, "gate": poly}
+    for layer in WIRING:
+        conductors[layer] = drawn(layout, cell, layer)
+    pieces = {name: list(region.each()) for name, region in conductors.items()}
+    parent = {(name, index): (name, index) for name, found in pieces.items() for index in range(len(found))}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # join the pieces that a cut reaches on both sides; a via3 on the capm reaches the top plate, not met3
+    capm = drawn(layout, cell, "capm")
+    for cut, (lowers, upper) in CUTS.items():
+        cuts = drawn(layout, cell, cut)
+        if cut == "via3":
+            cuts = cuts.not_interacting(capm)
+        for lower in lowers:
+            for low, low_piece in enumerate(pieces[lower]):
+                reached = cuts & db.Region(low_piece)
+                if reached.is_empty():
+                    continue
+                for high, high_piece in enumerate(pieces[upper]):
+                    if not (reached & db.Region(high_piece)).is_empty():
+                        parent[root((lower, low))] = root((upper, high))
+
+    # name each group by the pin that lies on it
+    names = {}
+    for pin, (layer, box) in pins.items():
+        centre = db.DBox(*box).center()
+        point = db.Point(round(centre.x / DBU), round(centre.y / DBU))
+        hits = [index for index, piece in enumerate(pieces.get(layer, [])) if piece.inside(point)]
+        if len(hits) != 1:
+            raise ParasiticError(f"the pin {pin} of {cell.name} lies on {len(hits)} {layer} shapes")
+        group = root((layer, hits[0]))
+        if names.setdefault(group, pin) != pin:
+            raise ParasiticError(f"the pins {names[group]} and {pin} of {cell.name} are joined inside the unit")
+
+    found, lost = {}, 0
+    for name, named_pieces in pieces.items():
+        for index, piece in enumerate(named_pieces):
+            pin = names.get(root((name, index)))
+            if pin is None:
+                lost += 1
+                continue
+            region = db.Region(piece)
+            parts = {"fet": region & diff, "poly": region - diff} if name == "gate" else {SHAPE_LAYERS[name]: region}
+            for layer, part in parts.items():
+                found.setdefault(layer, {}).setdefault(pin, db.Region()).insert(part)
+    return found, lost
+
+
+def layout_shapes(design):
+    """Every extracted layer of the layout as {layer: {net: Region}} in database units, and the number of unit shapes
+    that reach no pin and are left out. Units take their nets from the plan's slots, the guard rings and their ties
+    are vss, and the plan's wires and via pads carry their own nets."""
+    import klayout.db as db
+
     from .layout import draw
 
-    boxes = {}
-    routes = layout_plan(design)
+    layout, cells, units, routes, rings = scratch_layout(design)
+    shapes = {}
+
+    def add(layer, net, region):
+        shapes.setdefault(layer, {}).setdefault(net, db.Region()).insert(region)
+
+    # units at their slots
+    lost = 0
+    by_key = {key: unit_shapes(layout, cell, units[key][2]) for key, cell in cells.items()}
+    for slot in routes.slots:
+        found, left = by_key[slot.key]
+        lost += left
+        move = db.Trans(round(slot.x / DBU), round(slot.y / DBU))
+        for layer, by_pin in found.items():
+            for pin, region in by_pin.items():
+                if pin not in slot.nets:
+                    raise ParasiticError(f"{slot.name} has no net on its pin {pin}")
+                add(layer, slot.nets[pin], region.transformed(move))
+
+    # rings, rungs and ties
+    add("diff", "vss", drawn(layout, rings, "tap"))
+    for layer in WIRING:
+        add(layer, "vss", drawn(layout, rings, layer))
+
+    # wires and via pads
     for wire in routes.wires:
-        if wire.layer not in WIRING_LAYERS:
-            raise ParasiticError(f"the plan draws a wire of {wire.net} on {wire.layer}, which has no coefficient here")
-        boxes.setdefault(wire.net, {}).setdefault(wire.layer, []).append(wire.box)
+        if wire.layer not in WIRING:
+            raise ParasiticError(f"the plan draws a wire of {wire.net} on {wire.layer}, which is not extracted here")
+        add(wire.layer, wire.net, db.Region(db.DBox(*wire.box).to_itype(DBU)))
     for via in routes.vias:
         _, below, below_pad, above, above_pad = draw.VIAS[via.layer]
         for layer, pad in ((below, below_pad), (above, above_pad)):
-            if layer in WIRING_LAYERS:
-                boxes.setdefault(via.net, {}).setdefault(layer, []).append(
-                    (via.x - pad / 2, via.y - pad / 2, via.x + pad / 2, via.y + pad / 2))
-    return boxes
+            box = db.DBox(via.x - pad / 2, via.y - pad / 2, via.x + pad / 2, via.y + pad / 2)
+            add(layer, via.net, db.Region(box.to_itype(DBU)))
+
+    for by_net in shapes.values():
+        for net in by_net:
+            by_net[net] = by_net[net].merged()
+    return shapes, lost
 
 
-def net_capacitance(layers, coefficients):
-    """Capacitance to the substrate of one net's boxes in um on each layer, with the boxes of a layer merged so that
-    an overlap counts once."""
+# Extraction
+
+def fraction(spread, near, far):
+    """The share of an edge's fringe that lands between near and far um from the edge, as Magic spreads it."""
+    return (2 / math.pi) * (np.arctan(spread * far) - np.arctan(spread * near))
+
+
+def boxes_of(region):
+    """The boxes of a Manhattan region as an (n, 4) array of left, bottom, right and top."""
     import klayout.db as db
 
-    dbu = 0.001
-    total = 0.0
-    for layer, boxes in layers.items():
-        if layer not in coefficients:
-            raise ParasiticError(f"no capacitance coefficients for {layer}")
-        region = db.Region()
-        for left, bottom, right, top in boxes:
-            region.insert(db.Box(round(left / dbu), round(bottom / dbu), round(right / dbu), round(top / dbu)))
-        region.merge()
-        area_cap, perimeter_cap = coefficients[layer]
-        total += (region.area() * dbu * dbu * area_cap + region.perimeter() * dbu * perimeter_cap) * ATTOFARAD
-    return total
+    found = [polygon.bbox() for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_simple).each()]
+    return np.array([(box.left, box.bottom, box.right, box.top) for box in found], dtype=np.int64).reshape(-1, 4)
+
+
+def overlapping(first, second, cell=4000):
+    """The index pairs of the boxes of two arrays that overlap with a positive area, and each overlap, found through a
+    grid of cells in database units."""
+    if not len(first) or not len(second):
+        none = np.zeros(0, dtype=np.int64)
+        return none, none, np.zeros((0, 4), dtype=np.int64)
+
+    def cells(boxes):
+        left, bottom = boxes[:, 0] // cell, boxes[:, 1] // cell
+        up = (boxes[:, 3] - 1) // cell - bottom + 1
+        count = ((boxes[:, 2] - 1) // cell - left + 1) * up
+        owner = np.repeat(np.arange(len(boxes)), count)
+        step = np.arange(count.sum()) - np.repeat(np.cumsum(count) - count, count)
+        return owner, left[owner] + step // up[owner], bottom[owner] + step % up[owner]
+
+    first_owner, first_x, first_y = cells(first)
+    second_owner, second_x, second_y = cells(second)
+    low = min(first_y.min(), second_y.min())
+    span = max(first_y.max(), second_y.max()) - low + 1
+    first_key = first_x * span + first_y - low
+    second_key = second_x * span + second_y - low
+    order = np.argsort(second_key, kind="stable")
+    start = np.searchsorted(second_key[order], first_key, "left")
+    count = np.searchsorted(second_key[order], first_key, "right") - start
+    which = np.repeat(np.arange(len(first_key)), count)
+    step = np.arange(count.sum()) - np.repeat(np.cumsum(count) - count, count)
+    one, other = first_owner[which], second_owner[order[start[which] + step]]
+    common = np.stack([np.maximum(first[one, 0], second[other, 0]), np.maximum(first[one, 1], second[other, 1]),
+                       np.minimum(first[one, 2], second[other, 2]), np.minimum(first[one, 3], second[other, 3])],
+                      axis=1)
+
+    # keep each pair once, in the cell that holds the lower left corner of its overlap
+    keep = ((common[:, 2] > common[:, 0]) & (common[:, 3] > common[:, 1])
+            & (common[:, 0] // cell == first_x[which]) & (common[:, 1] // cell == first_y[which]))
+    return one[keep], other[keep], common[keep]
+
+
+class Extraction:
+    """The capacitances of Magic's extraction with the kit's rules, over shapes given as {layer: {net: Region}}: area
+    and perimeter to the substrate, overlap between planes, sidewall within a plane, and the fringe of every edge
+    spread over the side halo up to the nearest shape of its own layer. What lies on the planes between two layers
+    shields them from each other, and what lies under an edge or a shape shields it from the substrate."""
+
+    def __init__(self, shapes, rules):
+        import klayout.db as db
+
+        self.db = db
+        self.shapes = {layer: by_net for layer, by_net in shapes.items() if layer in PLANES and by_net}
+        self.rules = rules
+        self.nets = sorted({net for by_net in self.shapes.values() for net in by_net})
+        self.ground = np.zeros(len(self.nets))
+        self.couple = np.zeros((len(self.nets), len(self.nets)))
+        self.unions, self.visible = {}, {}
+        frame = db.Box()
+        for by_net in self.shapes.values():
+            for part in by_net.values():
+                frame += part.bbox()
+        self.frame = frame.enlarged(round((rules.halo + 1) / DBU))
+
+    def union(self, layers):
+        layers = tuple(layer for layer in layers if layer in self.shapes)
+        if layers not in self.unions:
+            region = self.db.Region()
+            for layer in layers:
+                for part in self.shapes[layer].values():
+                    region.insert(part)
+            self.unions[layers] = region.merged()
+        return self.unions[layers]
+
+    def boxes(self, layer, shield=()):
+        """The boxes of a layer less the shield layers, and the index of the net of each."""
+        key = (layer, shield)
+        if key not in self.visible:
+            if not shield:
+                found, nets = [np.zeros((0, 4), dtype=np.int64)], [np.zeros(0, dtype=np.int64)]
+                for net, part in self.shapes.get(layer, {}).items():
+                    found.append(boxes_of(part))
+                    nets.append(np.full(len(found[-1]), self.nets.index(net)))
+                self.visible[key] = (np.concatenate(found), np.concatenate(nets))
+            else:
+                # shapes of two nets never touch, so each box of what is left lies on one net
+                whole, whole_net = self.boxes(layer)
+                found = boxes_of(self.union((layer,)) - self.union(shield))
+                nets = np.full(len(found), -1)
+                one, other, _ = overlapping(found, whole)
+                nets[one] = whole_net[other]
+                if (nets < 0).any():
+                    raise ParasiticError(f"{(nets < 0).sum()} pieces of {layer} lie on no net")
+                self.visible[key] = (found, nets)
+        return self.visible[key]
+
+    def add(self, first, second, values):
+        """Add coupling between the nets of two index arrays where they differ."""
+        apart = first != second
+        np.add.at(self.couple, (np.minimum(first, second)[apart], np.maximum(first, second)[apart]), values[apart])
+
+    def run(self):
+        rules = self.rules
+        for layer, by_net in self.shapes.items():
+            for net, part in by_net.items():
+                self.ground[self.nets.index(net)] += rules.area.get(layer, 0.0) * part.area() * DBU * DBU
+
+        # overlap of a layer on one below, less what the planes between shield
+        for (upper, lower), value in rules.overlap.items():
+            if upper not in self.shapes or lower not in self.shapes or rules.plane(upper) <= rules.plane(lower):
+                continue
+            above, above_net = self.boxes(upper)
+            below, below_net = self.boxes(lower, rules.between(upper, lower))
+            one, other, common = overlapping(above, below)
+            covered = (common[:, 2] - common[:, 0]) * (common[:, 3] - common[:, 1]) * DBU * DBU
+            np.add.at(self.ground, above_net[one], -rules.area.get(upper, 0.0) * covered)
+            self.add(above_net[one], below_net[other], value * covered)
+
+        # edges along both axes
+        for layer in EDGE_LAYERS:
+            if layer in self.shapes:
+                for across in (False, True):
+                    self.edges(layer, across)
+        return self
+
+    def edges(self, layer, across):
+        """Every edge of a layer that faces along x (along y if across): its perimeter capacitance, the sidewall to
+        the nearest shape of the layer and the shielding of its fringe by that shape, and its fringe into the gap to
+        the layers of other planes."""
+        db, rules = self.db, self.rules
+        turn = (lambda boxes: boxes[:, [1, 0, 3, 2]]) if across else (lambda boxes: boxes)
+        transform = db.Trans(db.Trans.M45) if across else db.Trans()
+        halo = round(rules.halo / DBU)
+        frame = db.Region(self.frame).transformed(transform)
+        outer = frame.bbox()
+
+        # slabs of space, each bounded along x by one edge of the layer or by the frame
+        gaps = boxes_of(frame - self.union((layer,)).transformed(transform))
+        low, bottom, high, top = gaps.T
+        shapes, shape_net = self.boxes(layer)
+        shapes = turn(shapes)
+        others = [other for other in PLANES if PLANES[other] == PLANES[layer] and other != layer]
+        beside = turn(np.concatenate([self.boxes(other)[0] for other in others])) if others else None
+
+        # find the net on each side of each slab with a probe just inside the shape there; an edge on the active
+        # plane faces space only where no diffusion lies against it
+        sides = []
+        start = np.where(top - bottom > 2, bottom + 1, bottom)
+        stop = np.where(top - bottom > 2, top - 1, top)
+        for edge, step, limit in ((low, -1, outer.left), (high, 1, outer.right)):
+            probes = np.stack([np.minimum(edge + step, edge + 2 * step), start,
+                               np.maximum(edge + step, edge + 2 * step), stop], axis=1)
+            net = np.full(len(gaps), -1)
+            one, other, _ = overlapping(probes, shapes)
+            net[one] = shape_net[other]
+            net[edge == limit] = -1
+            facing = net >= 0
+            if beside is not None:
+                inner = np.stack([np.minimum(edge - step, edge - 2 * step), start,
+                                  np.maximum(edge - step, edge - 2 * step), stop], axis=1)
+                facing[overlapping(inner, beside)[0]] = False
+            sides.append((net, facing))
+
+        # perimeter, shielding by the nearest shape inside the halo, and sidewall
+        run = (top - bottom) * DBU
+        gap = (high - low) * DBU
+        reach = np.minimum(high - low, halo)
+        perimeter = rules.perimeter[layer]
+        wall, offset = rules.sidewall[layer]
+        spread = rules.spread(layer)
+        bands, band_net, band_edge, band_sign = [], [], [], []
+        for (net, facing), (other, other_facing), edge, sign in ((sides[0], sides[1], low, 1),
+                                                                  (sides[1], sides[0], high, -1)):
+            closed = facing & (other >= 0) & (high - low < halo)
+            np.add.at(self.ground, net[facing], perimeter * run[facing])
+            np.add.at(self.ground, net[closed], -perimeter * (1 - fraction(spread, 0.0, gap[closed])) * run[closed])
+            walled = closed & other_facing
+            self.add(net[walled], other[walled], wall / 2 * run[walled] / (gap[walled] + offset))
+            far = edge + sign * reach
+            bands.append(np.stack([np.minimum(edge, far), bottom, np.maximum(edge, far), top], axis=1)[facing])
+            band_net.append(net[facing])
+            band_edge.append(edge[facing])
+            band_sign.append(np.full(facing.sum(), sign))
+        bands, band_net = np.concatenate(bands), np.concatenate(band_net)
+        band_edge, band_sign = np.concatenate(band_edge), np.concatenate(band_sign)
+
+        # fringe into the gap, to what of each layer of another plane the planes between leave in view
+        targets = {}
+        for edges, others, value in rules.fringe:
+            if layer in edges:
+                for other in others:
+                    targets[other] = targets.get(other, 0.0) + value
+        for other, value in targets.items():
+            if other not in self.shapes:
+                continue
+            seen, seen_net = self.boxes(other, rules.between(layer, other))
+            one, piece, common = overlapping(bands, turn(seen))
+            sign = band_sign[one]
+            near = np.where(sign > 0, common[:, 0] - band_edge[one], band_edge[one] - common[:, 2]) * DBU
+            far = np.where(sign > 0, common[:, 2] - band_edge[one], band_edge[one] - common[:, 0]) * DBU
+            length = (common[:, 3] - common[:, 1]) * DBU
+            if rules.plane(other) < rules.plane(layer):
+                np.add.at(self.ground, band_net[one], -perimeter * fraction(spread, near, far) * length)
+            self.add(band_net[one], seen_net[piece], value * fraction(rules.spread(layer, other), near, far) * length)
+
+    def grounds(self):
+        """Capacitance of each net to the substrate, in aF."""
+        return dict(zip(self.nets, self.ground.tolist()))
+
+    def couplings(self):
+        """Capacitance between each pair of nets, in aF, keyed by the pair in sorted order."""
+        first, second = np.nonzero(self.couple)
+        return {(self.nets[a], self.nets[b]): float(self.couple[a, b]) for a, b in zip(first, second)}
+
+
+def extraction(design, kit=KIT):
+    rules = extract_rules(kit)
+    shapes, _ = layout_shapes(design)
+    return Extraction(shapes, rules).run()
+
+
+def coupling(design, kit=KIT):
+    """Capacitance in farads between each pair of nets of the layout, keyed by the pair in sorted order."""
+    return {pair: value * ATTOFARAD for pair, value in extraction(design, kit).couplings().items()}
 
 
 def wiring(design, kit=KIT):
-    """Capacitance in farads of each net's routing to the substrate, from the plan's met2 risers, met3 trunks, met4
-    spines and via pads. Coupling between nets is not modelled: a net's whole area and fringe capacitance goes to
-    the substrate, and the units' own metal is left to the units."""
-    coefficients = extract_coefficients(kit)
-    return {net: net_capacitance(layers, coefficients) for net, layers in wiring_boxes(design).items()}
+    """Capacitance in farads of each net to AC ground: its capacitance to the substrate, and every coupling to another
+    net counted whole, as if that net were grounded."""
+    found = extraction(design, kit)
+    total = {net: value * ATTOFARAD for net, value in found.grounds().items()}
+    for (first, second), value in found.couplings().items():
+        total[first] += value * ATTOFARAD
+        total[second] += value * ATTOFARAD
+    return total
+
+
+# Against an extracted netlist
+
+VALUE = re.compile(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+
+
+def netlist_capacitors(path):
+    """(net, net, farads) of every capacitor of an extracted SPICE netlist."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParasiticError(f"no extracted netlist at {path}")
+    found = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = raw.split("$", 1)[0].split()
+        if not words or words[0][0] not in "cC":
+            continue
+        match = VALUE.fullmatch(words[3]) if len(words) >= 4 else None
+        if match is None:
+            raise ParasiticError(f"{path}:{number}: can't read the capacitor {raw.strip()!r}")
+        scale = {**SUFFIX, "a": 1e-18}.get((match.group(2) or "").lower(), 1.0)
+        found.append((words[1], words[2], float(match.group(1)) * scale))
+    if not found:
+        raise ParasiticError(f"{path} holds no capacitor")
+    return found
+
+
+def reported_wiring(path):
+    """The total wiring capacitance in fF of a sign-off report.json."""
+    path = pathlib.Path(path)
+    try:
+        value = json.loads(path.read_text())["figures"]["gilbert.wiring_fF"]
+    except FileNotFoundError as error:
+        raise ParasiticError(f"no sign-off report at {path}") from error
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ParasiticError(f"{path} gives no figure gilbert.wiring_fF: {error}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ParasiticError(f"{path} gives wiring_fF as {value!r}")
+    return float(value)
+
+
+def against_extracted(design, path, nets=COMPARED, ground="vss", kit=KIT):
+    """Each net's wiring beside the sum of the extracted netlist's capacitors on it, in farads, and the totals of
+    both. The extraction ties the substrate to the ground net, so the ground net's own capacitance to the substrate
+    is left out of the model's total."""
+    found = extraction(design, kit)
+    grounds, couplings = found.grounds(), found.couplings()
+    model = dict(grounds)
+    for (first, second), value in couplings.items():
+        model[first] += value
+        model[second] += value
+    capacitors = netlist_capacitors(path)
+    extracted = {}
+    for first, second, value in capacitors:
+        extracted[first] = extracted.get(first, 0.0) + value
+        extracted[second] = extracted.get(second, 0.0) + value
+    missing = [net for net in nets if net not in model or net not in extracted]
+    if missing:
+        raise ParasiticError(f"missing from the layout or from {path}: {', '.join(missing)}")
+    rows = [(net, model[net] * ATTOFARAD, extracted[net]) for net in nets]
+    total = (sum(grounds.values()) - grounds.get(ground, 0.0) + sum(couplings.values())) * ATTOFARAD
+    return rows, (total, sum(value for _, _, value in capacitors))
+
+
+def main(arguments=None):
+    import argparse
+    import time
+
+    parser = argparse.ArgumentParser(prog="python3 -m hagstone.parasitics",
+                                     description="the wiring estimate against the netlist of a sign-off extraction")
+    parser.add_argument("folder", nargs="?", default="build/signoff/gilbert", help="the sign-off run's folder")
+    parser.add_argument("--design", default="design/gilbert.json")
+    options = parser.parse_args(arguments)
+    start = time.monotonic()
+    folder = pathlib.Path(options.folder)
+    try:
+        design = json.loads(pathlib.Path(options.design).read_text())
+        rows, (model, extracted) = against_extracted(design, folder / "netlists" / "gilbert.spice")
+        reported = reported_wiring(folder / "report.json")
+    except (OSError, json.JSONDecodeError, ParasiticError) as error:
+        print(f"parasitics: {error}")
+        return 1
+    for net, estimate, found in rows:
+        print(f"{net}: model {estimate * 1e15:.1f} fF, extracted {found * 1e15:.1f} fF, "
+              f"{100 * (estimate / found - 1):+.1f}%")
+    print(f"total: model {model * 1e15:.1f} fF, extracted netlist {extracted * 1e15:.1f} fF, "
+          f"report.json {reported:.1f} fF, {100 * (model * 1e15 / reported - 1):+.1f}%")
+    print(f"parasitics: compared in {time.monotonic() - start:.1f} s")
+    return 0
 
 
 # Junctions
@@ -559,3 +1086,7 @@ def mim(width, length, cap, kit=KIT):
     if "c" not in values:
         raise ParasiticError(f"{body.path}: {MIM}'s capacitor has no c =")
     return body.scope(corner_scope(kit, cap=cap), {"w": width, "l": length}).evaluate(values["c"], "c")
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

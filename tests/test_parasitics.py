@@ -22,7 +22,8 @@ DESIGN = json.loads((ROOT / "design" / "gilbert.json").read_text())
 # ngspice evaluates the same BSIM4 equations and kit expressions, so 3% holds only rounding, and still fails the
 # junctions without the ff process factor (16%) or a resistor end at the resistor's corner instead of the cap's (19%)
 SPICE_TOLERANCE = 0.03
-# Magic's extraction uses the same coefficients, and shares the fringe of nearby shapes between them
+# Magic applies the same rules; its contact regions and its walk along tiles, which the model leaves out, move a net of
+# the cell by about 1%, and 10% still fails the plan's wires alone to the substrate (-68% on outp)
 WIRE_TOLERANCE = 0.10
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -48,27 +49,67 @@ def edit(path, old, new):
 
 # Wiring
 
-def test_wiring_of_every_routed_net():
-    start = time.time()
-    found = parasitics.wiring(DESIGN)
-    seconds = time.time() - start
-    routed = {wire.net for wire in parasitics.layout_plan(DESIGN).wires}
-    print(f"wiring of {len(found)} nets in {seconds:.2f} s, {sum(found.values()) * 1e15:.0f} fF in all, "
-          f"outp {found['outp'] * 1e15:.1f} fF, outn {found['outn'] * 1e15:.1f} fF")
-    assert set(found) == routed
-    assert all(value > 0 for value in found.values())
+MADE_UP_TECH = """tech
+ nokit
+end
+
+extract
+ style ngspice variants (),(hrhc)
+ cscale 1
+ variants *
+ units microns
+ sidehalo 5
+ planeorder well 0
+ planeorder active 1
+ planeorder locali 2
+ planeorder metal1 3
+ planeorder metal2 4
+ planeorder metal3 5
+ planeorder metal4 6
+ variants ()
+ defaultareacap     *poly active 100
+ defaultperimeter   *poly active 50
+ defaultsidewall    *poly active 10
+ variants (hrhc)
+ defaultareacap     allm2 metal2 99
+ variants ()
+ defaultareacap     allm2 metal2 10
+ variants *
+ defaultperimeter   allm2 metal2 20
+ defaultsidewall    allm2 metal2 30 0.5
+ defaultoverlap     allm2 metal2 nwell,pwell well 10
+ defaultoverlap     allm2 metal2 allactive active 3
+ defaultoverlap     allm2 metal2 allpolynonres active 4
+ defaultsideoverlap allm2 metal2 allpolynonres active 6
+ defaultsideoverlap allm2 metal2 allm5 metal5 7
+"""
+for _layer, _plane in (("allli", "locali"), ("allm1", "metal1"), ("allm3", "metal3"), ("allm4", "metal4")):
+    MADE_UP_TECH += (f" defaultareacap {_layer} {_plane} 1\n defaultperimeter {_layer} {_plane} 2\n"
+                     f" defaultsidewall {_layer} {_plane} 3 0.1\n")
+MADE_UP_TECH += "end\n"
 
 
-def test_overlaps_count_once():
-    coefficients = {"met2": (10.0, 20.0), "met3": (5.0, 30.0)}
-    overlapping = parasitics.net_capacitance({"met3": [(0, 0, 10, 1), (5, 0, 15, 1)]}, coefficients)
-    union = parasitics.net_capacitance({"met3": [(0, 0, 15, 1)]}, coefficients)
-    print(f"two overlapping boxes {overlapping * 1e18:.1f} aF, their union {union * 1e18:.1f} aF")
-    assert overlapping == pytest.approx(union) == pytest.approx((15 * 5.0 + 32 * 30.0) * 1e-18)
-    both = parasitics.net_capacitance({"met3": [(0, 0, 15, 1)], "met2": [(0, 0, 15, 1)]}, coefficients)
-    assert both == pytest.approx(union + (15 * 10.0 + 32 * 20.0) * 1e-18)
-    with pytest.raises(ParasiticError, match="met1"):
-        parasitics.net_capacitance({"met1": [(0, 0, 1, 1)]}, coefficients)
+@pytest.fixture
+def made_up(nokit):
+    """The made-up kit with an extract section of every kind of rule."""
+    tech = nokit / "magic" / "nokit.tech"
+    tech.write_text(MADE_UP_TECH)
+    return tech
+
+
+def shapes_of(boxes):
+    """{layer: {net: Region}} of (layer, net, box in um) triples."""
+    import klayout.db as db
+
+    found = {}
+    for layer, net, box in boxes:
+        found.setdefault(layer, {}).setdefault(net, db.Region()).insert(db.DBox(*box).to_itype(0.001))
+    return {layer: {net: part.merged() for net, part in by_net.items()} for layer, by_net in found.items()}
+
+
+def extracted_by_model(boxes):
+    found = parasitics.Extraction(shapes_of(boxes), parasitics.extract_rules()).run()
+    return found.grounds(), found.couplings()
 
 
 def spice_number(text):
@@ -101,75 +142,250 @@ def new_layout():
     return layout
 
 
-def test_track_and_riser_against_magic(tmp_path):
+def extracted_by_magic(folder, boxes):
+    """Substrate and coupling capacitance of labelled boxes, as Magic extracts them, in aF."""
     import klayout.db as db
     from hagstone.layout.tech import LABELS, LAYERS
 
-    shapes = {"track": ("met3", (0.0, 0.0, 100.0, plan.TRACK_WIDTH)),
-              "riser": ("met2", (0.0, 50.0, plan.RISER_WIDTH, 70.0))}
     layout = new_layout()
     cell = layout.create_cell("probe")
-    for name, (layer, box) in shapes.items():
+    labelled = set()
+    for layer, net, box in boxes:
         shape = db.DBox(*box)
         cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-        cell.shapes(layout.layer(*LABELS[layer])).insert(db.DText(name, db.DTrans(shape.center().x, shape.center().y)))
-    extracted = {a: value for a, b, value in magic_capacitors(tmp_path, layout, "probe") if b == "VSUBS"}
-    assert set(extracted) == set(shapes)
+        if net not in labelled:
+            labelled.add(net)
+            cell.shapes(layout.layer(*LABELS[layer])).insert(db.DText(net, db.DTrans(shape.center().x,
+                                                                                     shape.center().y)))
+    grounds, couplings = {}, {}
+    for first, second, value in magic_capacitors(folder, layout, "probe"):
+        if "VSUBS" in (first, second):
+            net = second if first == "VSUBS" else first
+            grounds[net] = grounds.get(net, 0.0) + value / parasitics.ATTOFARAD
+        else:
+            pair = tuple(sorted((first, second)))
+            couplings[pair] = couplings.get(pair, 0.0) + value / parasitics.ATTOFARAD
+    return grounds, couplings
 
-    coefficients = parasitics.extract_coefficients()
-    for name, (layer, box) in shapes.items():
-        estimate = parasitics.net_capacitance({layer: [box]}, coefficients)
-        print(f"{name} on {layer}: estimate {estimate * 1e15:.3f} fF, Magic {extracted[name] * 1e15:.3f} fF")
-        assert estimate == pytest.approx(extracted[name], rel=WIRE_TOLERANCE)
+
+def check_against_magic(boxes, magic):
+    grounds, couplings = extracted_by_model(boxes)
+    magic_grounds, magic_couplings = magic
+    for net in sorted(set(grounds) | set(magic_grounds)):
+        print(f"{net} to the substrate: model {grounds.get(net, 0):.1f} aF, Magic {magic_grounds.get(net, 0):.1f} aF")
+        assert grounds.get(net, 0) == pytest.approx(magic_grounds.get(net, 0), rel=WIRE_TOLERANCE)
+    for pair in sorted(set(couplings) | set(magic_couplings)):
+        print(f"{pair[0]} to {pair[1]}: model {couplings.get(pair, 0):.1f} aF, "
+              f"Magic {magic_couplings.get(pair, 0):.1f} aF")
+        assert couplings.get(pair, 0) == pytest.approx(magic_couplings.get(pair, 0), rel=WIRE_TOLERANCE)
+    return grounds, couplings
 
 
-def test_plan_wiring_against_magic(tmp_path):
-    """The sum over every net against Magic's extraction of the plan's wires alone, where the capacitance that
-    Magic splits between substrate and coupling adds up to the same area and fringe."""
+def test_tracks_and_crossing_against_magic(tmp_path):
+    """Two met3 trunks at the plan's width and pitch over a met2 riser of the plan's width that crosses both."""
+    length = 50.0
+    boxes = [("met3", "a", (0.0, 0.0, length, plan.TRACK_WIDTH)),
+             ("met3", "b", (0.0, plan.TRACK_PITCH, length, plan.TRACK_PITCH + plan.TRACK_WIDTH)),
+             ("met2", "c", (20.0, -5.0, 20.0 + plan.RISER_WIDTH, 5.0))]
+    grounds, couplings = check_against_magic(boxes, extracted_by_magic(tmp_path, boxes))
+    assert couplings[("a", "b")] > grounds["a"] > couplings[("a", "c")] > 0
+
+
+def test_halo_and_nearest_shape_against_magic(tmp_path):
+    """A trunk couples to another just inside the side halo and not at the halo, and only to the nearer of two
+    trunks, whichever of them is named first."""
+    halo = parasitics.extract_rules().halo
+    width = plan.TRACK_WIDTH
+    boxes = [("met3", "a", (0.0, 0.0, 20.0, width)), ("met3", "b", (0.0, width + halo - 0.005, 20.0, 2 * width + halo)),
+             ("met3", "c", (40.0, 0.0, 60.0, width)), ("met3", "d", (40.0, width + halo, 60.0, 2 * width + halo))]
+    for start, (near, far) in ((80.0, ("f", "g")), (120.0, ("i", "h"))):
+        boxes += [("met3", "e" if near == "f" else "j", (start, 0.0, start + 20.0, width)),
+                  ("met3", near, (start, 1.0, start + 20.0, 1.0 + width)),
+                  ("met3", far, (start, 3.0, start + 20.0, 3.0 + width))]
+    _, couplings = check_against_magic(boxes, extracted_by_magic(tmp_path, boxes))
+    assert couplings[("a", "b")] > 0 and ("c", "d") not in couplings
+    assert couplings[("e", "f")] > 0 and ("e", "g") not in couplings
+    assert couplings[("i", "j")] > 0 and ("h", "j") not in couplings
+
+
+def test_cell_against_magic(tmp_path):
+    """Every net of the drawn cell against Magic's extraction of the flattened layout."""
+    from hagstone.layout import draw
+
+    layout, _ = draw.draw(DESIGN)
+    layout.top_cell().flatten(True)
+    magic_capacitors(tmp_path, layout, "gilbert")
+    rows, (model, extracted) = parasitics.against_extracted(DESIGN, tmp_path / "gilbert.spice")
+    for net, estimate, found in rows:
+        print(f"{net}: model {estimate * 1e15:.1f} fF, Magic {found * 1e15:.1f} fF")
+        assert estimate == pytest.approx(found, rel=WIRE_TOLERANCE)
+    print(f"every net: model {model * 1e15:.1f} fF, Magic {extracted * 1e15:.1f} fF")
+    assert model == pytest.approx(extracted, rel=WIRE_TOLERANCE)
+
+
+def test_wiring_of_every_net():
+    start = time.time()
+    found = parasitics.wiring(DESIGN)
+    seconds = time.time() - start
+    couplings = parasitics.coupling(DESIGN)
+    shapes, lost = parasitics.layout_shapes(DESIGN)
+    print(f"wiring of {len(found)} nets in {seconds:.2f} s, outp {found['outp'] * 1e15:.1f} fF, "
+          f"outn {found['outn'] * 1e15:.1f} fF, {len(couplings)} couplings")
+    nets = {net for by_net in shapes.values() for net in by_net}
+    assert set(found) == nets and nets >= {wire.net for wire in parasitics.layout_plan(DESIGN).wires}
+    assert lost == 0
+    assert all(value > 0 for value in found.values())
+    assert all(first < second for first, second in couplings)
+
+    # each coupling is counted whole on both of its nets
+    ground = {net: value - sum(other for pair, other in couplings.items() if net in pair)
+              for net, value in found.items()}
+    assert all(value > 0 for value in ground.values())
+    assert sum(found.values()) == pytest.approx(sum(ground.values()) + 2 * sum(couplings.values()))
+
+
+def test_overlaps_count_once(made_up):
+    overlapping = {"met2": {"a": [(0, 0, 10, 1), (5, 0, 15, 1)]}}
+    union = {"met2": {"a": [(0, 0, 15, 1)]}}
+    found = []
+    for boxes in (overlapping, union):
+        shapes = shapes_of([(layer, net, box) for layer, by_net in boxes.items() for net, parts in by_net.items()
+                            for box in parts])
+        found.append(parasitics.Extraction(shapes, parasitics.extract_rules("nokit")).run().grounds()["a"])
+    print(f"two overlapping boxes {found[0]:.1f} aF, their union {found[1]:.1f} aF")
+    assert found[0] == pytest.approx(found[1]) == pytest.approx(15 * 10.0 + 32 * 20.0)
+
+
+def test_boxes_that_overlap():
+    import numpy as np
+
+    first = np.array([(0, 0, 10000, 100), (20000, 0, 20100, 100), (0, 500, 100, 600)])
+    second = np.array([(5000, 50, 30000, 150), (100, 500, 200, 600)])
+    for one, other in ((first, second), (second, first)):
+        a, b, common = parasitics.overlapping(one, other)
+        pairs = sorted(zip(a.tolist(), b.tolist()))
+        print(f"overlaps {pairs}")
+        assert len(pairs) == 2 and len(set(pairs)) == 2
+        assert sorted(((box[2] - box[0]) * (box[3] - box[1])) for box in common) == [50 * 100, 50 * 5000]
+
+
+def test_unit_pins_and_their_faults():
     import klayout.db as db
     from hagstone.layout import draw
-    from hagstone.layout.tech import LABELS, LAYERS
+    from hagstone.layout.tech import LAYERS
 
-    routes = parasitics.layout_plan(DESIGN)
     layout = new_layout()
-    cell = layout.create_cell("wires")
-    for wire in routes.wires:
-        cell.shapes(layout.layer(*LAYERS[wire.layer])).insert(db.DBox(*wire.box))
-    for via in routes.vias:
-        cut, below, below_pad, above, above_pad = draw.VIAS[via.layer]
-        for layer, size in ((via.layer, cut), (below, below_pad), (above, above_pad)):
-            if layer not in ("met1", "via1"):
-                cell.shapes(layout.layer(*LAYERS[layer])).insert(
-                    db.DBox(via.x - size / 2, via.y - size / 2, via.x + size / 2, via.y + size / 2))
-    for net, metal, box in routes.labels:
-        centre = db.DBox(*box).center()
-        cell.shapes(layout.layer(*LABELS[metal])).insert(db.DText(net, db.DTrans(centre.x, centre.y)))
-    extracted = magic_capacitors(tmp_path, layout, "wires")
-    total = sum(value for _, _, value in extracted)
-    estimate = sum(parasitics.wiring(DESIGN).values())
-    print(f"plan wiring: estimate {estimate * 1e15:.1f} fF, Magic {total * 1e15:.1f} fF in {len(extracted)} capacitors")
-    assert estimate == pytest.approx(total, rel=WIRE_TOLERANCE)
+    for key in {slot.key for slot in parasitics.layout_plan(DESIGN).slots}:
+        cell, (_, _, pins) = draw.draw_unit(layout, key)
+        found, lost = parasitics.unit_shapes(layout, cell, pins)
+        print(f"{cell.name}: {', '.join(sorted(found))} on pins {', '.join(sorted(pins))}")
+        assert lost == 0 and set().union(*found.values()) == set(pins)
+
+    # a bridge that joins two pins, and a pin on no shape
+    cell = layout.create_cell("bridged")
+    metal = layout.layer(*LAYERS["met1"])
+    for box in ((0, 0, 1, 1), (2, 0, 3, 1), (0, 0.4, 3, 0.6)):
+        cell.shapes(metal).insert(db.DBox(*box))
+    with pytest.raises(ParasiticError, match="joined inside the unit"):
+        parasitics.unit_shapes(layout, cell, {"a": ("met1", (0, 0, 1, 1)), "b": ("met1", (2, 0, 3, 1))})
+    with pytest.raises(ParasiticError, match="lies on 0 met1 shapes"):
+        parasitics.unit_shapes(layout, cell, {"a": ("met1", (5, 5, 6, 6))})
 
 
-def test_default_variant_of_the_extract_section(nokit):
-    assert parasitics.extract_coefficients("nokit") == {"met2": (10.0, 20.0), "met3": (5.0, 30.0), "met4": (2.0, 40.0)}
+def test_extract_section(made_up):
+    rules = parasitics.extract_rules("nokit")
+    print(rules)
+    assert rules.halo == 5.0 and rules.plane("met2") == 4
+    assert rules.area == {"poly": 100.0, "met2": 10.0, "li": 1.0, "met1": 1.0, "met3": 1.0, "met4": 1.0}
+    assert rules.sidewall["met2"] == (30.0, 0.5) and rules.sidewall["poly"] == (10.0, 0.0)
+    assert rules.between("met2", "diff") == ("li", "met1") == rules.between("diff", "met2")
+    assert rules.fringe == ((("met2",), ("poly", "fet"), 6.0),)
+
+    # the first overlap of a pair of layers holds, in either order of the rules
+    assert rules.overlap == {("met2", "diff"): 3.0, ("met2", "fet"): 3.0, ("met2", "poly"): 4.0}
+    assert rules.spread("met2", "fet") == pytest.approx(0.06) == rules.spread("fet", "met2")
+    edit(made_up, " defaultoverlap     allm2 metal2 allactive active 3\n", "")
+    rule = " defaultsideoverlap allm2 metal2 allpolynonres"
+    edit(made_up, rule, " defaultoverlap     allm2 metal2 allactive active 3\n" + rule)
+    assert parasitics.extract_rules("nokit").overlap == {("met2", "fet"): 4.0, ("met2", "poly"): 4.0,
+                                                         ("met2", "diff"): 3.0}
 
 
-def test_extract_section_faults(nokit):
-    tech = nokit / "magic" / "nokit.tech"
-    edit(tech, " defaultperimeter   allm3 metal3 30.0\n", "")
-    with pytest.raises(ParasiticError, match="defaultperimeter for allm3"):
-        parasitics.extract_coefficients("nokit")
-    edit(tech, " variants *\n", " variants *\n defaultareacap allm2 metal2 11.0\n")
-    with pytest.raises(ParasiticError, match="twice"):
-        parasitics.extract_coefficients("nokit")
-    tech.write_text("tech\n nokit\nend\n")
-    with pytest.raises(ParasiticError, match="no extract section"):
-        parasitics.extract_coefficients("nokit")
-    tech.unlink()
+@pytest.mark.parametrize("old, new, message", [
+    (" units microns\n", "", "not in units microns"),
+    (" sidehalo 5\n", "", "no sidehalo"),
+    (" planeorder metal2 4\n", "", "no planeorder for metal2"),
+    ("allm5 metal5 7", "allm9 metal5 7", "names allm9"),
+    ("defaultperimeter   allm2 metal2 20", "defaultperimeter   allm2 metal3 20", "puts met2 on plane metal3"),
+    ("defaultperimeter   allm2 metal2 20", "defaultperimeter   allm2 metal2 2O", "has no number"),
+    ("defaultperimeter   allm2 metal2 20", "defaultperimeter   allm2 metal2", "has 2 fields"),
+    (" defaultsidewall    allm2 metal2 30 0.5\n", " defaultsidewall    allm2 metal2 30 0.5\n"
+     " defaultsidewall    allm2 metal2 31\n", "defaultsidewall of allm2 twice"),
+    ("defaultperimeter   allm2 metal2 20", "defaultperimeter   allm2 metal2 well 20", "has 4 fields"),
+    ("defaultareacap     *poly active 100", "defaultareacap     *poly active nwell well 100", "to a plane"),
+    (" defaultsidewall    *poly active 10\n", "", "no defaultsidewall for poly"),
+    ("extract\n", "extract_no\n", "no extract section"),
+])
+def test_extract_section_faults(made_up, old, new, message):
+    edit(made_up, old, new)
+    with pytest.raises(ParasiticError, match=message) as caught:
+        parasitics.extract_rules("nokit")
+    print(caught.value)
+
+
+def test_missing_technology_file(made_up):
+    made_up.unlink()
     with pytest.raises(ParasiticError, match="lacks") as caught:
         parasitics.wiring(DESIGN, "nokit")
     print(caught.value)
+
+
+def test_extracted_netlist_and_report(tmp_path):
+    netlist_path = tmp_path / "gilbert.spice"
+    netlist_path.write_text("* extracted\n.subckt gilbert a b c\nX0 a b c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+                            "C0 a b 1.5f\nC1 a vss 2e-15 $ **FLOATING\nc2 b c 250a\n.ends\n")
+    assert parasitics.netlist_capacitors(netlist_path) == [("a", "b", pytest.approx(1.5e-15)),
+                                                           ("a", "vss", pytest.approx(2e-15)),
+                                                           ("b", "c", pytest.approx(2.5e-16))]
+    for text, message in (("C0 a b\n", "can't read"), ("C0 a b 1.5x\n", "can't read"), ("* nothing\n", "no capacitor")):
+        netlist_path.write_text(text)
+        with pytest.raises(ParasiticError, match=message):
+            parasitics.netlist_capacitors(netlist_path)
+    with pytest.raises(ParasiticError, match="no extracted netlist"):
+        parasitics.netlist_capacitors(tmp_path / "missing.spice")
+
+    # a net that the netlist lacks
+    netlist_path.write_text("C0 outp outn 1f\n")
+    with pytest.raises(ParasiticError, match="missing from the layout or from .*: xa, sa, cs$"):
+        parasitics.against_extracted(DESIGN, netlist_path)
+
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"gilbert.wiring_fF": 2366.2}}))
+    assert parasitics.reported_wiring(report) == 2366.2
+    for figures, message in (({}, "no figure"), ({"gilbert.wiring_fF": -1.0}, "as -1.0"),
+                             ({"gilbert.wiring_fF": True}, "as True"), ({"gilbert.wiring_fF": "2366"}, "as '2366'")):
+        report.write_text(json.dumps({"figures": figures}))
+        with pytest.raises(ParasiticError, match=message):
+            parasitics.reported_wiring(report)
+    report.write_text("{")
+    with pytest.raises(ParasiticError, match="no figure"):
+        parasitics.reported_wiring(report)
+    with pytest.raises(ParasiticError, match="no sign-off report"):
+        parasitics.reported_wiring(tmp_path / "missing.json")
+
+
+def test_command_against_a_sign_off_folder(tmp_path, capsys):
+    folder = tmp_path / "gilbert"
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / "gilbert.spice").write_text(
+        "".join(f"C{index} {net} vss 300f\n" for index, net in enumerate(parasitics.COMPARED)))
+    (folder / "report.json").write_text(json.dumps({"figures": {"gilbert.wiring_fF": 1500.0}}))
+    assert parasitics.main([str(folder), "--design", str(ROOT / "design" / "gilbert.json")]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "outp: model" in printed and "report.json 1500.0 fF" in printed
+    (folder / "report.json").unlink()
+    assert parasitics.main([str(folder), "--design", str(ROOT / "design" / "gilbert.json")]) == 1
 
 
 # ngspice runs, side by side
@@ -275,13 +491,14 @@ def test_junction_formulas(nokit):
     factor = 0.001485 / 0.00135
     weff = 10.0 - 2 * 0.01
     ad, as_, pd, ps = netlist.finger_diffusion(10.0, 0, 2)
-    assert pd < weff < ps
+    assert weff < pd < ps
 
-    # 80 C against tnom = 30 C, inner drain strip with only its gate edge
+    # 80 C against tnom = 30 C, the inner drain strip holding half of its perimeter
     bottom = 1e-3 * factor * (1 + 1e-3 * 50)
     sidewall = 1e-10 * factor * (1 + 5e-4 * 50)
     gate_edge = 5e-11 * factor
-    drain = bottom * ad * 1e-12 * (1 + 1.0 / 0.7) ** -0.5 + gate_edge * weff * 1e-6 * (1 + 1.0 / 0.6) ** -0.75
+    drain = (bottom * ad * 1e-12 * (1 + 1.0 / 0.7) ** -0.5 + sidewall * (pd - weff) * 1e-6 * (1 + 1.0 / 0.35) ** -0.25
+             + gate_edge * weff * 1e-6 * (1 + 1.0 / 0.6) ** -0.75)
     source = (bottom * as_ * 1e-12 * (1 + 0.5 / 0.7) ** -0.5 + sidewall * (ps - weff) * 1e-6 * (1 + 0.5 / 0.35) ** -0.25
               + gate_edge * weff * 1e-6 * (1 + 0.5 / 0.6) ** -0.75)
     found = parasitics.junction(size, "tt", 80, 1.0, 0.5, "nokit")
@@ -290,7 +507,8 @@ def test_junction_formulas(nokit):
 
     # zero bias keeps the parts' zero-bias values; a forward bias is refused
     zero = parasitics.junction(size, "tt", 30, 0.0, 0.0, "nokit")
-    assert zero[0] == pytest.approx(6 * (1e-3 * factor * ad * 1e-12 + 5e-11 * factor * weff * 1e-6))
+    assert zero[0] == pytest.approx(6 * (1e-3 * factor * ad * 1e-12 + 1e-10 * factor * (pd - weff) * 1e-6
+                                         + 5e-11 * factor * weff * 1e-6))
     with pytest.raises(ParasiticError, match="forward"):
         parasitics.junction(size, "tt", 27, -0.1, 0.5, "nokit")
 

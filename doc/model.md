@@ -49,7 +49,7 @@ Each corner and crossing holds four sets.
 | `physical_schematic` | none | with the kit's temperature coefficient | nothing directly |
 | `physical` | the layout plan's wiring | with the kit's temperature coefficient | the base of the physical figures in `make check` |
 
-The wiring estimate (`parasitics.wiring`) adds each net's metal in the layout plan, with the kit's area and fringe capacitance per layer from the Magic technology file. ngspice drops the temperature coefficient of the res_xhigh_po body (design-review R6), so the physical sets apply it to RL and RD in the DC solution, the gain, the bandwidth and the noise.
+The wiring estimate (`parasitics.wiring`) takes every shape of the layout with its net: the plan's wires and via pads, the rings on vss, and each unit's own metal, local interconnect, poly and diffusion, each shape named by the pin that its contacts reach. It applies the extract rules of the kit's Magic technology file (area, perimeter and fringe to the substrate, sidewall and overlap coupling between nets, with the shielding of the planes between them) and counts every coupling to another net as a capacitance to AC ground, because every net but the signal nets is quiet. On the first cut it comes within 1% of Magic's extraction on outp, outn, xa, sa and cs, and within 0.9% in total (2389 fF against 2366 fF). ngspice drops the temperature coefficient of the res_xhigh_po body (design-review R6), so the physical sets apply it to RL and RD in the DC solution, the gain, the bandwidth and the noise.
 
 ## Against ngspice on the schematic
 
@@ -66,7 +66,7 @@ RUN_EXTRACTED
 ## Known limits
 
 - The law error comes out 0.05 to 0.3 points above ngspice. At the worst split the tables' linear interpolation on the 25 mV VGS grid gives gm/ID of M3 0.6% low and of M4 0.2% low at tt, and the split follows their ratio.
-- The wiring set counts each net's own metal to the substrate, so its bandwidth lies well above the extracted one (`hagstone:wiring_coupling` in `signoff/pending`).
+- The wiring set counts a coupling between two signal nets (outp to outn, 18 fF) as if the far net were grounded, where the differential signal makes it act about twice as large. It uses the technology file's nominal values at every corner.
 - The tables hold one finger width of 10 um, and every device is scaled from it (`hagstone:table_widths`).
 - The physical set leaves the resistors' voltage coefficients out, which move RL by about 0.4%.
 - The feedthrough model counts the threshold mismatch of the diodes and the quad alone. Its calibration against a 300-sample Monte Carlo is not run yet (`hagstone:datasheet`).
