@@ -8,8 +8,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import circuit, corners, lookup, noise, parasitics
-from .layout import passives
-from .tables import TableError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -42,7 +40,7 @@ GROUPS = {
 # A device below this current is off, and its channel noise is left out
 OFF_CURRENT = 1e-12
 
-# Frequencies of the small-signal sweeps: the noise band on a log grid, and the bandwidth search
+# points of the noise band, on a log grid
 NOISE_POINTS = 61
 
 
@@ -181,7 +179,6 @@ class Bias:
     cdb: float
     csb: float
     vth: float
-    sid: object = None
 
     @property
     def vgs(self):
@@ -557,7 +554,7 @@ def saturation(operating):
     return margins
 
 
-def figures(solver, operating, network, temp):
+def figures(network, temp):
     gain = network.gain(GAIN_FREQUENCY)
     frequencies, gains, parts = network.noise(temp)
     ngspice = sum(part["ngspice"] for part in parts.values())
@@ -570,7 +567,7 @@ def figures(solver, operating, network, temp):
     return {
         "gain_max_db": 20 * math.log10(abs(gain)),
         "bandwidth_mhz": network.bandwidth() * 1e-6,
-        "degeneration_share": network.share() * 1.0,
+        "degeneration_share": network.share(),
         "input_noise_uv": math.sqrt(total) * 1e6,
         "input_noise_ngspice_uv": math.sqrt(integrate(frequencies, ngspice / gains)) * 1e6,
     }, shares
@@ -581,8 +578,8 @@ def predict(design, corner, tables_folder=None, wires=None):
     wires = wiring(design) if wires is None else wires
     solver = Solver(design, corner, tables_folder)
     operating = solver.dc(0.0)
-    schematic, shares = figures(solver, operating, operating.network({}), corner.temp)
-    with_wires, _ = figures(solver, operating, operating.network(wires), corner.temp)
+    schematic, shares = figures(operating.network({}), corner.temp)
+    with_wires, _ = figures(operating.network(wires), corner.temp)
     gains, law_error, worst = law(solver)
     sigma, slope = feedthrough(solver)
     common = {
@@ -594,8 +591,8 @@ def predict(design, corner, tables_folder=None, wires=None):
     }
     physical_solver = Solver(design, corner, tables_folder, physical=True)
     physical_operating = physical_solver.dc(0.0)
-    physical, _ = figures(physical_solver, physical_operating, physical_operating.network(wires), corner.temp)
-    physical_schematic, _ = figures(physical_solver, physical_operating, physical_operating.network({}), corner.temp)
+    physical, _ = figures(physical_operating.network(wires), corner.temp)
+    physical_schematic, _ = figures(physical_operating.network({}), corner.temp)
     keep = ("gain_max_db", "bandwidth_mhz", "input_noise_uv")
     return {
         "conditions": {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "res": corner.res,

@@ -104,6 +104,13 @@ The gate area is about 5900 um2 (quad 1680 um2, diodes 3150 um2, input pair 400 
 
 The hand equations stay as a check of the model at tt. The model's figures are those of `design/gilbert.json` (`predicted.tt.schematic`), which `make design` writes from the tables.
 
-MODEL_TT
+| Figure at tt | Hand | Model |
+|---|---|---|
+| Supply current (uA) | 182.5 | 180.1 |
+| Gmax (dB) | 8.32 | 8.198 |
+| Bandwidth without wiring (MHz) | 30.03 | 33.34 |
+| Degeneration share | 0.3365 | 0.3311 |
+| Input noise (uV) | 14.09 | 13.51 |
+| Feedthrough, 3 sigma | 0.0198 | 0.01548 |
 
-The hand figures and the model agree on the current, the gain and the share within 3%. The hand bandwidth takes the plan's 0.5 pF of quad drain, about twice what the tables and the junctions give. The hand noise takes RD one to one to the input, where M1's body effect makes it (gm + gmb) / gm, and it leaves the tails' flicker noise out. The hand feedthrough takes n = 1.45, where the tables give 1.86 at the quad's own bias, so it lies 28% above the model, and the model comes within 1% of the Monte Carlo of the sign-off run (doc/model.md).
+The hand figures and the model agree on the current, the gain and the share within 3%. The hand bandwidth takes the plan's 0.5 pF of quad drain on each output. The model's bandwidth is 11% higher, which at the same RL corresponds to about 0.35 pF of device capacitance besides the load. The hand noise takes RD one to one to the input, where M1's body effect makes it (gm + gmb) / gm, and it leaves the tails' flicker noise out. The hand feedthrough takes n = 1.45, where the tables give 1.86 at the quad's own bias, so it lies 28% above the model, and the model comes within 1% of the Monte Carlo of the sign-off run (doc/model.md).

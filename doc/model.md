@@ -55,13 +55,36 @@ The wiring estimate (`parasitics.wiring`) takes every shape of the layout with i
 
 `make predict` runs the op, ac, noise and law benches at tt, ss_hot, ff_cold and ss_hot_low_passives, and 30 Monte Carlo samples of the feedthrough bench at ff_cold, on `cells/gilbert.spice` with ngspice directly. It writes `build/predict/report.md` and fails on any figure outside its tolerance. The tolerances and their reasons are stated once, in `hagstone/predict.py`.
 
-RUN_PREDICT
+The figures below are from the `make predict` step of one CI run (`bash .ci/run` on a clean clone) of commit 006e958, model first and ngspice second. Every figure lies within its tolerance. The feedthrough sigma is that of 30 samples at ff_cold.
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_low_passives |
+|---|---|---|---|---|
+| Supply current (uA) | 180.1 / 180.3 | 180.1 / 180.3 | 180 / 180.3 | 180.1 / 180.3 |
+| Gmax (dB) | 8.198 / 8.221 | 8.026 / 8.037 | 8.541 / 8.596 | 6.435 / 6.461 |
+| Bandwidth (MHz) | 33.34 / 33.94 | 28.99 / 29.54 | 39.51 / 40.13 | 38.34 / 39.37 |
+| Degeneration share | 0.3311 / 0.3331 | 0.3233 / 0.3249 | 0.3446 / 0.3479 | 0.2699 / 0.2714 |
+| Input noise (uV) | 13.51 / 13.62 | 15.19 / 15.27 | 11.68 / 11.7 | 14.7 / 14.79 |
+| Law error (%) | 0.6988 / 0.5723 | 0.6159 / 0.5472 | 1.071 / 0.7895 | 0.4597 / 0.4138 |
+| Feedthrough sigma |  |  | 0.006581 / 0.006365 |  |
+
+The bandwidth comes out 1.6% to 2.7% low and the law error 0.05 to 0.28 points high, both inside their tolerances. In the same run's fault check, the half-RD fault (`tests/faults/half_rd.patch`) moved the share by -31% to -36% and Gmax by +1.6 dB to +2.1 dB at the four corners, so `make predict` failed it on both at every corner.
 
 ## Against the extracted cell
 
 After `signoff run`, `make check` writes `build/predict/extracted.md`. It compares the set with wiring with the extracted figures of `build/signoff/gilbert/spec/values.csv`, and gives each row's physical figure, which is the extracted figure scaled by the model's physical figure over its figure with wiring. A test (`tests/test_predict.py`) checks that scaling at ss_hot_low_passives against a deck in which every res_xhigh_po segment is an ideal resistor of its physical value. A physical figure that misses a row fails the step unless `signoff/pending` lists it.
 
-RUN_EXTRACTED
+The figures below are from the `make check` step of the same CI run of commit 006e958: the model's set with wiring, the extracted figure of `signoff run`, and the physical figure, in that order. The layout is the first cut's, so the extracted figures equal those of doc/first_cut.md.
+
+| Row | tt | ss_hot | ff_cold | ss_hot_low_passives |
+|---|---|---|---|---|
+| Supply current (uA) | 180.1 / 180.3 / 180.3 | 180.1 / 180.3 / 180.3 | 180 / 180.3 / 180.3 | 180.1 / 180.3 / 180.3 |
+| Gmax (dB) | 8.198 / 8.22 / 8.197 | 8.026 / 8.036 / 7.255 | 8.541 / 8.595 / 9.264 | 6.435 / 6.46 / 5.712 |
+| Bandwidth (MHz) | 26.67 / 26.74 / 26.86 | 23.22 / 23.29 / 26.76 | 31.59 / 31.62 / 27.65 | 30.64 / 30.92 / 34.71 |
+| Input noise (uV) | 13.51 / 13.62 / 13.61 | 15.19 / 15.27 / 15.01 | 11.68 / 11.7 / 11.92 | 14.7 / 14.79 / 14.66 |
+| Law error (%) | 0.6988 / 0.5721 / 0.5721 | 0.6159 / 0.5472 / 0.5472 | 1.071 / 0.7894 / 0.7894 | 0.4597 / 0.4136 / 0.4136 |
+| Feedthrough, 3 sigma | 0.01548 / 0.01546 / 0.01546 | 0.01302 / 0.01303 / 0.01303 | 0.01974 / 0.01967 / 0.01967 |  |
+
+The set with wiring comes within 0.9% of the extracted bandwidth and within 0.06 dB of the extracted gain at every corner. The physical gain at ss_hot_low_passives, 5.71 dB, misses the 6 dB row and stands in `signoff/pending` as `hagstone:physical:gain_max:ss_hot_low_passives`. The model's physical bandwidth with wiring at the crossing ff, -40 C, 3.6 V with high passives is 20.37 MHz, 1.9% above the row. No extracted run of the crossings was made, so that figure rests on the model alone.
 
 ## Known limits
 
