@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import circuit, corners, lookup, noise, parasitics
+from .tables import TableError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -249,15 +250,12 @@ class Solver:
         """Gate (and drain) voltage of a diode-connected device that carries current with its source at vs."""
         if current <= 0:
             return vs
-        high = min(self.vgs_range[1], self.vds_range[1])
-
-        def mismatch(vgs):
-            return math.log(max(self.current(name, vs + vgs, vs + vgs, vs), 1e-300)) - math.log(current)
-
-        low = 1e-3
-        if mismatch(low) > 0 or mismatch(high) < 0:
-            raise ModelError(f"{name}: no VGS on the tables carries {current * 1e6:.3g} uA as a diode at {self.corner.name}")
-        return vs + root(mismatch, low, high, f"{name} as a diode at {self.corner.name}", xtol=1e-9)
+        device = self.devices[name]
+        try:
+            vgs = self.table.vgs_for_density(current / device.w, device.l, None, vs, diode=True)
+        except TableError as error:
+            raise ModelError(f"{name} as a diode at {self.corner.name}: {error}") from error
+        return vs + float(vgs)
 
     # DC
 
@@ -287,12 +285,12 @@ class Solver:
             high = min(top, self.vsb_range[1], out - self.vds_range[0]) - 1e-6
             vx = root(quad, low, high, f"xa at {current * 1e6:.4g} uA a side at {self.corner.name}", xtol=1e-10)
 
-            def pair(vs):
-                return math.log(max(self.current("M1", self.vcm, vx, vs), 1e-300)) - math.log(current)
-
-            vs = root(pair, 1e-6, min(vx, self.vcm) - 1e-6, f"sa at {current * 1e6:.4g} uA a side at {self.corner.name}",
-                      xtol=1e-10)
-            return out, vx, vs
+            pair = self.devices["M1"]
+            try:
+                point = self.table.source_fed(pair.w, pair.l, current, self.vcm, vx, pair.fingers)
+            except TableError as error:
+                raise ModelError(f"sa at {current * 1e6:.4g} uA a side at {self.corner.name}: {error}") from error
+            return out, vx, point.vs
 
         def balance(current):
             out, vx, vs = side(current)
@@ -505,11 +503,7 @@ def noise_density(table, device, vgs, vds, vsb, frequencies):
     """Drain current noise density of a device over frequencies, log-log between the table's frequencies."""
     vds = min(max(vds, table.noise_axes["vds"][0]), table.noise_axes["vds"][-1])
     vsb = min(max(vsb, table.noise_axes["vsb"][0]), table.noise_axes["vsb"][-1])
-    if hasattr(table, "noise_at"):
-        return np.asarray(table.noise_at(device.w, device.l, vgs, vds, vsb, frequencies, device.fingers), dtype=float)
-    values = np.asarray(table.noise(device.w, device.l, vgs, vds, vsb, device.fingers), dtype=float)
-    known = np.log(np.asarray(table.frequencies, dtype=float))
-    return np.exp(np.interp(np.log(frequencies), known, np.log(values)))
+    return np.asarray(table.noise_at(device.w, device.l, vgs, vds, vsb, frequencies, device.fingers), dtype=float)
 
 
 def integrate(frequencies, density):
@@ -526,7 +520,11 @@ def law(solver, splits=SPLITS):
         split = step / (splits - 1)
         gains.append(solver.dc(split).network().gain(GAIN_FREQUENCY).real)
     gmax = abs(gains[0])
-    errors = [abs(gain / gmax - (1 - 2 * step / (splits - 1))) * 100 for step, gain in enumerate(gains)]
+
+    # The symmetric cell cancels exactly at Ib1 = Ib2 and errs alike at x and 1 - x, so the solver's last digits
+    # would pick the written gain and the worst split. Round both far below any figure, and ties go to the first split.
+    gains = [round(gain, 12) for gain in gains]
+    errors = [round(abs(gain / gmax - (1 - 2 * step / (splits - 1))) * 100, 9) for step, gain in enumerate(gains)]
     worst = max(range(splits), key=lambda step: errors[step])
     return gains, errors[worst], worst / (splits - 1)
 
