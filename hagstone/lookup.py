@@ -1,5 +1,6 @@
 """Device table look-up"""
 
+import bisect
 import json
 import math
 import pathlib
@@ -141,15 +142,22 @@ class Interpolant:
         grid = [axes[index] for index in self.keep]
         self.linear = RegularGridInterpolator(grid, values, bounds_error=False, fill_value=np.nan)
         self.log = None
+        logs = None
         if logarithmic:
             with np.errstate(divide="ignore", invalid="ignore"):
                 logs = np.where(values > 0, np.log(values), np.nan)
             self.log = RegularGridInterpolator(grid, logs, bounds_error=False, fill_value=np.nan)
+        # For one point at a time: the grid as lists and the arrays with the point's axes first
+        self.grid = [list(map(float, axis)) for axis in grid]
+        self.values = values
+        self.logs = logs
 
     def __call__(self, coordinates):
         if self.constant is not None:
             return np.broadcast_to(self.constant, coordinates[0].shape + self.constant.shape).copy()
         shape = coordinates[0].shape
+        if not shape:
+            return self.one([float(value) for value in coordinates])
         points = np.stack([coordinates[index].ravel() for index in self.keep], axis=-1)
         if self.log is None:
             values = self.linear(points)
@@ -161,6 +169,48 @@ class Interpolant:
             if missing.any():
                 values[missing] = self.linear(points[missing])
         return values.reshape(shape + values.shape[1:])
+
+    def one(self, coordinates):
+        if self.constant is not None:
+            return np.array(self.constant, dtype=float)
+        return self.point([coordinates[index] for index in self.keep])
+
+    def point(self, point):
+        """The same linear interpolation at one point, without the array machinery (the model's solves call it
+        thousands of times). A point is inside the grid, since the table's clip has held it there."""
+        cells, weights = [], []
+        for axis, value in zip(self.grid, point):
+            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            cells.append(index)
+            weights.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+        if self.logs is not None:
+            found = self.blend(self.logs, cells, weights)
+            if np.all(np.isfinite(found)):
+                return np.exp(found)
+        return self.blend(self.values, cells, weights)
+
+    @staticmethod
+    def blend(array, cells, weights):
+        block = array[tuple(slice(index, index + 2) for index in cells)]
+        if block.ndim == len(cells):
+            # one value a grid point: the same sums on plain numbers
+            block = block.tolist()
+            for weight in weights:
+                block = Interpolant.mix(block[0], block[1], weight)
+            return np.float64(block)
+        for weight in weights:
+            block = block[0] * (1 - weight) + block[1] * weight
+        return np.asarray(block)
+
+    @staticmethod
+    def mix(first, second, weight):
+        if isinstance(first, list):
+            return [Interpolant.mix(a, b, weight) for a, b in zip(first, second)]
+        return first * (1 - weight) + second * weight
+
+
+# tables read in this process, by path, size and time of change
+LOADED = {}
 
 
 class Table:
@@ -198,6 +248,8 @@ class Table:
         self.frequencies = arrays["noise_frequencies"]
         self.thermal_voltage = BOLTZMANN * (self.temp + ZERO_CELSIUS) / CHARGE
         self.interpolants = {}
+        self.ranges = {axis: (float(values[0]), float(values[-1])) for axis, values in self.axes.items()}
+        self.noise_ranges = {axis: (float(values[0]), float(values[-1])) for axis, values in self.noise_axes.items()}
         self.logarithms = {}
         self.diagonals = {}
 
@@ -220,10 +272,22 @@ class Table:
 
     @classmethod
     def load(cls, path):
-        """Read a table file and check its format, raising TableError for any fault."""
+        """Read a table file and check its format, raising TableError for any fault.
+
+        A file read before and unchanged since (same size and time of change) is not read again, so the sizer's
+        candidates share one table and its interpolants."""
         path = pathlib.Path(path)
         if not path.is_file():
             raise TableError(f"no table {path} (make tables builds it)")
+        status = path.stat()
+        key = (str(path.resolve()), status.st_size, status.st_mtime_ns)
+        if key not in LOADED:
+            LOADED.clear() if len(LOADED) > 32 else None
+            LOADED[key] = cls.read(path)
+        return LOADED[key]
+
+    @classmethod
+    def read(cls, path):
         content = tables.read_table(path)
         arrays = {name: str(content[name]) for name in TEXTS}
         arrays |= {name: np.asarray(content[name]).item() for name in NUMBERS}
@@ -612,6 +676,8 @@ class Table:
     def interpolate(self, name, l, vgs, vds, vsb, interpolate_l):
         """A table array at one point or a broadcast set of points, for one instance of the table's width."""
         axes = self.noise_axes if name == "sid" else self.axes
+        if not interpolate_l and all(isinstance(value, (float, int)) for value in (vgs, vds, vsb)):
+            return self.interpolate_one(name, l, axes, (vsb, vds, vgs))
         inputs = (l if interpolate_l else 1.0, vsb, vds, vgs)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in inputs))
         coordinates = [self.clip(axis, axes[axis], value) for axis, value in zip(AXES[1:], points[1:])]
@@ -620,6 +686,23 @@ class Table:
 
         values = self.interpolant(name, l, interpolate_l)(coordinates)
         if not np.all(np.isfinite(values)):
+            raise TableError(f"{name} is not finite at L = {l}, VGS = {vgs}, VDS = {vds}, VSB = {vsb} in {self.path.name}")
+        return float(values) if values.ndim == 0 else values
+
+    def interpolate_one(self, name, l, axes, point):
+        """interpolate() at one bias given as plain numbers, with the same checks and the same result."""
+        coordinates = []
+        for axis, value in zip(AXES[1:], point):
+            low, high = self.ranges[axis] if name != "sid" else self.noise_ranges[axis]
+            value = float(value)
+            if not (low - EDGE <= value <= high + EDGE):
+                label, unit = LABELS[axis]
+                raise TableError(f"{label} = {value:.6g} {unit} is outside the table's range "
+                                 f"{low:g} {unit} to {high:g} {unit} in {self.path.name}")
+            coordinates.append(min(max(value, low), high))
+        values = self.interpolant(name, l, False).one(coordinates)
+        if not np.all(np.isfinite(values)):
+            vsb, vds, vgs = point
             raise TableError(f"{name} is not finite at L = {l}, VGS = {vgs}, VDS = {vds}, VSB = {vsb} in {self.path.name}")
         return float(values) if values.ndim == 0 else values
 
