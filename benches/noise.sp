@@ -13,13 +13,8 @@ xdut vdd 0 inp inn outp outn ctl1 ctl2 iref gilbert
 cp outp 0 1p
 cn outn 0 1p
 
-* test currents across each res_xhigh_po segment, off except in its own ac run
-izrl1_1 vdd xdut.rl1_1 dc 0 ac 0
-izrl1_2 xdut.rl1_1 outn dc 0 ac 0
-izrl2_1 vdd xdut.rl2_1 dc 0 ac 0
-izrl2_2 xdut.rl2_1 outp dc 0 ac 0
-izrd_1 xdut.sa xdut.rd_1 dc 0 ac 0
-izrd_2 xdut.rd_1 xdut.sb dc 0 ac 0
+* test current across each res_xhigh_po segment
+.include benches/segments.spice
 
 .control
 set wr_singlescale
@@ -48,47 +43,6 @@ wrdata noise_gain.txt gain
 alter @vin[acmag]=0
 
 * measure each segment's transfer impedance with the input off
-* Each echo names the segment's two nets in the cell and its file, which the post script pairs with the netlist.
-alter @izrl1_1[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rl1_1.txt transfer
-echo "transfer vdd rl1_1 transfer_rl1_1.txt"
-alter @izrl1_1[acmag]=0
-
-alter @izrl1_2[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rl1_2.txt transfer
-echo "transfer rl1_1 outn transfer_rl1_2.txt"
-alter @izrl1_2[acmag]=0
-
-alter @izrl2_1[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rl2_1.txt transfer
-echo "transfer vdd rl2_1 transfer_rl2_1.txt"
-alter @izrl2_1[acmag]=0
-
-alter @izrl2_2[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rl2_2.txt transfer
-echo "transfer rl2_1 outp transfer_rl2_2.txt"
-alter @izrl2_2[acmag]=0
-
-alter @izrd_1[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rd_1.txt transfer
-echo "transfer sa rd_1 transfer_rd_1.txt"
-alter @izrd_1[acmag]=0
-
-alter @izrd_2[acmag]=1
-ac dec 100 1k 1meg
-let transfer = v(outp)-v(outn)
-wrdata transfer_rd_2.txt transfer
-echo "transfer rd_1 sb transfer_rd_2.txt"
-alter @izrd_2[acmag]=0
+.include benches/segments.control
 .endc
 .end

@@ -224,6 +224,27 @@ def read_transfer_list(text):
     return transfers
 
 
+def pair(segments, transfers, cell):
+    """The segments that carry noise out, each with a transfer. Every segment without one and every transfer
+    without a segment fails the run, so a bench written for another segment count is caught."""
+    if not segments:
+        raise BenchError(f"cell {cell} holds no res_xhigh_po")
+    # A segment with both ends on one net is a shorted dummy, so its noise current never leaves it.
+    crossing = [segment for segment in segments if len(set(segment.ends)) == 2]
+    missing = [segment for segment in crossing if frozenset(segment.ends) not in transfers]
+    unused = set(transfers) - {frozenset(segment.ends) for segment in crossing}
+    problems = []
+    if missing:
+        problems.append("no measured transfer for " + ", ".join(f"{segment.name} ({' '.join(segment.ends)})"
+                                                                for segment in missing))
+    if unused:
+        names = ", ".join(" ".join(sorted(ends)) for ends in sorted(unused, key=sorted))
+        problems.append(f"transfer with no res_xhigh_po in {cell}: {names}")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return crossing
+
+
 def same_grid(reference, frequency, path):
     if len(reference) != len(frequency) or not np.allclose(reference, frequency, rtol=1e-6, atol=0):
         raise BenchError(f"{path} is not on the noise analysis' frequency grid")
@@ -278,8 +299,7 @@ def input_noise(folder, netlist_text, cell, res, temp):
         raise BenchError(f"can't read the run log: {error}")
     transfers = read_transfer_list(log)
     segments = read_segments(netlist_text, cell)
-    if not segments:
-        raise BenchError(f"cell {cell} holds no res_xhigh_po")
+    crossing = pair(segments, transfers, cell)
     measured = {ends: read_complex(folder / name, "transfer") for ends, name in transfers.items()}
     for ends, name in transfers.items():
         same_grid(frequency, measured[ends][0], name)
@@ -288,30 +308,16 @@ def input_noise(folder, netlist_text, cell, res, temp):
         if np.max(size) < 1e-6 or np.max(size) > 1e9:
             raise BenchError(f"{name} peaks at {np.max(size):.3g} Ohm, so its probe net floats")
 
-    used = set()
+    # add each body's thermal noise at the output
     body_psd = np.zeros_like(frequency)
     body_physical_psd = np.zeros_like(frequency)
-    shorted = 0
-    for segment in segments:
-        ends = frozenset(segment.ends)
-        if len(ends) == 1:
-            # A segment with both ends on one net is a shorted dummy, so its noise current never leaves it.
-            shorted += 1
-            continue
-        if ends not in measured:
-            raise BenchError(f"{segment.name} ({' '.join(segment.ends)}) has no measured transfer")
-        used.add(ends)
-
-        # add the body's thermal noise at the output
+    for segment in crossing:
         value = resistance(segment, res, temp)
-        transfer = np.abs(measured[ends][1]) ** 2
+        transfer = np.abs(measured[frozenset(segment.ends)][1]) ** 2
         body_psd += body_current_psd(value.body, value.body + value.heads, temp) * transfer
         physical = body_current_psd(value.body_physical, value.body_physical + value.heads, temp)
         body_physical_psd += physical * transfer
-    unused = set(measured) - used
-    if unused:
-        names = ", ".join(" ".join(sorted(ends)) for ends in sorted(unused, key=sorted))
-        raise BenchError(f"transfer with no res_xhigh_po in {cell}: {names}")
+    shorted = len(segments) - len(crossing)
 
     print(f"noise: {len(segments)} res_xhigh_po segments ({shorted} shorted), "
           f"{len(frequency)} frequencies, {temp:g} C, res {res}")

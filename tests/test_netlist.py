@@ -8,7 +8,8 @@ import re
 
 import pytest
 
-from hagstone import circuit, netlist, ngspice, post
+from hagstone import __main__ as command
+from hagstone import circuit, netlist, ngspice, noise, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
@@ -17,6 +18,9 @@ DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
 def test_committed_netlist_is_the_generated_one():
     assert (ROOT / "cells/gilbert.spice").read_text() == netlist.write(DESIGN)
     assert (ROOT / "benches/bias.spice").read_text() == netlist.bias(DESIGN)
+    sources, control = netlist.segment_benches(netlist.segments(DESIGN))
+    assert (ROOT / "benches/segments.spice").read_text() == sources
+    assert (ROOT / "benches/segments.control").read_text() == control
 
 
 def test_no_multiplier_and_every_finger_written():
@@ -43,6 +47,85 @@ def test_control_bases_are_crossed():
 def test_series_segments_chain_through_their_own_nets():
     rd = [instance.nets for instance in circuit.instances(DESIGN) if instance.device.name == "RD"]
     assert rd == [("sa", "rd_1", "vss"), ("rd_1", "sb", "vss")]
+
+
+# Segment benches
+
+def with_segments(count):
+    design = copy.deepcopy(DESIGN)
+    for name in ("RD", "RL1", "RL2"):
+        design["devices"][name]["units"] = count
+    return design
+
+
+def test_three_segments_a_resistor_get_a_transfer_each():
+    design = with_segments(3)
+    cell = noise.read_segments(netlist.write(design), "gilbert")
+    sources, control = netlist.segment_benches(netlist.segments(design))
+    currents = [line for line in sources.splitlines() if not line.startswith("*")]
+    runs = [block.strip() for block in control.split("\n\n")[1:]]
+    print(f"{len(cell)} segments in the netlist, {len(currents)} test currents, {len(runs)} transfer runs")
+    assert len(cell) == len(currents) == len(runs) == 9
+
+    # check that every segment of the netlist, and no other, has its test current and its transfer run
+    wanted_sources, wanted_runs = set(), set()
+    for segment in cell:
+        first, second = (netlist.bench_node(net) for net in segment.ends)
+        source, name = f"iz{segment.name[1:]}", segment.name[1:]
+        wanted_sources.add(f"{source} {first} {second} dc 0 ac 0")
+        wanted_runs.add("\n".join([
+            f"alter @{source}[acmag]=1", f"ac {netlist.TRANSFER_SWEEP}", "let transfer = v(outp)-v(outn)",
+            f"wrdata transfer_{name}.txt transfer", f'echo "transfer {" ".join(segment.ends)} transfer_{name}.txt"',
+            f"alter @{source}[acmag]=0"]))
+    assert set(currents) == wanted_sources and set(runs) == wanted_runs
+    assert {"izrl1_3 xdut.rl1_2 outn dc 0 ac 0", "izrd_2 xdut.rd_1 xdut.rd_2 dc 0 ac 0"} <= wanted_sources
+
+
+def test_segment_files_name_their_generator():
+    for text in netlist.segment_benches(netlist.segments(DESIGN)):
+        assert text.splitlines()[1] == netlist.GENERATED
+
+
+def test_no_segment_or_a_shorted_one_fails():
+    with pytest.raises(ValueError, match="no res_xhigh_po segment"):
+        netlist.segment_benches([])
+    with pytest.raises(ValueError, match="xrd_1 .sa sa. is no res_xhigh_po segment"):
+        netlist.segment_benches([("xrd_1", "sa", "sa")])
+
+
+def test_noise_bench_takes_its_segments_from_the_generated_files():
+    bench = (ROOT / "benches/noise.sp").read_text()
+    outside, inside = bench.split("\n.control\n")
+    assert ".include benches/segments.spice" in outside.splitlines()
+    assert ".include benches/segments.control" in inside.split("\n.endc\n")[0].splitlines()
+    assert not re.search(r"(?m)^(iz|alter @iz)", bench)
+    # the transfers must run on the noise analysis' grid
+    assert f"noise v(outp,outn) vin {netlist.TRANSFER_SWEEP}" in inside
+
+
+def test_netlist_step_writes_every_file_or_none(tmp_path):
+    design = tmp_path / "gilbert.json"
+    design.write_text(json.dumps(with_segments(3)))
+    names = ("cell.spice", "bias.spice", "segments.spice", "segments.control")
+
+    def arguments(folder):
+        paths = [folder / name for name in names]
+        options = ["--out", "--bias", "--segments", "--segments-control"]
+        return ["netlist", "--design", str(design), *(word for pair in zip(options, map(str, paths)) for word in pair)]
+
+    command.main(arguments(tmp_path))
+    written = {name: (tmp_path / name).read_text() for name in names}
+    assert written["segments.control"].count('echo "transfer') == 9
+    print("the netlist step wrote", ", ".join(names))
+
+    # a folder that can't be written leaves every file as it was and no staged file behind
+    design.write_text(json.dumps(DESIGN))
+    options = arguments(tmp_path)
+    options[-1] = str(tmp_path / "missing" / "segments.control")
+    with pytest.raises(SystemExit, match="no file was written"):
+        command.main(options)
+    assert {name: (tmp_path / name).read_text() for name in names} == written
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([*names, "gilbert.json"])
 
 
 def test_finger_diffusion_splits_inner_strips():

@@ -1,5 +1,7 @@
 """Noise bench post script"""
 
+import copy
+import json
 import math
 import os
 import pathlib
@@ -10,9 +12,13 @@ import subprocess
 import numpy as np
 import pytest
 
+from hagstone import netlist as cell_netlist
 from hagstone import ngspice, noise
 
-CASES = pathlib.Path(__file__).parent / "cases" / "noise"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "noise"
+DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
+PAIR_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn")
 KT_27 = 1.380649e-23 * 300.15
 GRID = np.logspace(3, 6, 31)
 
@@ -171,7 +177,7 @@ def test_shorted_dummy_adds_nothing(tmp_path):
 def test_resistor_with_no_transfer_fails(tmp_path):
     write_run(tmp_path)
     text = netlist(segment_line("xr1", "ab"), segment_line("xr2", "bc"))
-    with pytest.raises(noise.BenchError, match="xr2 .*no measured transfer"):
+    with pytest.raises(noise.BenchError, match=r"no measured transfer for xr2 \(b c\)$"):
         noise.input_noise(tmp_path, text, "cell", "typ", 27)
 
 
@@ -179,6 +185,46 @@ def test_transfer_with_no_resistor_fails(tmp_path):
     write_run(tmp_path, transfers={("a", "b"): 1000.0, ("b", "c"): 3000.0})
     with pytest.raises(noise.BenchError, match="no res_xhigh_po in cell: b c"):
         noise.input_noise(tmp_path, netlist(segment_line("xr1", "ab")), "cell", "typ", 27)
+
+
+def with_segments(count):
+    design = copy.deepcopy(DESIGN)
+    for name in ("RD", "RL1", "RL2"):
+        design["devices"][name]["units"] = count
+    return design
+
+
+def echoed_transfers(control):
+    """The transfers that a segment control file makes the deck echo, each flat at 1 kOhm."""
+    found = re.findall(r'(?m)^echo "transfer (\S+) (\S+) \S+"$', control)
+    return {ends: 1000.0 for ends in found}
+
+
+def test_bench_of_another_segment_count_fails(tmp_path):
+    two, three = with_segments(2), with_segments(3)
+    controls = {count: cell_netlist.segment_benches(cell_netlist.segments(design))[1]
+                for count, design in ((2, two), (3, three))}
+    cells = {2: cell_netlist.write(two), 3: cell_netlist.write(three)}
+
+    # check that each cell passes with its own bench
+    for count in (2, 3):
+        write_run(tmp_path, transfers=echoed_transfers(controls[count]))
+        figures = noise.input_noise(tmp_path, cells[count], "gilbert", "typ", 27)
+        print(f"{count} segments a resistor, own bench: {figures['input_noise'] * 1e6:.4g} uV")
+
+    # a cell of 3 segments on the bench of 2 lacks transfers, and the other way round has too many
+    write_run(tmp_path, transfers=echoed_transfers(controls[2]))
+    with pytest.raises(noise.BenchError) as error:
+        noise.input_noise(tmp_path, cells[3], "gilbert", "typ", 27)
+    print(error.value)
+    assert str(error.value) == (
+        "no measured transfer for xrd_2 (rd_1 rd_2), xrd_3 (rd_2 sb), xrl1_2 (rl1_1 rl1_2), xrl1_3 (rl1_2 outn), "
+        "xrl2_2 (rl2_1 rl2_2), xrl2_3 (rl2_2 outp); transfer with no res_xhigh_po in gilbert: outn rl1_1, "
+        "outp rl2_1, rd_1 sb")
+    write_run(tmp_path, transfers=echoed_transfers(controls[3]))
+    extra = "outn rl1_2, outp rl2_2, rd_1 rd_2, rd_2 sb, rl1_1 rl1_2, rl2_1 rl2_2"
+    with pytest.raises(noise.BenchError, match=f"; transfer with no res_xhigh_po in gilbert: {extra}$"):
+        noise.input_noise(tmp_path, cells[2], "gilbert", "typ", 27)
 
 
 def test_transfer_from_a_floating_probe_fails(tmp_path):
@@ -270,6 +316,10 @@ def run_deck(folder, cell):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     folder.mkdir()
     (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    segments = noise.read_segments((CASES / "pair.spice").read_text(), "pair")
+    sources, control = cell_netlist.segment_benches([(item.name, *item.ends) for item in segments], PAIR_PORTS)
+    (folder / "segments.spice").write_text(sources)
+    (folder / "segments.control").write_text(control)
     title, rest = (CASES / "pair.sp").read_text().split("\n", 1)
     header = [title, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27",
               f".include {CASES / cell}"]
