@@ -5,55 +5,137 @@ import copy
 import json
 import pathlib
 
+import klayout.db as db
 import pytest
 
 from hagstone import circuit
-from hagstone.layout import draw, plan
+from hagstone.layout import draw, plan, rings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
+CASES = sorted((ROOT / "tests/cases/designs").glob("*.json"))
+DESIGNS = {"first_cut": DESIGN, **{path.stem: json.loads(path.read_text()) for path in CASES}}
 
 
-@pytest.fixture(scope="module")
-def drawn():
-    print("drawing the cell")
-    return draw.draw(DESIGN)
+def units_of(design):
+    """Outline width and height of every unit key that the design uses."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    found = {}
+    for group in plan.groups(design):
+        for row in group.rows:
+            for slot in row:
+                if slot.key not in found:
+                    found[slot.key] = draw.draw_unit(layout, slot.key)[1][:2]
+    return found
+
+
+@pytest.fixture(scope="module", params=sorted(DESIGNS))
+def drawn(request):
+    print(f"drawing {request.param}")
+    design = DESIGNS[request.param]
+    _, layout_plan = draw.draw(design)
+    return request.param, design, layout_plan, units_of(design)
+
+
+def centre(slots, units):
+    xs = [slot.x + units[slot.key][0] / 2 for slot in slots]
+    ys = [slot.y + units[slot.key][1] / 2 for slot in slots]
+    return sum(xs) / len(xs), sum(ys) / len(ys)
+
+
+def by_device(layout_plan):
+    found = {}
+    for slot in layout_plan.slots:
+        found.setdefault(slot.name.split("_")[0], []).append(slot)
+    return found
+
+
+def test_case_designs_exist():
+    print(f"{len(CASES)} case designs: {[path.stem for path in CASES]}")
+    assert len(CASES) >= 3
 
 
 def test_every_instance_placed_once(drawn):
-    _, layout_plan = drawn
+    name, design, layout_plan, _ = drawn
     placed = collections.Counter(slot.name for slot in layout_plan.slots)
-    wanted = {instance.name for instance in circuit.instances(DESIGN)}
+    wanted = {instance.name for instance in circuit.instances(design)}
+    print(f"{name}: {len(wanted)} instances, {len(placed) - len(wanted)} dummies")
     assert wanted <= set(placed)
     assert all(count == 1 for count in placed.values())
     assert all(set(slot.nets.values()) == {"vss"} for slot in layout_plan.slots if slot.name not in wanted)
 
 
+def test_every_unit_inside_its_ring(drawn):
+    name, _, layout_plan, units = drawn
+    outers = []
+    for group in layout_plan.groups:
+        left, bottom, right, top = group.box
+        for row in group.rows:
+            for slot in row:
+                width, height = units[slot.key]
+                assert left <= slot.x and slot.x + width <= right, (group.name, slot.name)
+                assert bottom <= slot.y and slot.y + height <= top, (group.name, slot.name)
+
+                # check that no rung runs over a unit
+                for rung_bottom, rung_top in group.rungs:
+                    assert (slot.y + height + rings.CLEARANCE <= rung_bottom + 1e-6
+                            or rung_top + rings.CLEARANCE <= slot.y + 1e-6), (group.name, slot.name, rung_bottom)
+        outers.append((group.name, draw.ring_outer(group.box, group.rungs)))
+    print(f"{name}: rings {[(group, [round(edge, 2) for edge in box]) for group, box in outers]}")
+
+    # check that the rings' keep-outs never overlap
+    for index, (first, a) in enumerate(outers):
+        for second, b in outers[index + 1:]:
+            assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (first, second)
+
+
 def test_matched_groups_share_their_centroid(drawn):
-    _, layout_plan = drawn
-    units = {}
-    for slot in layout_plan.slots:
-        units.setdefault(slot.name.split("_")[0], []).append(slot)
-    for group in (("xm1", "xm2"), ("xm3", "xm4", "xm5", "xm6", "xmd1", "xmd2"), ("xm7", "xm8")):
-        centres = []
-        for name in group:
-            xs = [slot.x for slot in units[name]]
-            ys = [slot.y for slot in units[name]]
-            centres.append((sum(xs) / len(xs), sum(ys) / len(ys)))
-        print(group, centres)
+    name, _, layout_plan, units = drawn
+    devices = by_device(layout_plan)
+    matched = [("xm1", "xm2"), ("xm7", "xm8"), ("xmd1", "xmd2")]
+    if len(devices["xm3"]) % 2 == 0:
+        matched.append(("xm3", "xm4", "xm5", "xm6", "xmd1"))
+    for group in matched:
+        centres = [centre(devices[device], units) for device in group]
+        print(f"{name}: {group} {[(round(x, 3), round(y, 3)) for x, y in centres]}")
         for x, y in centres[1:]:
-            assert x == pytest.approx(centres[0][0], abs=3.0) and y == pytest.approx(centres[0][1], abs=0.01)
+            assert x == pytest.approx(centres[0][0], abs=0.01) and y == pytest.approx(centres[0][1], abs=0.01)
+
+
+def test_control_pairs_share_the_quad_centre(drawn):
+    name, _, layout_plan, units = drawn
+    devices = by_device(layout_plan)
+    middle = centre(devices["xmd1"] + devices["xmd2"], units)
+    for pair in (("xm3", "xm6"), ("xm4", "xm5")):
+        x, y = centre(devices[pair[0]] + devices[pair[1]], units)
+        print(f"{name}: {pair} at ({x:.3f}, {y:.3f}), diodes at ({middle[0]:.3f}, {middle[1]:.3f})")
+        assert x == pytest.approx(middle[0], abs=0.01) and y == pytest.approx(middle[1], abs=0.01)
+
+    # check each device's own miss, a unit pitch across and half a row pitch up over its count
+    quad = next(group for group in layout_plan.groups if group.name == "quad")
+    count = len(devices["xm3"])
+    rows = sorted({row[0].y for row in quad.rows})
+    across = (max(units[slot.key][0] for row in quad.rows for slot in row) + plan.UNIT_GAP["nfet"]) / count
+    up = max(b - a for a, b in zip(rows, rows[1:])) / 2 / count
+    for device in ("xm3", "xm4", "xm5", "xm6"):
+        x, y = centre(devices[device], units)
+        print(f"{name}: {device} misses by ({x - middle[0]:.3f}, {y - middle[1]:.3f}), "
+              f"bounds ({across:.3f}, {up:.3f})")
+        assert abs(x - middle[0]) <= across + 0.01 and abs(y - middle[1]) <= up + 0.01
 
 
 def test_every_net_is_labelled(drawn):
-    _, layout_plan = drawn
+    name, design, layout_plan, _ = drawn
     labelled = {net for net, _, _ in layout_plan.labels}
-    assert set(circuit.nets(DESIGN)) <= labelled
+    print(f"{name}: {len(labelled)} labels")
+    assert set(circuit.nets(design)) <= labelled
 
 
 def test_risers_keep_their_pitch(drawn):
-    _, layout_plan = drawn
+    name, _, layout_plan, _ = drawn
     risers = [wire for wire in layout_plan.wires if wire.layer == "met2"]
+    print(f"{name}: {len(risers)} risers")
     for first in risers:
         for second in risers:
             if first is second or first.box[1] > second.box[3] or second.box[1] > first.box[3]:
@@ -63,8 +145,24 @@ def test_risers_keep_their_pitch(drawn):
 
 
 def test_every_matched_group_has_a_ring(drawn):
-    _, layout_plan = drawn
+    _, _, layout_plan, _ = drawn
     assert {group.name for group in layout_plan.groups if group.ring} == {"tail", "quad", "input", "resistors", "bypass"}
+
+
+@pytest.mark.parametrize("count", range(2, 13))
+@pytest.mark.parametrize("diode_slots", (1, 2, 3, 8))
+def test_quad_rows_place_every_unit(count, diode_slots):
+    lower, crossed = plan.quad_rows(count, diode_slots)
+    upper = [list(reversed(row)) for row in reversed(lower)]
+    for row_index, index in crossed:
+        row = upper[len(lower) - 1 - row_index]
+        row[len(row) - 1 - index] = plan.PARTNER[row[len(row) - 1 - index]]
+    placed = collections.Counter(name for row in lower + upper for name in row)
+    print(f"{count} quad units and {diode_slots} diode slots a row: {dict(placed)}, {len(crossed)} crossed")
+    assert all(placed[name] == count for name in plan.QUAD)
+    assert placed["MD1"] == placed["MD2"] == 2 * diode_slots
+    assert len({len(row) for row in lower + upper}) == 1
+    assert len(crossed) == 2 * (count % 2)
 
 
 def test_row_nets_never_put_two_signals_side_by_side():
@@ -74,8 +172,17 @@ def test_row_nets_never_put_two_signals_side_by_side():
     assert not any(a and b for a, b in zip(signals, signals[1:]))
 
 
-def test_a_pattern_that_asks_for_too_many_units_fails():
+@pytest.mark.parametrize("counts, message", [
+    ({"M1": 3, "M2": 3}, "even unit count"),
+    ({"M3": 1, "M4": 1, "M5": 1, "M6": 1}, "at least 2"),
+    ({"M4": 3}, "equal unit counts of M3 to M6"),
+    ({"MD1": 3, "MD2": 3}, "even unit counts of MD1 and MD2"),
+    ({"MD2": 4}, "even unit counts of MD1 and MD2"),
+])
+def test_unit_counts_the_plan_cannot_place_fail(counts, message):
     design = copy.deepcopy(DESIGN)
-    design["devices"]["M1"]["units"] = 3
-    with pytest.raises(ValueError):
+    for device, units in counts.items():
+        design["devices"][device]["units"] = units
+    print(f"counts {counts}")
+    with pytest.raises(ValueError, match=message):
         plan.groups(design)

@@ -68,6 +68,7 @@ class Group:
     box: tuple = None
     ring: bool = True
     rungs: list = dataclasses.field(default_factory=list)
+    symmetric: bool = False
 
 
 @dataclasses.dataclass
@@ -124,6 +125,38 @@ def fill(patterns, pools, key, prefix):
     return rows
 
 
+QUAD = ("M3", "M4", "M5", "M6")
+
+# An odd quad count leaves one unit of each device without a twin under the array's point reflection, and four
+# equal rows can't give it its own common centroid. Those four units sit amid the diodes in the middle of the two
+# inner rows and reflect onto their partner, so the ctl1 pair (M3, M6) and the ctl2 pair (M4, M5) still share the
+# array's centre. Each device misses it by up to a unit pitch across and half a row pitch up, over its count.
+PARTNER = {"M3": "M6", "M6": "M3", "M4": "M5", "M5": "M4"}
+
+
+def quad_rows(count, diode_slots):
+    """The quad array's two lower rows by device name, and the (row, index) of each unit that reflects onto its
+    partner."""
+    rows, crossed = [], []
+    for row_index in range(2):
+        diode = [("MD1", "MD2")[(row_index + k) % 2] for k in range(diode_slots)]
+        if count % 2 == 0:
+            quad = [QUAD[(2 * row_index + k) % 4] for k in range(count)]
+            rows.append(quad[: count // 2] + diode + quad[count // 2:])
+            continue
+        cycle = [QUAD[k % 4] for k in range(2 * count - 2)]
+        half = (count - 1) // 2
+        if row_index == 0:
+            quad = cycle[:count]
+            rows.append(quad[:half] + diode + quad[half:])
+        else:
+            quad = cycle[count:]
+            split = (diode_slots + 1) // 2
+            rows.append(quad[: half - 1] + diode[:split] + ["M3", "M4"] + diode[split:] + quad[half - 1:])
+            crossed += [(1, half - 1 + split), (1, half + split)]
+    return rows, crossed
+
+
 def groups(design):
     """The matched groups, each a list of rows of slots, from the bottom up."""
     pools = slots_by_device(design)
@@ -138,19 +171,17 @@ def groups(design):
     tail[0] += pools["MS"] + [dummy(pools["MS"][0].key, "dummy_level")]
 
     # control quad: four rows in point symmetry about the array's centre, diodes in the middle
-    quad_names = ("M3", "M4", "M5", "M6")
-    rows = 4
-    quad_slots = len(pools["M3"]) * 4 // rows
-    diode_slots = len(pools["MD1"]) * 2 // rows
-    if len(pools["M3"]) * 4 % rows or len(pools["MD1"]) * 2 % rows or len(pools["MD1"]) != len(pools["MD2"]):
-        raise ValueError("the quad array needs unit counts that fill four rows")
-    lower = []
-    for row_index in range(rows // 2):
-        quad = [quad_names[(2 * row_index + k) % 4] for k in range(quad_slots)]
-        diode = [("MD1", "MD2")[(row_index + k) % 2] for k in range(diode_slots)]
-        lower.append(quad[: quad_slots // 2] + diode + quad[quad_slots // 2:])
+    count, diodes = len(pools["M3"]), len(pools["MD1"])
+    if count < 2 or any(len(pools[name]) != count for name in QUAD):
+        raise ValueError("the quad array needs equal unit counts of M3 to M6, at least 2 each")
+    if diodes % 2 or len(pools["MD2"]) != diodes:
+        raise ValueError("the quad array needs equal and even unit counts of MD1 and MD2")
+    lower, crossed = quad_rows(count, diodes // 2)
     upper = [list(reversed(row)) for row in reversed(lower)]
-    quad = fill(lower + upper, some(*quad_names, "MD1", "MD2"), pools["M3"][0].key, "quad")
+    for row_index, index in crossed:
+        row = upper[len(lower) - 1 - row_index]
+        row[len(row) - 1 - index] = PARTNER[row[len(row) - 1 - index]]
+    quad = fill(lower + upper, some(*QUAD, "MD1", "MD2"), pools["M3"][0].key, "quad")
 
     # input pair: ABBA over BAAB, dummies at both ends
     units = len(pools["M1"])
@@ -171,8 +202,8 @@ def groups(design):
 
     # bypass halves side by side, cross-connected by their nets
     bypass = [pools["CD1"] + pools["CD2"]]
-    return [Group("tail", tail), Group("quad", quad), Group("input", inputs), Group("resistors", resistors),
-            Group("bypass", bypass)]
+    return [Group("tail", tail), Group("quad", quad, symmetric=True), Group("input", inputs, symmetric=True),
+            Group("resistors", resistors), Group("bypass", bypass)]
 
 
 # nets that carry no signal, placed between signal tracks as shields
@@ -248,6 +279,15 @@ def build(design, units, ring_outer):
         inner_left = GROUP_MARGIN
         inner_bottom = y
         top = y + GROUP_MARGIN
+
+        # A row's tracks set the gap above it. In a common-centroid array of n rows, the gaps above rows k and
+        # n - 2 - k take the greater track count of the two, so that the rows stay in point symmetry.
+        extra = ("vss",) if group.ring else ()
+        counts = [len(row_nets(row, extra)) for row in group.rows]
+        if group.symmetric:
+            last = len(counts) - 2
+            counts = [max(count, counts[last - index]) if index <= last else count
+                      for index, count in enumerate(counts)]
         for row_index, row in enumerate(group.rows):
             # place the row
             x = inner_left
@@ -259,13 +299,14 @@ def build(design, units, ring_outer):
                 height = max(height, unit_height)
                 slots.append(slot)
             row_top = top + height
-            nets = row_nets(row, ("vss",) if group.ring else ())
+            nets = row_nets(row, extra)
+            count = counts[row_index]
 
             # tracks over the row where its units leave met3 free, else in a channel above it
-            over = all(slot.key.kind != "mim" for slot in row) and len(nets) * TRACK_PITCH <= height - 2 * TRACK_MARGIN
+            over = all(slot.key.kind != "mim" for slot in row) and count * TRACK_PITCH <= height - 2 * TRACK_MARGIN
             base = top + TRACK_MARGIN if over else row_top + CHANNEL_MARGIN
             tracks = {net: snap(base + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
-            channel_top = row_top if over else row_top + 2 * CHANNEL_MARGIN + len(nets) * TRACK_PITCH
+            channel_top = row_top if over else row_top + 2 * CHANNEL_MARGIN + count * TRACK_PITCH
 
             # tap rung between rows, so that no device is far from a substrate tie
             if group.ring and row_index < len(group.rows) - 1:
