@@ -25,6 +25,8 @@ AXES = ("l", "vsb", "vds", "vgs")
 NOISE_AXES = ("noise_l", "noise_vsb", "noise_vds", "noise_vgs")
 LABELS = {"l": ("L", "um"), "vsb": ("VSB", "V"), "vds": ("VDS", "V"), "vgs": ("VGS", "V")}
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "vth")
+# the intrinsic charge rows and overlaps (tables.CHARGES), looked up with at() like the quantities above
+CHARGES = tables.CHARGES
 DERIVED = ("density", "gm_id", "n", "ft", "gain")
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 TEXTS = ("device", "kit", "corner", "process", "ngspice", "units", "notes")
@@ -292,7 +294,7 @@ class Table:
         arrays = {name: str(content[name]) for name in TEXTS}
         arrays |= {name: np.asarray(content[name]).item() for name in NUMBERS}
         arrays |= {name: np.asarray(content[name], dtype=float) for name in AXES + NOISE_AXES + ("noise_frequencies",)}
-        arrays |= {name: np.asarray(content[name], dtype=float) for name in QUANTITIES + ("sid",)}
+        arrays |= {name: np.asarray(content[name], dtype=float) for name in QUANTITIES + CHARGES + ("sid",)}
         arrays["units"] = json.loads(arrays["units"])
         return cls(path, arrays)
 
@@ -308,7 +310,7 @@ class Table:
         TableError.
         """
         scale = self.scale(w, fingers)
-        if quantity in QUANTITIES:
+        if quantity in QUANTITIES or quantity in CHARGES:
             value = self.interpolate(quantity, l, vgs, vds, vsb, interpolate_l)
             return value if quantity == "vth" else value * scale
         if quantity not in DERIVED:

@@ -180,6 +180,7 @@ class Bias:
     cdb: float
     csb: float
     vth: float
+    charges: dict = dataclasses.field(default_factory=dict)
 
     @property
     def vgs(self):
@@ -241,10 +242,11 @@ class Solver:
             scale = math.exp((vgs - self.vgs_range[0]) / (2 * self.ut))
             vgs = self.vgs_range[0]
         value = {quantity: float(self.table.at(quantity, device.w, device.l, vgs, vds, vsb, device.fingers))
-                 for quantity in ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth")}
+                 for quantity in ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth") + lookup.CHARGES}
         return Bias(name, vg, vd, vs, value["id"] * scale, value["gm"] * scale, value["gmb"] * scale, value["gds"] * scale,
                     value["cgs"], value["cgd"], value["cgg"] - value["cgs"] - value["cgd"], value["cdb"], value["csb"],
-                    value["vth"])
+                    value["vth"], {quantity: value[quantity] for quantity in lookup.CHARGES} | {"cgg": value["cgg"],
+                    "cgs": value["cgs"], "cgd": value["cgd"]})
 
     def diode(self, name, current, vs):
         """Gate (and drain) voltage of a diode-connected device that carries current with its source at vs."""
@@ -351,7 +353,7 @@ class Network:
                 names.append(name)
             return name
 
-        self.conductances, self.capacitances, self.transconductances = [], [], []
+        self.conductances, self.capacitances, self.transconductances, self.charges = [], [], [], []
         self.noise_sources = []
 
         # transistors
@@ -361,7 +363,7 @@ class Network:
             self.transconductances.append((d, s, g, s, point.gm))
             self.transconductances.append((d, s, b, s, point.gmb))
             self.conductances.append((d, s, point.gds))
-            self.capacitances += [(g, s, point.cgs), (g, d, point.cgd), (g, b, point.cgb), (d, b, point.cdb), (s, b, point.csb)]
+            self.charges += charge_matrix(point, (d, g, s, b))
             drain, source = junctions(device, solver.corner, point.vd, point.vs)
             self.capacitances += [(d, b, drain), (s, b, source)]
             self.noise_sources.append((name, d, s, ("mos", point)))
@@ -397,6 +399,8 @@ class Network:
             self.stamp(self.c, self.c_drive, a, b, a, b, value)
         for d, s, cp, cn, value in self.transconductances:
             self.stamp(self.g, self.g_drive, d, s, cp, cn, value)
+        for row, column, value in self.charges:
+            self.stamp(self.c, self.c_drive, row, None, column, None, value)
         self.g += GMIN * np.eye(size)
 
     def stamp(self, matrix, drive, row_plus, row_minus, column_plus, column_minus, value):
@@ -497,6 +501,34 @@ class Network:
                 parts[name]["ngspice"] = parts[name]["ngspice"] + kt4 * heads / value ** 2 * power
                 parts[name]["bodies"] = parts[name]["bodies"] + kt4 / value * power
         return frequencies, gains, parts
+
+
+def charge_matrix(point, nodes):
+    """A transistor's capacitance as (row, column, value) entries: BSIM4's intrinsic charge matrix, which is not
+    reciprocal (the drain's charge follows the gate far more than the gate's follows the drain), and the overlaps.
+
+    Each entry is dQ(row)/dV(column), so the current into the device at row is j omega times the sum over columns.
+    The gate row comes from the table's cgg, cgs and cgd less the overlaps, the drain and source rows from the
+    table's own, and the body row and every body column from charge conservation."""
+    c = point.charges
+    if not c:
+        raise ModelError(f"{point.name}: the table holds no charge matrix")
+    overlaps = c["cgso"] + c["cgdo"] + c["cgbo"]
+    rows = {
+        "g": {"g": c["cgg"] - overlaps, "d": c["cgdo"] - c["cgd"], "s": c["cgso"] - c["cgs"]},
+        "d": {"g": c["cdg"], "d": c["cdd"], "s": c["cds"]},
+        "s": {"g": c["csg"], "d": c["csd"], "s": c["css"]},
+    }
+    for columns in rows.values():
+        columns["b"] = -sum(columns.values())
+    rows["b"] = {column: -sum(rows[row][column] for row in ("g", "d", "s")) for column in "gdsb"}
+    for x, y, value in (("g", "s", c["cgso"]), ("g", "d", c["cgdo"]), ("g", "b", c["cgbo"])):
+        rows[x][x] += value
+        rows[x][y] -= value
+        rows[y][y] += value
+        rows[y][x] -= value
+    node = dict(zip("dgsb", nodes))
+    return [(node[row], node[column], value) for row, columns in rows.items() for column, value in columns.items()]
 
 
 def noise_density(table, device, vgs, vds, vsb, frequencies):

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import corners, ngspice
 
-FORMAT = 2
+FORMAT = 3
 KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -41,17 +41,23 @@ RUNS = TABLES / "runs"
 
 AXES = ("l", "vsb", "vds", "vgs")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "vth")
+# BSIM4's intrinsic charge derivatives of the drain and source rows (dQd/dVg and so on, signed as ngspice gives
+# them) and the gate overlaps, with which the model stamps each device's full, non-reciprocal capacitance matrix
+CHARGES = ("cdg", "cdd", "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo")
+STORED = QUANTITIES + CHARGES
 UNITS = {
     "l": "um", "vgs": "V", "vds": "V", "vsb": "V",
     "id": "A", "gm": "S", "gds": "S", "gmb": "S",
     "cgg": "F", "cgs": "F", "cgd": "F", "cdb": "F", "csb": "F", "vth": "V",
+    **{name: "F" for name in ("cdg", "cdd", "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo")},
     "noise_l": "um", "noise_vgs": "V", "noise_vds": "V", "noise_vsb": "V",
     "noise_frequencies": "Hz", "sid": "A^2/Hz",
 }
 TEXTS = ("device", "kit", "corner", "process", "ngspice", "units", "notes")
 
 # Instance quantities read from ngspice, and how each table quantity is formed from them
-READ = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cbd", "cbs", "cgso", "cgdo", "cgbo")
+READ = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cbd", "cbs", "cgso", "cgdo", "cgbo",
+        "cdg", "cdd", "cds", "csg", "csd", "css")
 NOTES = (
     "One instance of width {width:g} um, nf=1, ad=as=pd=ps=0, so junction capacitance and junction "
     "leakage are not in the tables. The source is at 0 V, the gate at VGS, the drain at VDS and the body "
@@ -59,7 +65,7 @@ NOTES = (
     "drain current), gm = gm, gds = gds, gmb = gmbs, vth = |vth| (von), cgg = cgg + cgso + cgdo + cgbo, "
     "cgs = cgso - cgs, cgd = cgdo - cgd, cdb = -cbd, csb = -cbs (the body charge's own derivatives, so that each is "
     "a capacitance that loads its node, where BSIM4's cdb and csb are the drain and source charges' "
-    "transcapacitances to the body). sid is the square of the instance's own "
+    "transcapacitances to the body), and the drain and source rows of BSIM4's intrinsic charge matrix as ngspice gives them (cdg, cdd, cds, csg, csd, css) with the overlaps cgso, cgdo and cgbo. sid is the square of the instance's own "
     "total in ngspice's noise summary at each of noise_frequencies, with every terminal held by an ideal source."
 )
 
@@ -372,6 +378,7 @@ def collect_sweeps(device, grid, plots):
         "cdb": -read["cbd"],
         "csb": -read["cbs"],
         "vth": np.abs(read["vth"]),
+        **{name: read[name] for name in CHARGES},
     }
 
 
@@ -429,7 +436,7 @@ def table(device, corner, grid, quantities, sid, version):
 
 def check_table(content):
     """Raise TableError unless content (a dict of arrays and scalars) is a table of this format."""
-    wanted = set(AXES) | {f"noise_{axis}" for axis in AXES} | set(QUANTITIES)
+    wanted = set(AXES) | {f"noise_{axis}" for axis in AXES} | set(STORED)
     wanted |= {"noise_frequencies", "sid", "width", "temp", "format"} | set(TEXTS)
     missing = sorted(wanted - set(content))
     if missing:
@@ -486,7 +493,7 @@ def check_table(content):
 
     shape = tuple(len(content[axis]) for axis in AXES)
     noise_shape = tuple(len(content[f"noise_{axis}"]) for axis in AXES) + (len(frequencies),)
-    for name, wanted_shape in [(name, shape) for name in QUANTITIES] + [("sid", noise_shape)]:
+    for name, wanted_shape in [(name, shape) for name in STORED] + [("sid", noise_shape)]:
         value = np.asarray(content[name])
         if value.shape != wanted_shape or value.dtype != np.float64:
             raise TableError(f"{name} has shape {value.shape} of {value.dtype}, the grid needs float64 of shape {wanted_shape}")

@@ -76,6 +76,8 @@ def write_table(path, grid=GRID, corner="tt_27", step=1e-6, thermal=1.0, **model
         "gmb": (current(db=-step) - current(db=step)) / (2 * step),
         "cgg": cgg, "cgs": 0.6 * cgg, "cgd": 0.1 * cgg,
         "cdb": np.full(l.shape, 1e-15 * WIDTH), "csb": np.full(l.shape, 2e-15 * WIDTH), "vth": vth,
+        "cdg": -0.3 * cgg, "cdd": 0.02 * cgg, "cds": 0.25 * cgg, "csg": -0.5 * cgg, "csd": 0.01 * cgg,
+        "css": 0.6 * cgg, "cgso": 0.05 * cgg, "cgdo": 0.05 * cgg, "cgbo": 0.0 * cgg,
     }
 
     # Keep noise on every other point, away from VDS = 0, where the drain current and its noise vanish
@@ -307,7 +309,7 @@ def test_missing_truncated_and_garbled_files(folder, table):
         (rewrite(source, folder / "shape.npz", gm=np.zeros((3, 9, 37, 180))), "gm has shape"),
         (rewrite(source, folder / "dropped.npz", gmb=None), "lacks gmb"),
         (rewrite(source, folder / "order.npz", vds=wrong["vds"]), "vds must be finite and strictly increasing"),
-        (rewrite(source, folder / "format.npz", format=1), "format must be the integer 2, not 1"),
+        (rewrite(source, folder / "format.npz", format=1), "format must be the integer 3, not 1"),
         (rewrite(source, folder / "kit.npz", kit="nokit"), "kit 'nokit'"),
         (rewrite(source, folder / "device.npz", device="sky130_fd_pr__nfet_01v8"), "unknown device"),
         (rewrite(source, folder / "corner.npz", corner="ss_m40"), "does not match corner"),

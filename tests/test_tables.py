@@ -235,7 +235,7 @@ def test_table_round_trip(tmp_path):
     print(f"wrote and read {path.name}: {content['id'].shape}, {str(content['ngspice'])}")
     assert content["id"].shape == (2, 2, 6, 3) and content["sid"].shape == (1, 2, 1, 1, 3)
     assert sorted(json.loads(str(content["units"]))) == sorted(tables.UNITS)
-    assert str(content["device"]) == MODEL and int(content["format"]) == 2
+    assert str(content["device"]) == MODEL and int(content["format"]) == tables.FORMAT == 3
     assert content["sid"][0, 1, 0, 0, 0] == pytest.approx(1e-24)
     assert np.array_equal(content["noise_frequencies"], [1e3, 1e4, 1e5])
 
@@ -275,8 +275,8 @@ def test_writer_refuses_a_wrong_identity_or_garbled_content(tmp_path):
         ("device", "sky130_fd_pr__nokit", "unknown device"),
         ("corner", "tt_26", "unknown corner"),
         ("temp", 85.0, "does not match corner tt_27"),
-        ("format", 2.0, "format must be the integer 2"),
-        ("format", 1, "format must be the integer 2, not 1"),
+        ("format", 2.0, "format must be the integer 3"),
+        ("format", 1, "format must be the integer 3, not 1"),
         ("units", "{not json", "units is not JSON"),
         ("noise_vgs", np.array([0.6]), "noise_vgs is not a subset of vgs"),
     ]

@@ -23,6 +23,16 @@ KEEP = {
     "vgs": (0.5, 1.6),
 }
 
+# The sizer's test case: its lengths (quad, tails and level, longest diode), and every bias its solves reach at tt
+SIZER_TARGET = ROOT / "tests" / "cases" / "tables" / "sizer" / "nfet_g5v0d10v5_tt_27.npz"
+SIZER_KEEP = {
+    "l": [1.0, 4.0, 8.0],
+    "vsb": [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6],
+    "vds": [0.0, 0.1, 0.3, 0.5, 0.8, 1.2, 1.6, 2.0, 2.4, 3.0, 3.6],
+    "vgs": [round(0.3 + 0.1 * step, 2) for step in range(12)] + [1.6, 2.0],
+}
+CUTS = {"model": (KEEP, TARGET), "sizer": (SIZER_KEEP, SIZER_TARGET)}
+
 
 def positions(axis, keep):
     """Indices of the kept values on one axis, a list of values or an inclusive range."""
@@ -47,7 +57,7 @@ def cut(content, keep=KEEP):
     result = dict(content)
     for axis in tables.AXES:
         result[axis] = content[axis][picks[axis]]
-    for name in tables.QUANTITIES:
+    for name in tables.STORED:
         result[name] = content[name][np.ix_(*(picks[axis] for axis in tables.AXES))]
 
     # Noise points whose bias survives the cut
@@ -68,13 +78,16 @@ def cut(content, keep=KEEP):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--source", default=str(SOURCE))
-    parser.add_argument("--out", default=str(TARGET))
+    parser.add_argument("--cut", choices=sorted(CUTS), default="model")
+    parser.add_argument("--out", default=None)
     arguments = parser.parse_args(argv)
+    keep, target = CUTS[arguments.cut]
+    arguments.out = arguments.out or str(target)
 
     try:
         content = tables.read_table(arguments.source)
         print(f"cut_table: read {arguments.source}, {content['id'].size} points")
-        small = cut(content)
+        small = cut(content, keep)
         tables.write_table(arguments.out, small)
     except tables.TableError as error:
         print(f"cut_table: failed: {error}", file=sys.stderr)
