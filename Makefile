@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP = build/.installed
 
-.PHONY: all install tables design netlist layout test predict extracted check clean
+.PHONY: all install tables size design netlist layout test predict extracted check clean
 
-all: install tables design netlist layout
+all: install tables size netlist layout
 
 # The steps of all run one after the other; only the table runs share the cores.
 .NOTPARALLEL: all
@@ -29,9 +29,13 @@ tables: $(TABLE_FILES)
 build/tables/%.npz: hagstone/tables.py | $(STAMP)
 	$(PYTHON) -m hagstone.tables run $*
 
-# The model reads the tables of every corner and crossing
-design: $(STAMP) $(TABLE_FILES)
-	$(PYTHON) -m hagstone design
+# The sizer reads the tables of every corner and crossing and writes its design to build/size. CI compares it with
+# the committed design/gilbert.json ([[rebuilt]] in signoff/gilbert.toml); make design adopts it.
+size: $(STAMP) $(TABLE_FILES)
+	$(PYTHON) -m hagstone size --out build/size/gilbert.json
+
+design: size
+	cp build/size/gilbert.json design/gilbert.json
 
 netlist: $(STAMP)
 	$(PYTHON) -m hagstone netlist

@@ -95,18 +95,18 @@ The findings below come from the design review of the plan, held before any desi
    * - R17
      - A least-current search at the old feedthrough target makes the row a lottery.
      - feedthrough row a lottery
-     - The sizer's target is 0.023 at 3 sigma. The model gives 0.0197 for the first cut at ff_cold.
-     - The feedthrough row at three corners. The sizer and the 300-sample calibration wait for ``hagstone:sizer`` and ``hagstone:datasheet``.
+     - The sizer holds the model's 3-sigma feedthrough at 0.023 or less at every corner and crossing, and sizes the quad and the diodes from that budget. The sized cell's model figure is 0.0213 at its worst corner (ss_cold).
+     - The feedthrough row at three corners in ``signoff run``; ``tests/test_size.py`` (a figure just inside and just past the target, and the cut table's design within it). The 300-sample calibration waits for ``hagstone:datasheet``.
    * - R18
      - The plan's example quad runs at a density past the law row, on lengths that are no table length.
      - blocks law_error
-     - Every length of the first cut is a table length (1, 3.75 and 4 um). The model refuses a length that is not one (``lookup.Table`` without interpolate_l), and ``make predict`` holds the law error within 0.5 points.
-     - The law row at every corner, and ``make predict`` on the law error.
+     - The sizer picks every length from the tables' lengths and every finger at the tables' width, and keeps the law error 0.5 points (the prediction tolerance) inside the row at every corner and crossing.
+     - The law row at every corner, ``make predict`` on the law error, and ``tests/test_size.py`` (every length and finger width is the tables', and the law margin against a hand value).
    * - R19
      - A search of all nineteen sizes takes hours.
      - CI past 60 minutes
-     - Not built yet. The model solves one corner in about 5 s, which the sizer's search must take into account.
-     - ``hagstone:sizer``.
+     - The noise budget and the rules fix every size from four axes (side current, the input pair's current per width, the quad's current per square and the diodes' density against the quad's). A grid of four axes in order of supply current, refined by a fixed-seed local search, with the count of evaluations capped (600) and printed. CI runs the sizer again and compares its result with the committed design.
+     - The sizer's printed count and time in the CI log, the comparison of ``build/size/gilbert.json`` with ``design/gilbert.json`` in CI and in ``signoff run`` ([[rebuilt]]), and ``tests/test_size.py`` (two runs give byte-identical files). The sizer takes about 200 s on one core, past the architecture's minute (``hagstone:sizer_time``).
 
 Cases from a second review
 --------------------------

@@ -6,7 +6,7 @@ import pathlib
 import sys
 import time
 
-from . import design_point, netlist
+from . import netlist
 
 
 def load(path):
@@ -16,35 +16,51 @@ def load(path):
         raise SystemExit(f"hagstone: can't read the design {path}: {error}")
 
 
+def write_all(files):
+    """Write every (path, text) or none. Each text goes to PATH.new first and replaces its file once all are written."""
+    paths = [pathlib.Path(path) for path, _ in files]
+    if len(set(paths)) < len(paths):
+        raise SystemExit(f"hagstone: two outputs share one path: {' '.join(map(str, paths))}")
+    staged = [pathlib.Path(f"{path}.new") for path in paths]
+    try:
+        for new, (_, text) in zip(staged, files):
+            new.write_text(text)
+    except OSError as error:
+        for new in staged:
+            new.unlink(missing_ok=True)
+        raise SystemExit(f"hagstone: can't write {error.filename}: {error.strerror}; no file was written")
+    for new, path in zip(staged, paths):
+        new.replace(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hagstone", description="Sizing tool for the Gilbert synapse")
     steps = parser.add_subparsers(dest="step", required=True)
-    step = steps.add_parser("design", help="write the first-cut design point with the model's predictions")
-    step.add_argument("--out", default="design/gilbert.json")
-    step.add_argument("--tables", default=None, help="folder of the device tables (default build/tables)")
+    # the sizer reads its own options (python3 -m hagstone.size --help)
+    steps.add_parser("size", help="size the cell on the device tables and write its design file", add_help=False)
     step = steps.add_parser("netlist", help="write the cell's netlist")
     step.add_argument("--design", default="design/gilbert.json")
     step.add_argument("--out", default="cells/gilbert.spice")
     step.add_argument("--bias", default="benches/bias.spice")
+    step.add_argument("--segments", default="benches/segments.spice")
+    step.add_argument("--segments-control", default="benches/segments.control")
     step = steps.add_parser("layout", help="draw the cell's layout")
     step.add_argument("--design", default="design/gilbert.json")
     step.add_argument("--out", default="build/gds/gilbert.gds")
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["size"]:
+        from . import size
+        return size.main(argv[1:])
     arguments = parser.parse_args(argv)
     start = time.monotonic()
 
-    if arguments.step == "design":
-        from .model import ModelError
-        from .tables import TableError
-        try:
-            design_point.write(arguments.out, arguments.tables)
-        except (ModelError, TableError) as error:
-            raise SystemExit(f"hagstone design: {error}; {arguments.out} is left as it was")
-    elif arguments.step == "netlist":
+    if arguments.step == "netlist":
         design = load(arguments.design)
-        # write neither file unless both can be written
-        cell, bias = netlist.write(design), netlist.bias(design)
-        pathlib.Path(arguments.out).write_text(cell)
-        pathlib.Path(arguments.bias).write_text(bias)
+        # write no file unless all can be written
+        sources, control = netlist.segment_benches(netlist.segments(design))
+        write_all([(arguments.out, netlist.write(design)), (arguments.bias, netlist.bias(design)),
+                   (arguments.segments, sources), (arguments.segments_control, control)])
     elif arguments.step == "layout":
         from .layout import draw
         pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

@@ -1,14 +1,35 @@
-"""Hand-calculated design point against the op and ac testbenches"""
+"""Hand calculation of the sized design against the op and ac testbenches"""
 
 import json
 import math
 
 import pytest
 
+from hagstone import lookup
 from tests import spice
 
 DESIGN = json.loads((spice.ROOT / "design/gilbert.json").read_text())
-HAND = DESIGN["hand"]["predicted"]
+
+
+def hand():
+    """Supply, Gmax and degeneration share at tt from the hand equations, with gm and gmb of M1 from the tt table
+    at its own bias: the source fed by the side current, the gate at the common mode and the drain at the model's xa."""
+    bias, devices = DESIGN["bias"], DESIGN["devices"]
+    side = bias["side_current_ua"] * 1e-6
+    pair = devices["M1"]
+    table = lookup.Table.open("nfet_g5v0d10v5", "tt_27")
+    point = table.source_fed(pair["w"], pair["l"], side, bias["input_common_mode_v"],
+                             DESIGN["predicted"]["tt"]["nodes"]["xa"], pair["fingers"])
+    rd, rl = devices["RD"]["ohms"], devices["RL1"]["ohms"]
+    x = (point.gm + point.gmb) * rd / 2
+    return {
+        "supply_current_ua": 2 * bias["side_current_ua"] + bias["control_current_ua"] + bias["reference_current_ua"],
+        "gain_max_db": 20 * math.log10(rl * point.gm / (1 + x)),
+        "degeneration_share": point.gm * rd / 2 / (1 + x),
+    }
+
+
+HAND = {"tt": hand()}
 
 
 def test_supply_current_against_op_bench(tmp_path):

@@ -1,6 +1,6 @@
 # hagstone-sizer
 
-hagstone-sizer sizes a degenerated cascode Gilbert multiplier, used as a four-quadrant synapse, on the SKY130 thick-oxide devices (nfet_g5v0d10v5, res_xhigh_po, cap_mim_m3_1) at 3.3 V. It writes the design point, the cell's netlist and its layout from one description of the cell's connectivity, and the cell is then signed off after extraction over corners and Monte Carlo.
+hagstone-sizer sizes a degenerated cascode Gilbert multiplier, used as a four-quadrant synapse, on the SKY130 thick-oxide devices (nfet_g5v0d10v5, res_xhigh_po, cap_mim_m3_1) at 3.3 V. It sizes the cell on gm/ID tables from a noise budget for the least supply current that holds every row at every corner and crossing, and writes the design, the cell's netlist and its layout from one description of the cell's connectivity, and the cell is then signed off after extraction over corners and Monte Carlo.
 
 ## Setting up
 
@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make check
 
-`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), writes the design point with the model's predictions at every corner and crossing (`design/gilbert.json`), the netlist (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
+`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), runs the sizer, which writes its design with the model's predictions at every corner and crossing to `build/size/gilbert.json` (a design equal to the committed `design/gilbert.json` on the same tables), the netlist of the committed design (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice` and the noise bench's resistor segments in `benches/segments.spice` and `benches/segments.control`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
@@ -20,14 +20,15 @@ The design names laygo2 as the main layout path. This release draws the layout p
 | Command | Reads | Writes |
 |---|---|---|
 | `make tables` | the kit's models | `build/tables/DEVICE_CORNER.npz` |
-| `make design` | the hand equations in `hagstone/design_point.py`, the tables, the model in `hagstone/model.py` | `design/gilbert.json` |
-| `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice` |
+| `make size` | the tables, the specification, the corners and crossings, the sizer's targets in `hagstone/size.py`, the model in `hagstone/model.py` | `build/size/gilbert.json` |
+| `make design` | `build/size/gilbert.json` (after `make size`) | `design/gilbert.json`, the committed design |
+| `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control` |
 | `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
 | `make predict` | `design/gilbert.json`, `cells/gilbert.spice`, the benches | `build/predict/report.md` (the model against ngspice on the schematic) |
 | `make test` | everything above | the unit tests |
 | `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
 
-Each step can run alone and prints its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice` and `benches/bias.spice` are generated files and are committed with their generator named in them. Edit the generator, not the file.
+Each step can run alone and prints its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice` and `benches/segments.control` are generated files and are committed with their generator named in them. Edit the generator, not the file.
 
 ## The cell
 
@@ -58,7 +59,8 @@ To run one testbench on the schematic while you work, use `signoff sim signoff/g
 ## Documents
 
 - `doc/tables.md` tells you how the device tables are built and looked up, and how far the lone-device method misses on the cell's own devices.
-- `doc/design_point.md` gives the hand calculation behind the design point.
+- `doc/sizing.md` tells you how to size the cell: the noise budget, the targets and margins and why, the search, the constraints that bind, and the figures of every row at every corner and crossing.
+- `doc/design_point.md` gives the hand calculation of the first cut, kept as a check of the model at one point.
 - `doc/model.md` tells you how the model solves the cell on the tables, what each predicted figure includes, and how close it comes to ngspice and to the extracted cell.
 - `doc/first_cut.md` gives the figures of a whole sign-off run at every corner and at the crossings.
 - `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.

@@ -14,9 +14,9 @@ A quad device whose VGS falls below the tables (M4 and M5 at Ib2 = 0) is taken a
 
 ## Small-signal circuit
 
-At every operating point the model builds the whole cell as a nodal admittance matrix and solves it at each frequency. Every transistor is its table gm, gmb and gds, with Cgs, Cgd and Cgb from the gate's charge and Cdb and Csb from the body's charge, plus its drain and source junctions from the diffusion areas and perimeters that the netlist gives each finger (`hagstone/parasitics.py`, from the kit's junction parameters at the corner and the junction's own reverse bias). Each res_xhigh_po is its chain of segments at the corner's value, with the kit's poly capacitance at each end. CD1 and CD2 are the MIM's value at the cap corner, and each output carries the bench's 1 pF.
+At every operating point the model builds the whole cell as a nodal admittance matrix and solves it at each frequency. Every transistor is its table gm, gmb and gds with its full intrinsic charge matrix (below), plus its drain and source junctions from the diffusion areas and perimeters that the netlist gives each finger (`hagstone/parasitics.py`, from the kit's junction parameters at the corner and the junction's own reverse bias). Each res_xhigh_po is its chain of segments at the corner's value, with the kit's poly capacitance at each end. CD1 and CD2 are the MIM's value at the cap corner, and each output carries the bench's 1 pF.
 
-Note that the tables record Cdb and Csb as the body charge's derivatives (BSIM4's cbd and cbs). BSIM4's own cdb and csb are the drain and source charges' transcapacitances to the body, and a drain in saturation does not see them. Taken as capacitors they put about 60 fF on each output and held the bandwidth 6% low.
+The tables (format 3) hold the drain and source rows of BSIM4's intrinsic charge matrix as ngspice gives them (cdg, cdd, cds, csg, csd, css, each dQ/dV), the gate overlaps, and cgg, cgs and cgd; the model takes the gate row from the last three less the overlaps, the body row and every body column from charge conservation, and adds the overlaps as capacitors (`model.charge_matrix`). The matrix is not reciprocal: in moderate inversion the drain's charge follows the gate about thirty times as strongly as the gate's charge follows the drain (cdg = -6.4 fF against cgd = -0.22 fF for one 10 um finger of the sized M1 at tt). With only two-terminal capacitors the model put the sized cell's bandwidth 3% to 5% under ngspice (its 640 um input pair feeds xa through this term); with the matrix its gain stays within 0.5% of ngspice up to 100 MHz. The first cut's tables recorded Cdb and Csb as capacitors from the body's charge (BSIM4's cbd and cbs), which the body row above still equals.
 
 From this circuit the model takes Gmax at 1 kHz, the -3 dB bandwidth by a root search on the gain, the degeneration share v(sa, sb) / v(inp, inn) at 1 kHz, and the noise transfer of every source from one adjoint solve a frequency.
 
@@ -90,7 +90,7 @@ The set with wiring comes within 0.9% of the extracted bandwidth and within 0.06
 
 - The law error comes out 0.05 to 0.3 points above ngspice. At the worst split the tables' linear interpolation on the 25 mV VGS grid gives gm/ID of M3 0.6% low and of M4 0.2% low at tt, and the split follows their ratio.
 - The wiring set counts a coupling between two signal nets (outp to outn, 18 fF) as if the far net were grounded, where the differential signal makes it act about twice as large. It uses the technology file's nominal values at every corner.
-- The tables hold one finger width of 10 um, and every device is scaled from it (`hagstone:table_widths`).
+- The tables hold one finger width of 10 um, and every device is scaled from it. The sizer draws every nfet finger at that width, so no width bin moves the figures.
 - The physical set leaves the resistors' voltage coefficients out, which move RL by about 0.4%.
 - The feedthrough model counts the threshold mismatch of the diodes and the quad alone. Its calibration against a 300-sample Monte Carlo is not run yet (`hagstone:datasheet`).
-- One corner takes about 5 s on one core, and `make design` solves nine in about 50 s.
+- One corner takes about 0.5 s on one core (the look-up reads one point at a time without scipy's array machinery, and keeps the tables it has read).
