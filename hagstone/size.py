@@ -252,6 +252,7 @@ class Sizer:
         self.rejections = {}
         self.drawn_cache = {}
         self.verdicts = {}
+        self.binding = {}
         self.budgets = {}
 
     def table(self, corner):
@@ -588,10 +589,17 @@ class Sizer:
                 break
             verdict = self.evaluate(near[generator.randrange(len(near))])
             self.progress(verdict, start)
+            if not verdict.feasible:
+                self.blocked(verdict)
             best = keep(best, verdict)
         self.say(f"size: kept {best.point.label()}, {best.supply * 1e6:.2f} uA, {self.count} evaluations "
                  f"in {time.monotonic() - start:.1f} s")
         return best
+
+    def blocked(self, verdict):
+        """Count what stopped a point of less current than the best: the constraints that bind."""
+        what = verdict.failed[0].row.split(":")[0] + " at " + verdict.failed[0].corner if verdict.failed else "no candidate"
+        self.binding[what] = self.binding.get(what, 0) + 1
 
     def progress(self, verdict, start):
         if verdict.feasible:
@@ -638,7 +646,7 @@ def product(*axes):
 
 # Result
 
-def binding(verdict, count=6):
+def tightest(verdict, count=5):
     """The checks with the least slack, one for each row, least first."""
     least = {}
     for check in verdict.checks:
@@ -681,7 +689,8 @@ def result(sizer, verdict, tables_folder=None):
             "common_mode_window_v": [round(TARGETS["common_mode_v"] - TARGETS["common_mode_window_v"], 6),
                                      round(TARGETS["common_mode_v"] + TARGETS["common_mode_window_v"], 6)],
             "evaluations": sizer.count,
-            "binding": [f"{check.row} at {check.corner}" for check in binding(full)],
+            "binding": {what: count for what, count in sorted(sizer.binding.items(), key=lambda item: (-item[1], item[0]))},
+            "tightest": [f"{check.row} at {check.corner}" for check in tightest(full)],
             "rows": summary(full),
             "noise_budget_uv": budget,
             "noise_shares_tt": {group: {"of_total": shares[group],
@@ -719,7 +728,9 @@ def report(sizer, content, say=print):
     for row, entry in sizing["rows"].items():
         say(f"size:   {row:34s} {entry['value']:10.4g} at {entry['corner']:38s} bound {entry['bound']:.4g}, "
             f"limit {entry['limit']:.4g}, slack {100 * entry['slack']:6.2f}%")
-    say("size: binding: " + "; ".join(sizing["binding"]))
+    say("size: binding (what stopped each point of less current near the kept one): "
+        + ("; ".join(f"{what} ({count})" for what, count in sizing["binding"].items()) or "none judged"))
+    say("size: tightest rows: " + "; ".join(sizing["tightest"]))
     say(f"size: noise at tt, each group's share of the budget's power ({sizing['noise_budget_uv']:.4g} uV squared), "
         "predicted against allowed: " + ", ".join(
             f"{group} {100 * entry['of_budget']:.1f}%/{100 * entry['allowed']:.0f}%"

@@ -41,7 +41,8 @@ def test_feasible_specification_gives_a_design_that_the_model_says_meets_every_r
         assert figures["law_error_pct"] <= limits.law
         assert figures["feedthrough_3sigma"] <= size.TARGETS["feedthrough_3sigma"]
     assert all(entry["slack"] >= 0 for entry in content["sizing"]["rows"].values())
-    assert content["sizing"]["binding"], "the result names its binding constraints"
+    assert content["sizing"]["tightest"], "the result names its tightest rows"
+    assert isinstance(content["sizing"]["binding"], dict)
 
 
 def test_every_length_and_finger_width_is_the_tables(sized):
@@ -109,11 +110,19 @@ def test_the_search_keeps_the_lesser_current_in_both_orders():
     assert size.keep(failed, more) is more and size.keep(more, failed) is more
 
 
-def test_binding_picks_the_least_slack_of_each_row_in_both_orders():
+def test_tightest_picks_the_least_slack_of_each_row_in_both_orders():
     checks = [size.Check("gain_max", "a", 6.3, 6.2, "min", 6.0), size.Check("gain_max", "b", 6.25, 6.2, "min", 6.0)]
     for order in (checks, list(reversed(checks))):
         verdict = size.Verdict(None, {}, order, supply=1e-4)
-        assert size.binding(verdict)[0].corner == "b"
+        assert size.tightest(verdict)[0].corner == "b"
+
+
+def test_binding_counts_what_stopped_each_cheaper_point():
+    found = sizer()
+    for corner in ("a", "b", "a"):
+        failed = size.Check("bandwidth", corner, 19.0, 21.0, "min", 20.0)
+        found.blocked(size.Verdict(None, {}, [failed]))
+    assert found.binding == {"bandwidth at a": 2, "bandwidth at b": 1}
 
 
 def run(arguments, out):
@@ -185,7 +194,7 @@ def test_committed_design_names_its_generator_and_holds_every_corner():
     assert set(design["predicted"]) == {corner.name for corner in size.corners.everything()}
     for name, figures in design["predicted"].items():
         assert {"schematic", "wiring", "physical", "physical_schematic"} <= set(figures), name
-    assert design["sizing"]["binding"] and design["sizing"]["noise_shares_tt"]
+    assert design["sizing"]["binding"] and design["sizing"]["tightest"] and design["sizing"]["noise_shares_tt"]
 
 
 def test_model_error_is_not_a_pass(monkeypatch):
