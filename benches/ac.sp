@@ -16,14 +16,7 @@ cn outn 0 1p
 .control
 op
 * print the operating point of every node that bias.spice sets
-foreach net xa xb sa sb cs
-  let node = v(xdut.$net)
-  echo "node_$net = $&node"
-end
-foreach net ctl1 ctl2 iref outp outn
-  let node = v($net)
-  echo "node_$net = $&node"
-end
+.include benches/probes.control
 
 ac dec 100 1k 1g
 let gain_db = db(v(outp)-v(outn))

@@ -21,14 +21,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
   reset
   op
   * print the operating point of every node that bias.spice sets
-  foreach net xa xb sa sb cs
-    let node = v(xdut.$net)
-    echo "node_$net = $&node"
-  end
-  foreach net ctl1 ctl2 iref outp outn
-    let node = v($net)
-    echo "node_$net = $&node"
-  end
+  .include benches/probes.control
   ac lin 1 1e3 1e3
   let gain = real(v(outp)-v(outn))
   echo "gain_split_$step = $&gain"

@@ -22,14 +22,7 @@ set wr_vecnames
 
 op
 * print the operating point of every node that bias.spice sets
-foreach net xa xb sa sb cs
-  let node = v(xdut.$net)
-  echo "node_$net = $&node"
-end
-foreach net ctl1 ctl2 iref outp outn
-  let node = v($net)
-  echo "node_$net = $&node"
-end
+.include benches/probes.control
 
 * run the noise analysis
 noise v(outp,outn) vin dec 100 1k 1meg

@@ -16,13 +16,6 @@ op
 let supply_current_ua = -i(vdd)*1e6
 echo "supply_current_ua = $&supply_current_ua"
 * print the operating point of every node that bias.spice sets
-foreach net xa xb sa sb cs
-  let node = v(xdut.$net)
-  echo "node_$net = $&node"
-end
-foreach net ctl1 ctl2 iref outp outn
-  let node = v($net)
-  echo "node_$net = $&node"
-end
+.include benches/probes.control
 .endc
 .end

@@ -44,6 +44,7 @@ def main(argv=None):
     step.add_argument("--bias", default="benches/bias.spice")
     step.add_argument("--segments", default="benches/segments.spice")
     step.add_argument("--segments-control", default="benches/segments.control")
+    step.add_argument("--probes", default="benches/probes.control")
     step = steps.add_parser("layout", help="draw the cell's layout")
     step.add_argument("--design", default="design/gilbert.json")
     step.add_argument("--out", default="build/gds/gilbert.gds")
@@ -58,9 +59,14 @@ def main(argv=None):
     if arguments.step == "netlist":
         design = load(arguments.design)
         # write no file unless all can be written
-        sources, control = netlist.segment_benches(netlist.segments(design))
-        write_all([(arguments.out, netlist.write(design)), (arguments.bias, netlist.bias(design)),
-                   (arguments.segments, sources), (arguments.segments_control, control)])
+        try:
+            sources, control = netlist.segment_benches(netlist.segments(design))
+            files = [(arguments.out, netlist.write(design)), (arguments.bias, netlist.bias(design)),
+                     (arguments.segments, sources), (arguments.segments_control, control),
+                     (arguments.probes, netlist.probes())]
+        except ValueError as error:
+            raise SystemExit(f"hagstone: {error}; no file was written")
+        write_all(files)
     elif arguments.step == "layout":
         from .layout import draw
         pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

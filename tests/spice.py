@@ -18,8 +18,7 @@ def run(folder, deck, corner="tt", temp=27, vdd=3.3, netlist=None, bias=None):
     bias = pathlib.Path(bias or ROOT / "benches/bias.spice")
     text = (ROOT / deck).read_text()
     text = text.replace(".include benches/bias.spice", f".include {bias.resolve()}")
-    for name in ("segments.spice", "segments.control"):
-        text = text.replace(f".include benches/{name}", f".include {(ROOT / 'benches' / name).resolve()}")
+    text = re.sub(r"(?m)^(\s*\.include )(benches/\S+)$", lambda match: f"{match[1]}{(ROOT / match[2]).resolve()}", text)
     title, body = text.split("\n", 1)
     header = [f".lib {library} {corner}", f".include {netlist.resolve()}", f".temp {temp}", f".param vdd={vdd}"]
     done = ngspice.run(folder, "\n".join([title, *header, body]))

@@ -9,7 +9,7 @@ import re
 import pytest
 
 from hagstone import __main__ as command
-from hagstone import circuit, netlist, ngspice, noise, post
+from hagstone import circuit, netlist, ngspice, noise, post, predict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design/gilbert.json").read_text())
@@ -21,6 +21,7 @@ def test_committed_netlist_is_the_generated_one():
     sources, control = netlist.segment_benches(netlist.segments(DESIGN))
     assert (ROOT / "benches/segments.spice").read_text() == sources
     assert (ROOT / "benches/segments.control").read_text() == control
+    assert (ROOT / "benches/probes.control").read_text() == netlist.probes()
 
 
 def test_no_multiplier_and_every_finger_written():
@@ -106,26 +107,141 @@ def test_noise_bench_takes_its_segments_from_the_generated_files():
 def test_netlist_step_writes_every_file_or_none(tmp_path):
     design = tmp_path / "gilbert.json"
     design.write_text(json.dumps(with_segments(3)))
-    names = ("cell.spice", "bias.spice", "segments.spice", "segments.control")
+    names = ("cell.spice", "bias.spice", "segments.spice", "segments.control", "probes.control")
 
     def arguments(folder):
         paths = [folder / name for name in names]
-        options = ["--out", "--bias", "--segments", "--segments-control"]
+        options = ["--out", "--bias", "--segments", "--segments-control", "--probes"]
         return ["netlist", "--design", str(design), *(word for pair in zip(options, map(str, paths)) for word in pair)]
 
     command.main(arguments(tmp_path))
     written = {name: (tmp_path / name).read_text() for name in names}
     assert written["segments.control"].count('echo "transfer') == 9
+    assert written["probes.control"] == netlist.probes()
     print("the netlist step wrote", ", ".join(names))
 
     # a folder that can't be written leaves every file as it was and no staged file behind
     design.write_text(json.dumps(DESIGN))
-    options = arguments(tmp_path)
-    options[-1] = str(tmp_path / "missing" / "segments.control")
-    with pytest.raises(SystemExit, match="no file was written"):
-        command.main(options)
+    for option in ("--segments-control", "--probes"):
+        options = arguments(tmp_path)
+        position = options.index(option) + 1
+        options[position] = str(tmp_path / "missing" / pathlib.Path(options[position]).name)
+        with pytest.raises(SystemExit, match="no file was written"):
+            command.main(options)
+        assert {name: (tmp_path / name).read_text() for name in names} == written
+        assert sorted(path.name for path in tmp_path.iterdir()) == sorted([*names, "gilbert.json"])
+        print(f"an unwritable {option} left every file as it was")
+
+    # a design that can't be netlisted fails before any file is touched
+    broken = copy.deepcopy(DESIGN)
+    del broken["devices"]["MS"]
+    design.write_text(json.dumps(broken))
+    with pytest.raises(SystemExit, match="MS; no file was written"):
+        command.main(arguments(tmp_path))
     assert {name: (tmp_path / name).read_text() for name in names} == written
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([*names, "gilbert.json"])
+
+
+# Operating point probes
+
+PROBES_INCLUDE = ".include benches/probes.control"
+ANALYSES = ("op", "ac", "dc", "tran", "noise", "pz", "sens", "tf", "disto")
+
+
+def probe_faults(text):
+    """What keeps a bench from printing each operating point through the generated probes: every op must be followed
+    by the probes' include before the next analysis, and no line of the bench may print a node or loop over a probed
+    net by hand."""
+    lines = [line.strip() for line in text.splitlines()]
+    if ".control" not in lines or ".endc" not in lines[lines.index(".control"):]:
+        return ["no .control block"]
+    start = lines.index(".control")
+    end = lines.index(".endc", start)
+    faults = []
+    if ".include benches/bias.spice" not in lines[:start]:
+        faults.append("bias.spice is not included ahead of .control")
+    if PROBES_INCLUDE in lines[:start] + lines[end:]:
+        faults.append("the probes are included outside .control")
+    waiting, ops = None, 0
+    for number, line in enumerate(lines[start + 1:end], start + 2):
+        words = line.split()
+        if "node_" in line:
+            faults.append(f"line {number} prints a node by hand")
+        if words[:1] == ["foreach"] and set(words[2:]) & set(netlist.NODESET):
+            faults.append(f"line {number} loops over probed nets by hand")
+        if line == PROBES_INCLUDE:
+            if waiting is None:
+                faults.append(f"line {number} includes the probes with no op before it")
+            waiting = None
+        elif words and words[0].lower() in ANALYSES:
+            if waiting is not None:
+                faults.append(f"the op at line {waiting} is not followed by the probes")
+            waiting = number if words[0].lower() == "op" else None
+            ops += words[0].lower() == "op"
+    if waiting is not None:
+        faults.append(f"the op at line {waiting} is not followed by the probes")
+    if not ops:
+        faults.append("no op")
+    return faults
+
+
+def test_probes_print_every_probed_net_and_every_free_port():
+    text = netlist.probes()
+    pairs = re.findall(r'let node = v\(([\w.]+)\)\necho "node_(\w+) = \$&node"', text)
+    print(f"{len(pairs)} probes:", ", ".join(name for _, name in pairs))
+    assert text.splitlines()[0] == netlist.GENERATED_FROM_CIRCUIT
+    assert len(text.splitlines()) == 2 + 2 * len(pairs)
+    assert [name for _, name in pairs] == list(netlist.NODESET)
+    assert set(circuit.PROBED) <= set(netlist.NODESET)
+    assert set(netlist.NODESET) - set(circuit.PROBED) == set(circuit.PORTS) - set(netlist.DRIVEN)
+    assert all(node == netlist.bench_node(name) for node, name in pairs)
+    assert ("xdut.cs", "cs") in pairs and ("ctl1", "ctl1") in pairs
+
+    # a net added to the probed list is printed from inside the cell
+    extra = netlist.probes(netlist.NODESET + ("rd_1",))
+    assert extra.endswith('let node = v(xdut.rd_1)\necho "node_rd_1 = $&node"\n')
+
+
+def test_probes_of_no_net_a_driven_port_or_a_garbled_name_fail():
+    with pytest.raises(ValueError, match="no net to probe"):
+        netlist.probes(())
+    for name in ("vss", "inp", "x a", "", "1xa"):
+        with pytest.raises(ValueError, match="no net of the cell that carries a node voltage"):
+            netlist.probes(("xa", name))
+
+
+def test_every_bench_prints_its_operating_points_through_the_probes():
+    for bench, (deck, _) in sorted(predict.bench_settings().items()):
+        text = (ROOT / deck).read_text()
+        print(f"{bench}: {text.count(PROBES_INCLUDE)} probe include, faults {probe_faults(text)}")
+        assert probe_faults(text) == []
+
+
+def test_a_bench_without_the_probes_fails_the_probe_check():
+    law = (ROOT / "benches/law.sp").read_text()
+    by_hand = "\n".join(["  foreach net xa xb sa sb cs", "    let node = v(xdut.$net)",
+                         '    echo "node_$net = $&node"', "  end"])
+    cases = {
+        "no include": (law.replace(f"  {PROBES_INCLUDE}\n", ""), "not followed by the probes"),
+        "by hand": (law.replace(f"  {PROBES_INCLUDE}", by_hand), "loops over probed nets by hand"),
+        "echo by hand": (law.replace(f"  {PROBES_INCLUDE}", '  echo "node_xa = $&node"'), "prints a node by hand"),
+        "before op": (law.replace("  op\n", "").replace(PROBES_INCLUDE, f"{PROBES_INCLUDE}\n  op"),
+                      "includes the probes with no op before it"),
+        "outside": (law.replace(f"  {PROBES_INCLUDE}\n", "").replace(".control", f"{PROBES_INCLUDE}\n.control"),
+                    "included outside .control"),
+        "no bias": (law.replace(".include benches/bias.spice", ""), "bias.spice is not included"),
+        "no op": (law.replace("  op\n", "").replace(f"  {PROBES_INCLUDE}\n", ""), "no op"),
+        "no control": (law.replace(".control", "").replace(".endc", ""), "no .control block"),
+        "empty": ("", "no .control block"),
+    }
+    for name, (text, fault) in cases.items():
+        assert text != law
+        found = probe_faults(text)
+        print(f"{name}: {found}")
+        assert any(fault in item for item in found), name
+
+    # an op at the end of a bench with no probes after it
+    op = (ROOT / "benches/op.sp").read_text()
+    assert probe_faults(op.replace(f"{PROBES_INCLUDE}\n", "")) == ["the op at line 15 is not followed by the probes"]
 
 
 def test_finger_diffusion_splits_inner_strips():
@@ -222,7 +338,8 @@ def op_deck(cell_path, bias_text, split=0.0):
     """The op bench on a netlist of the cell, with a control split x = Ib2 / (Ib1 + Ib2)."""
     bench = (ROOT / "benches/op.sp").read_text()
     title, body = bench.split("\n", 1)
-    for old, new in ((".include benches/bias.spice", bias_text), ("ib1 vdd ctl1 {ictl}", f"ib1 vdd ctl1 {{ictl*{1 - split:g}}}"),
+    for old, new in ((".include benches/bias.spice", bias_text), (PROBES_INCLUDE, netlist.probes()),
+                     ("ib1 vdd ctl1 {ictl}", f"ib1 vdd ctl1 {{ictl*{1 - split:g}}}"),
                      ("ib2 vdd ctl2 0", f"ib2 vdd ctl2 {{ictl*{split:g}}}")):
         assert old in body
         body = body.replace(old, new)
@@ -231,14 +348,14 @@ def op_deck(cell_path, bias_text, split=0.0):
 
 
 def run_decks(tmp_path, decks):
-    """Run each deck in its own folder, three at a time, and return each log."""
+    """Run each deck in its own folder, two at a time, and return each log."""
     def run(item):
         name, text = item
         done = ngspice.run(tmp_path / name, text)
         assert done.code == 0, done.log[-2000:]
         return done.log
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
         return dict(zip(decks, pool.map(run, decks.items())))
 
 
