@@ -9,8 +9,8 @@ from .layout import mos
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "mim": "sky130_fd_pr__cap_mim_m3_1"}
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
-# Every bench starts its operating point from the model's DC solution on these nodes, and prints them. The kit's
-# res_xhigh_po turns negative beyond about 10 V across a body, so a solution found from elsewhere can settle there.
+# Every bench prints the operating point of these nodes, and its post script fails a run where one lies outside
+# the rails: the kit's res_xhigh_po turns negative beyond about 10 V across a body, so a solution can settle there.
 # They are the probed inner nets and every port that no bench holds at a source's voltage.
 DRIVEN = ("vdd", "vss", "inp", "inn")
 FOLLOW_SUPPLY = ("outp", "outn")
@@ -18,9 +18,11 @@ NODESET_LINES = (circuit.PROBED, tuple(name for name in circuit.PORTS if name no
                  FOLLOW_SUPPLY)
 NODESET = tuple(name for line in NODESET_LINES for name in line)
 
-# ctl2 carries no current at Ib2 = 0, so the model leaves it at cs. The law bench moves the control current onto it,
-# and a start at cs put its splits 0.2 and 0.3 on a false state, so ctl2 starts where ctl1 carries the whole current.
-START_AS = {"ctl2": "ctl1"}
+# The benches start only the outputs, at the model's drop below vdd. The inner nodes move with process and
+# temperature by more than one corner's solution guesses: started at tt's, ngspice settled ss at -40 C and 3.0 V in
+# a false state with the outputs below vss, where a start of the outputs alone held the op and law benches at every
+# corner and crossing.
+STARTED = FOLLOW_SUPPLY
 
 # The law error follows ctl1 - ctl2 to a few microvolts. ngspice's default reltol of 1e-3 stops the DC solution while
 # a step of ctl1 or ctl2 may still be 2.4 mV, and from the start at Ib2 = 0 that moved ctl1 - ctl2 by up to 1.7 mV and
@@ -127,16 +129,16 @@ def bias(design):
         return f"v(xdut.{name})" if name in circuit.PROBED else f"v({name})"
 
     def level(name):
-        value = volts[START_AS.get(name, name)]
+        value = volts[name]
         return f"{{vdd-{number(supply - value)}}}" if name in FOLLOW_SUPPLY else number(value)
 
     return "\n".join([
         "* Bias of the Gilbert synapse testbenches",
         GENERATED,
         f".param vcm={number(common_mode)} ictl={number(control)}u iref={number(reference)}u",
-        f"* start of every operating point: the model's DC solution at tt, Ib2 = 0 and {number(supply)} V, "
-        + ", ".join(f"with {name} at {other}" for name, other in START_AS.items()),
-        *(".nodeset " + " ".join(f"{probe(name)}={level(name)}" for name in group) for group in NODESET_LINES),
+        f"* start of every operating point: the outputs at the model's drop below vdd at tt, Ib2 = 0 and "
+        f"{number(supply)} V",
+        ".nodeset " + " ".join(f"{probe(name)}={level(name)}" for name in STARTED),
         f".options reltol={number(RELTOL)}",
         "",
     ])

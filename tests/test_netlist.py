@@ -284,15 +284,11 @@ def with_nodes(nodes=NODES):
     return design
 
 
-def test_bias_sets_every_node_from_the_model():
+def test_bias_starts_the_outputs_from_the_model():
     text = netlist.bias(with_nodes())
     print(text)
     starts = dict(re.findall(r"(v\([\w.]+\))=(\S+)", text))
-    assert starts == {
-        "v(xdut.xa)": "1.27518", "v(xdut.xb)": "1.27518", "v(xdut.sa)": "0.487016", "v(xdut.sb)": "0.487016",
-        "v(xdut.cs)": "1.24786", "v(ctl1)": "2.45882", "v(ctl2)": "2.45882", "v(iref)": "1.07423",
-        "v(outp)": "{vdd-0.2599}", "v(outn)": "{vdd-0.2599}",
-    }
+    assert starts == {"v(outp)": "{vdd-0.2599}", "v(outn)": "{vdd-0.2599}"}
     assert ".options reltol=1e-06" in text.splitlines()
 
 
@@ -334,8 +330,8 @@ def split_nets(text):
     return "\n".join(lines) + "\n"
 
 
-def op_deck(cell_path, bias_text, split=0.0):
-    """The op bench on a netlist of the cell, with a control split x = Ib2 / (Ib1 + Ib2)."""
+def op_deck(cell_path, bias_text, split=0.0, corner=("tt", 27, 3.3)):
+    """The op bench on a netlist of the cell, with a control split x = Ib2 / (Ib1 + Ib2), at (process, temp, vdd)."""
     bench = (ROOT / "benches/op.sp").read_text()
     title, body = bench.split("\n", 1)
     for old, new in ((".include benches/bias.spice", bias_text), (PROBES_INCLUDE, netlist.probes()),
@@ -343,7 +339,8 @@ def op_deck(cell_path, bias_text, split=0.0):
                      ("ib2 vdd ctl2 0", f"ib2 vdd ctl2 {{ictl*{split:g}}}")):
         assert old in body
         body = body.replace(old, new)
-    header = [f".lib {ngspice.library()} tt", f".include {cell_path}", ".temp 27", ".param vdd=3.3"]
+    process, temp, vdd = corner
+    header = [f".lib {ngspice.library()} {process}", f".include {cell_path}", f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join([title, *header, body])
 
 
@@ -359,38 +356,37 @@ def run_decks(tmp_path, decks):
         return dict(zip(decks, pool.map(run, decks.items())))
 
 
-def test_nodeset_reaches_the_inner_nets_of_the_cell_and_of_split_nets(tmp_path):
+def test_nodeset_reaches_the_outputs_of_the_cell_and_of_split_nets(tmp_path):
     whole, split = tmp_path / "gilbert.spice", tmp_path / "gilbert_split.spice"
     whole.write_text(netlist.write(DESIGN))
     split.write_text(split_nets(whole.read_text()))
     assert "xa__1" in split.read_text()
     bias_text = netlist.bias(with_nodes())
     print("running the op bench on the schematic and on a copy with split nets")
-    logs = run_decks(tmp_path, {"whole": op_deck(whole, bias_text), "split": op_deck(split, bias_text),
-                                "misnamed": op_deck(whole, bias_text.replace("xdut.xa", "xdut.xq"))})
+    logs = run_decks(tmp_path, {"whole": op_deck(whole, bias_text), "split": op_deck(split, bias_text)})
 
-    # check that ngspice keeps every start, and that both netlists settle alike
+    # both netlists settle alike from the outputs' start
     for name in ("whole", "split"):
         print(name, post.rails(logs[name], 3.3, 1))
-    assert "Nodeset on non-existent node" in logs["misnamed"]
     whole_nodes, split_nodes = post.read_nodes(logs["whole"]), post.read_nodes(logs["split"])
     for name in netlist.NODESET:
         assert split_nodes[name][0] == pytest.approx(whole_nodes[name][0], abs=2e-3), name
 
 
-@pytest.mark.xfail(strict=True, reason="since the netlist's perimeters hold the gate edge, ctl2 started at cs no longer "
-                   "lands on the false state, so this case's control does not fire (hagstone:false_state_case)")
-def test_start_keeps_a_law_split_off_the_false_state(tmp_path):
+def test_start_keeps_ss_cold_off_the_false_state(tmp_path):
     cell = tmp_path / "gilbert.spice"
     cell.write_text(netlist.write(DESIGN))
-    bias_text = netlist.bias(with_nodes())
-    at_cs = bias_text.replace(f"v(ctl2)={NODES['ctl1']:g}", f"v(ctl2)={NODES['ctl2']:g}")
-    assert at_cs != bias_text
-    print("running the op bench at Ib2 = 0.2 of the control current, with ctl2 starting at ctl1 and at cs")
-    logs = run_decks(tmp_path, {"at_ctl1": op_deck(cell, bias_text, 0.2), "at_cs": op_deck(cell, at_cs, 0.2)})
-    print(post.rails(logs["at_ctl1"], 3.3, 1))
+    bias_text = netlist.bias(DESIGN)
+    nodes = DESIGN["predicted"]["tt"]["nodes"]
+    inner = ".nodeset " + " ".join(f"v({netlist.bench_node(name)})={nodes[name]:g}"
+                                    for name in circuit.PROBED + ("ctl1", "iref"))
+    cold = ("ss", -40, 3.0)
+    print("running the op bench at ss, -40 C and 3.0 V from the outputs' start and with tt's inner nodes added")
+    logs = run_decks(tmp_path, {"outputs": op_deck(cell, bias_text, corner=cold),
+                                "inner": op_deck(cell, bias_text + inner + "\n", corner=cold)})
+    print(post.rails(logs["outputs"], 3.0, 1))
 
-    # ctl2 at cs, where the model leaves it at Ib2 = 0, settles with the outputs below ground
+    # started at tt's inner nodes, ngspice settles with the outputs below ground
     with pytest.raises(post.BenchError, match="false operating point") as error:
-        post.rails(logs["at_cs"], 3.3, 1)
+        post.rails(logs["inner"], 3.0, 1)
     print(error.value)

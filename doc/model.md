@@ -10,7 +10,7 @@ The model solves the half circuit in the order that the bias flows, with no devi
 2. For a trial side current, the outputs sit at vdd less RL times the current. xa is found where M3 and M4 together carry the side current, each at its own gate, its own VDS to the output and VSB = V(xa). sa is found where M1, with its gate at the input common mode and its drain at xa, carries the same current with its body effect.
 3. The side current is the one at which the tail M7, with its gate at iref and its drain at sa, carries exactly that current. This takes in the tail's finite output resistance and the mirror's VDS mismatch, which is why the supply current is 180.1 uA and not the 182.5 uA of a mirror ratio of 6.
 
-A quad device whose VGS falls below the tables (M4 and M5 at Ib2 = 0) is taken as off, with its current carried down from VGS = 0 on a subthreshold slope of 2 UT. At Ib2 = 0 the model puts ctl2 at cs, where MD2 carries no current. ngspice leaves that node nearly floating and settles it near 0 V, so the benches start ctl2 at ctl1's voltage instead.
+A quad device whose VGS falls below the tables (M4 and M5 at Ib2 = 0) is taken as off, with its current carried down from VGS = 0 on a subthreshold slope of 2 UT. At Ib2 = 0 the model puts ctl2 at cs, where MD2 carries no current. ngspice leaves that node nearly floating and settles it near 0 V. The benches start only the outputs from the model's solution at tt: a start of the inner nodes at tt's values put ngspice at ss, -40 C and 3.0 V on a false state with the outputs below vss (`tests/test_netlist.py`).
 
 ## Small-signal circuit
 
