@@ -10,6 +10,8 @@ import random
 import sys
 import time
 
+import numpy as np
+
 from . import corners, lookup, model, parasitics, predict
 from .layout import passives
 from .tables import TableError
@@ -88,6 +90,7 @@ LOCAL_TRIES = 30
 EVALUATIONS = 600           # cap on the count of candidate evaluations, grid and local search together
 # the other end of the supply range, for a corner at the high (True) or low (False) end
 OTHER_SUPPLY = {True: 3.0, False: 3.6}
+WIDENING_PASSES = 4         # the input pair's widening to its noise share, solved again as its density falls
 LOAD_PASSES = 3             # RL is set from the least gain; a pass that finds a lesser gain elsewhere resets it
 
 
@@ -254,6 +257,7 @@ class Sizer:
         self.verdicts = {}
         self.binding = {}
         self.budgets = {}
+        self.areas = {}
 
     def table(self, corner):
         try:
@@ -290,15 +294,25 @@ class Sizer:
         self.budgets[density] = (sigma * 4 * least / model.VT_MISMATCH) ** 2
         return self.budgets[density]
 
-    def derive(self, point, load=None):
-        """Every size and the bias of a point, with RL at load ohm a side (a first guess without it)."""
+    def derive(self, point, load=None, noise=True):
+        """Every size and the bias of a point, with RL at load ohm a side (a first guess without it). Without noise,
+        the noise budget's bounds are left out, which move no current: the search orders its grid so."""
         side = point.side_current
         devices = {}
 
-        # input pair at its current per width, or wider where the noise budget asks more area
+        # input pair at its current per width, or wider where its share of the noise budget asks more area
         from .tables import WIDTH
         width = side / point.input_density
         pair = nfet(LENGTHS["M1"], FINGERS["M1"], even_up(width / (WIDTH * FINGERS["M1"])))
+        # the noise per area moves a little as the current per width falls, so the widening is solved again
+        for done in range(WIDENING_PASSES + 1 if noise else 0):
+            least = self.pair_area(pair, side)
+            if pair["w"] * pair["l"] >= least:
+                break
+            if done == WIDENING_PASSES:
+                raise SizingError(f"the input pair does not reach its share of the noise budget in {WIDENING_PASSES} "
+                                  f"widenings ({pair['w']:g} um against {least:.0f} um2)")
+            pair = nfet(LENGTHS["M1"], FINGERS["M1"], even_up(least / pair["l"] / (WIDTH * FINGERS["M1"])))
         devices["M1"] = devices["M2"] = pair
 
         # tails: the mirror's ratio in fingers of the tables' width
@@ -337,6 +351,10 @@ class Sizer:
         rd = 2 * share / (gm - share * (gm + gmb))
         segment = grid_up(passives.xhigh_po_length(rd / RD_SEGMENTS, RD_WIDTH), RD_GRID)
         rd = RD_SEGMENTS * passives.xhigh_po_resistance(RD_WIDTH, segment)
+        greatest = self.greatest_rd(gm, gmb) if noise else math.inf
+        if rd > greatest:
+            raise SizingError(f"RD of {rd:.0f} ohm for the degeneration share is past the {greatest:.0f} ohm "
+                              f"that its share of the noise budget allows")
         devices["RD"] = {"w": RD_WIDTH, "l": segment, "units": RD_SEGMENTS, "ohms": round(rd, 1)}
         ft = gm / (2 * math.pi * point_tt.cgg)
         bypass = 1 / (2 * math.pi * rd * ft)
@@ -351,6 +369,9 @@ class Sizer:
             load = 1.3 * gain * (1 + (gm + gmb) * rd / 2) / gm
         segment = grid_up(passives.xhigh_po_length(load / RL_SEGMENTS, RL_WIDTH), RL_GRID)
         rl = RL_SEGMENTS * passives.xhigh_po_resistance(RL_WIDTH, segment)
+        if noise and rl > self.greatest_rl():
+            raise SizingError(f"RL of {rl:.0f} ohm is past the {self.greatest_rl():.0f} ohm that its share of the "
+                              f"noise budget allows at the least gain")
         for name in ("RL1", "RL2"):
             devices[name] = {"w": RL_WIDTH, "l": segment, "units": RL_SEGMENTS, "ohms": round(rl, 1)}
 
@@ -364,6 +385,51 @@ class Sizer:
             },
             "devices": {name: dict(devices[name]) for name in order},
         }
+
+    # The noise budget's bounds on the input pair, RD and RL, each from its share of the budget's power
+
+    def allowed(self, group):
+        """A group's part of the noise budget, in V rms."""
+        budget = bound(self.limits.noise, "max", MARGINS["input_noise"]) * 1e-6
+        return budget * math.sqrt(TARGETS["noise_shares"][group])
+
+    def pair_area(self, pair, side):
+        """The least gate area (um2) of each input device for the pair's share: the pair's input noise over the
+        band, from every corner's noise table at its own source-fed bias, falls as 1 / (W L) at a fixed current
+        per width."""
+        key = (pair["w"], pair["l"], pair["fingers"], side)
+        if key in self.areas:
+            return self.areas[key]
+        frequencies = np.logspace(math.log10(model.BAND[0]), math.log10(model.BAND[1]), model.NOISE_POINTS)
+        worst = 0.0
+        for name, table in self.tables.items():
+            try:
+                point = table.source_fed(pair["w"], pair["l"], side, TARGETS["common_mode_v"], 1.1, pair["fingers"])
+                density = table.noise_at(pair["w"], pair["l"], point.vgs, point.vds, point.vsb, frequencies,
+                                         pair["fingers"])
+            except TableError as error:
+                raise SizingError(f"the input pair's noise at {name}: {error}") from error
+            worst = max(worst, 2 * model.integrate(frequencies, density / point.gm ** 2))
+        self.areas[key] = pair["w"] * pair["l"] * worst / self.allowed("input pair") ** 2
+        return self.areas[key]
+
+    def greatest_rd(self, gm, gmb):
+        """RD whose thermal noise, referred to the input as (gm + gmb) / gm of itself, fills its share at 85 C."""
+        kt4 = 4 * model.BOLTZMANN * (max(corner.temp for corner in self.corners) + model.ZERO_CELSIUS)
+        band = model.BAND[1] - model.BAND[0]
+        return self.allowed("degeneration") ** 2 / (kt4 * band * ((gm + gmb) / gm) ** 2)
+
+    def greatest_rl(self):
+        """RL (each side) whose thermal noise, both loads referred through the least allowed gain, fills its share
+        at the hottest corner."""
+        kt4 = 4 * model.BOLTZMANN * (max(corner.temp for corner in self.corners) + model.ZERO_CELSIUS)
+        band = model.BAND[1] - model.BAND[0]
+        gain = 10 ** (bound(self.limits.gain, "min", MARGINS["gain_max"]) / 20)
+        return self.allowed("loads") ** 2 * gain ** 2 / (2 * kt4 * band)
+
+    def input_gm(self, design):
+        point = self.input_point(design["devices"]["M1"], design["bias"]["side_current_ua"] * 1e-6)
+        return point.gm, point.gmb
 
     def input_point(self, pair, side):
         """M1 at tt with its source fed by the side current and its drain near the first cut's xa (1.1 V)."""
@@ -541,7 +607,7 @@ class Sizer:
         or None where its sizes can't be drawn."""
         if point not in self.drawn_cache:
             try:
-                bias = self.derive(point)["bias"]
+                bias = self.derive(point, noise=False)["bias"]
                 self.drawn_cache[point] = 1e-6 * (2 * bias["side_current_ua"] + bias["control_current_ua"]
                                                   + bias["reference_current_ua"])
             except (SizingError, ValueError, TableError):
@@ -693,6 +759,11 @@ def result(sizer, verdict, tables_folder=None):
             "tightest": [f"{check.row} at {check.corner}" for check in tightest(full)],
             "rows": summary(full),
             "noise_budget_uv": budget,
+            "noise_bounds": {
+                "input_pair_least_area_um2": sizer.pair_area(design["devices"]["M1"], verdict.point.side_current),
+                "rd_greatest_ohms": sizer.greatest_rd(*sizer.input_gm(design)),
+                "rl_greatest_ohms": sizer.greatest_rl(),
+            },
             "noise_shares_tt": {group: {"of_total": shares[group],
                                         "of_budget": shares[group] * (total / budget) ** 2,
                                         "allowed": TARGETS["noise_shares"][group]}
@@ -731,6 +802,11 @@ def report(sizer, content, say=print):
     say("size: binding (what stopped each point of less current near the kept one): "
         + ("; ".join(f"{what} ({count})" for what, count in sizing["binding"].items()) or "none judged"))
     say("size: tightest rows: " + "; ".join(sizing["tightest"]))
+    bounds = sizing["noise_bounds"]
+    devices = content["devices"]
+    say(f"size: noise budget's bounds: each input device {bounds['input_pair_least_area_um2']:.0f} um2 or more "
+        f"(has {devices['M1']['w'] * devices['M1']['l']:.0f}), RD {bounds['rd_greatest_ohms']:.0f} ohm or less "
+        f"(has {devices['RD']['ohms']:.0f}), RL {bounds['rl_greatest_ohms']:.0f} ohm or less (has {devices['RL1']['ohms']:.0f})")
     say(f"size: noise at tt, each group's share of the budget's power ({sizing['noise_budget_uv']:.4g} uV squared), "
         "predicted against allowed: " + ", ".join(
             f"{group} {100 * entry['of_budget']:.1f}%/{100 * entry['allowed']:.0f}%"

@@ -1,6 +1,7 @@
 """Tests of the sizer"""
 
 import json
+import math
 import pathlib
 import shutil
 
@@ -206,3 +207,36 @@ def test_model_error_is_not_a_pass(monkeypatch):
     monkeypatch.setattr(model.Solver, "dc", broken)
     verdict = found.evaluate(size.Point(60e-6, 0.13e-6, 0.24e-6, 1.0))
     assert not verdict.feasible and "no solution" in verdict.error
+
+
+def test_noise_budget_widens_the_input_pair_and_bounds_rd(tmp_path, monkeypatch):
+    text = (ROOT / "signoff" / "gilbert.limits.toml").read_text()
+    point = size.Point(60e-6, 0.375e-6, 0.24e-6, 1.0)
+    wide = sizer().derive(point)["devices"]["M1"]
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace("max = 50\n", "max = 20\n"))
+    tight = sizer(size.read_limits(path))
+    pair = tight.derive(point)["devices"]["M1"]
+    least = tight.pair_area(pair, 60e-6)
+    print(f"input device at a 20 uV row: {pair['w']:g} um x {pair['l']:g} um, least {least:.0f} um2; "
+          f"at 50 uV {wide['w']:g} um")
+    assert pair["w"] > wide["w"] and pair["w"] * pair["l"] >= least
+    path.write_text(text.replace("max = 50\n", "max = 12\n"))
+    strict = sizer(size.read_limits(path))
+    # the pair's own bound would stop this row first; RD's is what is tried here
+    monkeypatch.setattr(strict, "pair_area", lambda pair, side: 0.0)
+    with pytest.raises(size.SizingError, match="RD of"):
+        strict.derive(point)
+    path.write_text(text.replace("max = 50\n", "max = 5\n"))
+    with pytest.raises(size.SizingError, match="does not reach its share"):
+        sizer(size.read_limits(path)).derive(point)
+
+
+def test_greatest_rd_and_rl_against_hand_values():
+    found = sizer()
+    allowed = 45e-6 * math.sqrt(0.15)
+    kt4 = 4 * 1.380649e-23 * (27 + 273.15)
+    # only tt is sized here, so the hottest corner is 27 C; RD referred as (gm + gmb) / gm = 1.25
+    assert found.greatest_rd(1e-3, 0.25e-3) == pytest.approx(allowed ** 2 / (kt4 * 999e3 * 1.25 ** 2), rel=1e-9)
+    gain = 10 ** (6.2 / 20)
+    assert found.greatest_rl() == pytest.approx(allowed ** 2 * gain ** 2 / (2 * kt4 * 999e3), rel=1e-9)
