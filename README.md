@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make check
 
-`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), runs the sizer, which writes its design with the model's predictions at every corner and crossing to `build/size/gilbert.json` (a design equal to the committed `design/gilbert.json` on the same tables), the netlist of the committed design (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice` and the noise bench's resistor segments in `benches/segments.spice` and `benches/segments.control`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
+`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), runs the sizer, which writes its design with the model's predictions at every corner and crossing to `build/size/gilbert.json` (a design equal to the committed `design/gilbert.json` on the same tables), the netlist of the committed design (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice` the noise bench's resistor segments in `benches/segments.spice` and `benches/segments.control`, and every bench's node prints in `benches/probes.control`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
@@ -22,13 +22,13 @@ The design names laygo2 as the main layout path. This release draws the layout p
 | `make tables` | the kit's models | `build/tables/DEVICE_CORNER.npz` |
 | `make size` | the tables, the specification, the corners and crossings, the sizer's targets in `hagstone/size.py`, the model in `hagstone/model.py` | `build/size/gilbert.json` |
 | `make design` | `build/size/gilbert.json` (after `make size`) | `design/gilbert.json`, the committed design |
-| `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control` |
+| `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control`, `benches/probes.control` |
 | `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
 | `make predict` | `design/gilbert.json`, `cells/gilbert.spice`, the benches | `build/predict/report.md` (the model against ngspice on the schematic) |
 | `make test` | everything above | the unit tests |
 | `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
 
-Each step can run alone and prints its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice` and `benches/segments.control` are generated files and are committed with their generator named in them. Edit the generator, not the file.
+Each step can run alone and prints its time. `make size` also prints its count of evaluations, and `tools/benchmark_sizer.py` runs it pinned to one core and prints that count and its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control` and `benches/probes.control` are generated files and are committed with their generator named in them. Edit the generator, not the file.
 
 ## The cell
 
@@ -44,7 +44,7 @@ The signed gain follows G = Gmax [1 - 2 Ib2 / (Ib1 + Ib2)]. With Ib2 = 0 the cel
 
 ## Testbenches
 
-The testbenches are plain ngspice decks in `benches/`, which print "name = value" lines. A figure that needs more than ngspice's own measure statements is computed by a post script in `hagstone/post.py` or `hagstone/noise.py`. Every bench starts its operating point from the model's DC solution (the `.nodeset` lines of `benches/bias.spice`) and prints the voltage of each of those nodes, and its post script fails a run in which one lies outside the supply rails.
+The testbenches are plain ngspice decks in `benches/`, which print "name = value" lines. A figure that needs more than ngspice's own measure statements is computed by a post script in `hagstone/post.py` or `hagstone/noise.py`. Every bench starts its outputs at the model's drop below vdd (the `.nodeset` line of `benches/bias.spice`), prints the voltage of every inner net and undriven port (`benches/probes.control`), and its post script fails a run in which one lies outside the supply rails.
 
 | Testbench | Figures |
 |---|---|

@@ -1,6 +1,6 @@
 # First-cut design point
 
-The first cut of the Gilbert synapse is sized by hand equations in `hagstone/design_point.py`, which writes `design/gilbert.json`. The sizer will replace this script once the device tables exist. This page shows the calculation behind every row of the specification and where each number comes from. All hand figures below are the ones that `make design` writes, and you can check them in `design/gilbert.json`.
+The first cut of the Gilbert synapse was sized by hand equations in a script, `hagstone/design_point.py`, which wrote `design/gilbert.json` up to commit 18233c4. The sizer (`hagstone/size.py`, `doc/sizing.md`) has replaced that script, and the committed design is now the sizer's. This page keeps the hand calculation of the first cut as a check of the model at one point: the first cut's sizes and the hand figures below are those of commit 18233c4 (`git show 18233c4:design/gilbert.json`), and the last section compares them with the model on the same sizes. `tests/test_hand_against_benches.py` holds a shorter hand calculation of the sized design (supply, Gmax and degeneration share at tt) against the op and ac benches.
 
 ## Inputs
 
@@ -102,7 +102,7 @@ The gate area is about 5900 um2 (quad 1680 um2, diodes 3150 um2, input pair 400 
 
 ## The hand figures as a check of the model
 
-The hand equations stay as a check of the model at tt. The model's figures are those of `design/gilbert.json` (`predicted.tt.schematic`), which `make design` writes from the tables.
+The hand equations stay as a check of the model at tt. The model's figures are those that the design file of commit 18233c4 holds (`predicted.tt.schematic`), from the model and the tables of that commit on the first cut's sizes. The model has since gained each device's full charge matrix (doc/model.md), which raises its bandwidth without wiring on the first cut at tt from 33.34 MHz to 33.77 MHz (a run of the model on the first cut's design file at commit 4bba720), 0.5% under ngspice's 33.94 MHz in the make predict step of the CI run of commit 006e958.
 
 | Figure at tt | Hand | Model |
 |---|---|---|

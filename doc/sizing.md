@@ -1,0 +1,250 @@
+# Sizing the Gilbert synapse
+
+`hagstone/size.py` sizes the cell on the device tables. It looks for the least supply current that holds every row of the specification at every corner and crossing, with the sizer's margins, on the model's figures with the wiring estimate and, apart, with the res_xhigh_po bodies' temperature coefficient. This page tells you how to run it, what it holds and why, how it searches, what binds, and how the sized cell does in the model, on the schematic and after extraction.
+
+## Running it
+
+    make tables        # the device tables, once
+    make size          # the sizer's design, to build/size/gilbert.json
+    make design        # adopt it: copies build/size/gilbert.json to design/gilbert.json
+    make netlist layout
+
+`make size` never writes the committed `design/gilbert.json`. CI runs `make size` from the tables that it has just built and fails unless the result equals the committed file byte for byte (the `cmp` step of `.ci/run`, and the `[[rebuilt]]` entry of `signoff/gilbert.toml`). To try another specification, give the sizer options: `python3 -m hagstone size --help` lists them. For example, `python3 -m hagstone size --supply-limit 50 --out /tmp/x.json` tightens the supply row to 50 uA. It fails with a line that names the rows that bind, and it leaves the output file as it was.
+
+The sizer prints the following, and `tools/benchmark_sizer.py` runs it pinned to one core and prints its count and its time:
+- each candidate with the row and corner that rejected it;
+- the point it keeps;
+- every row's least margin over all corners and sets;
+- the constraints that bind;
+- each noise group's share of the budget.
+
+## What the sizer holds
+
+The limits are those of the locked specification: supply current, gain, bandwidth, noise, law error and feedthrough. The sizer keeps a margin inside each. It adds targets of its own, which hold the cell's structure and its use in a synapse row. `TARGETS` and `MARGINS` in `hagstone/size.py` state each value once, with its reason. This section says what each holds and how it is judged.
+
+- **Every corner and crossing.** The sizer judges every row at the four corners of the configuration (`tt`, `ss_hot`, `ff_cold` and the least-gain crossing `ss_hot_low_passives`) and at the five crossings of `signoff/crossings.toml`.
+- **Two sets of figures.** Each row is judged in two sets:
+  - the wiring set: ngspice's view, with the wiring estimate from the candidate's own layout plan;
+  - the physical set: the same with the res_xhigh_po bodies' temperature coefficient, which ngspice drops.
+
+  Both must hold, because signoff measures the first and the silicon follows the second. At -40 C the wiring set has the lower gain; at 85 C the physical set does.
+- **Input common-mode window.** The sizer judges the gain, the bandwidth and the saturation margins at the nominal common mode and at both ends of a window around it (1.35 V to 1.65 V about 1.5 V). The first cut lost its gain row below 1.18 V at `ss_hot_low_passives`.
+- **Saturation margin.** Every conducting device keeps VDS above VGS - VTH + 4 UT:
+  - at every corner's own supply and at the other end of the 3.0 V to 3.6 V range (the supply moves only the outputs);
+  - at both ends of the common-mode window.
+- **Room below vdd.** ctl1 and iref keep room below vdd for the pfet mirrors of the synapse row. ctl2 at Ib2 equal to the whole control current sits where ctl1 sits at Ib2 = 0, since MD1 and MD2 are equal.
+- **Feedthrough.** The predicted 3-sigma feedthrough is held at 0.023 (design review R17).
+- **Law error.** The law error keeps 0.5 points (the prediction tolerance) inside its row (R18).
+- **Degeneration share.** The share at tt is held at a third or more (architecture, "Degeneration and its bypass").
+
+## The noise budget
+
+The sizing starts from the noise budget of the architecture ("Noise budget"):
+
+| Group | Share of the budget's power |
+|---|---|
+| input pair | 35% |
+| tails | 20% |
+| RD | 15% |
+| RL1 and RL2 | 15% |
+| quad, diodes and level | 15% |
+
+The budget is the noise row less its margin (45 uV). Each group's own noise, at every corner in the physical set, must stay within its share of that budget, and the total within the budget itself. The sized cell uses little of it. At tt its groups take these shares of the budget's power:
+
+| Group | Share used | Share allowed |
+|---|---|---|
+| input pair | 2.7% | 35% |
+| tails | 0.8% | 20% |
+| RD | 1.3% | 15% |
+| RL1 and RL2 | 0.8% | 15% |
+| quad, diodes and level | 0.0% | 15% |
+
+The budget is the first step of every candidate's sizes. From each group's share, the sizer takes:
+- **Input pair:** the least gate area of each device. Its noise over the band comes from every corner's noise table at the device's own source-fed bias, and the sizer widens the pair until it reaches that area.
+- **RD:** the greatest value. Its thermal noise reaches the input as (gm + gmb) / gm of itself.
+- **RL:** the greatest value. The thermal noise of both loads is referred to the input through the least gain that the sizer allows.
+- **Tails and the quad group:** no size. Their noise is judged against their shares at every corner.
+
+For the kept point, these bounds are:
+
+| Group | Bound from the budget | Kept design |
+|---|---|---|
+| input pair | at least 64 um2 per device | 640 um2 |
+| RD | at most 8994 ohm | 910.5 ohm |
+| RL | at most 32041 ohm | 3731 ohm |
+
+Noise binds nowhere: the bandwidth needs an input pair so wide and a degeneration so small that their noise falls far under the budget. The sizer prints each group's figure against its share, and `design/gilbert.json` keeps them under `sizing.noise_shares_tt` and `sizing.noise_bounds`.
+
+## From four numbers to every size
+
+A candidate is four numbers: the side current, the input pair's current per width, the quad's current per square, and the diodes' current per square against the quad's. `Sizer.derive` makes every size from them:
+
+- **Input pair (M1, M2).** L = 1 um, width from its current per width, or wider to the noise budget's least area, in units of two 10 um fingers, an even count for the ABBA/BAAB pattern.
+- **Tails (M7, M8, MB).** L = 4 um, a mirror ratio of 8 in 10 um fingers, so the reference is an eighth of a side.
+- **Quad (M3 to M6) and diodes (MD1, MD2).**
+  - The feedthrough target gives the sum 8 / AD + 4 / AQ of the gate areas, with n UT of a quad device read from every corner's table at its current per square. The quad takes three quarters of that variance, and the diodes, which load only the quad gates, take the rest with the larger area.
+  - The quad gets the shortest table length of 1 um or more that reaches its area at its width-to-length ratio, in an even count of four-finger units.
+  - The diodes get the longest table length (8 um), in an even count of units that reaches their area.
+  - The control current is the current that puts the diodes at their density, so every uA of it buys law accuracy, not feedthrough.
+- **Level diode (MS).** L = 4 um, at about 1 uA per square, which puts cs and ctl1 near a threshold above vss.
+- **RD.** From the degeneration share at tt, with M1's gm and gmb from the tt table at its own source-fed bias, in two 5.73 um wide segments.
+- **Bypass (CD1, CD2).** C = 1 / (2 pi RD fT), with fT of M1 at that bias, in two equal MIM squares.
+- **RL.** The least RL that holds the gain bound at the candidate's least-gain corner, set, and end of the window. Gain is taken to scale with RL, and a candidate whose least gain falls elsewhere is solved again there.
+
+Every nfet finger is 10 um wide, the tables' own width, and every length is a table length. So no width bin and no blend of two length bins moves the figures, and the width-bin row of the first cut (`hagstone:table_widths`) is closed.
+
+## The search
+
+1. **The grid.** 9 side currents (40 to 90 uA), 4 input current densities (0.12 to 0.375 uA/um), 4 quad densities (0.12 to 0.30 uA per square) and 3 diode ratios (1.0 to 1.8): 432 points. They are tried in order of the supply current that each draws by design.
+2. **The stages.** Each candidate is judged in four stages, cheapest first:
+   1. bias: supply, room, saturation and share;
+   2. gain, with the bandwidth without wiring as a bound from above;
+   3. wiring: bandwidth and noise with the wiring estimate of its own layout plan;
+   4. law error and feedthrough.
+
+   The stage and corner that last rejected a candidate are tried first, so a hopeless candidate costs one look. Once a point meets every row, no point of greater supply is judged.
+3. **The local search.** From the best grid point, a fixed-seed search tries points of less side current: 1 or 2 uA down, alone or with one step of another axis. It never tries a point it has judged, and it stops when every such neighbour has been judged or after 30 tries.
+4. **The cap.** 600 evaluations, by count.
+
+Two runs on the same tables give byte-identical files (`tests/test_size.py`).
+
+The sizer judged 273 candidates, in CI run 9c2c98c and in every run since. `tools/benchmark_sizer.py` pinned it to one core of the shared machine at commit 4bba720, where it took 196 s for the search and 218.7 s in all. About 110 of the candidates reached the wiring stage, and each of those draws its layout plan for the wiring estimate, about 1.8 s. The noise budget's widening of the input pair, added at commit 3fca0ac, solves the pair's noise at nine corners for each candidate. At commit 6fb32f3, `tools/benchmark_sizer.py` gave 210.9 s for the search and 235.9 s in all. That is past the architecture's "about a minute" and is listed in `signoff/pending` as `hagstone:sizer_time`.
+
+## The sized cell
+
+It draws 148.5 uA at tt, against the first cut's 180.1 uA (model) and 180.3 uA (ngspice).
+
+| Device | Size |
+|---|---|
+| M1, M2 | W 640 um (32 units of two 10 um fingers), L 1 um, at 68 uA: 0.106 uA/um |
+| M7, M8 | W 160 um (8 units of two 10 um fingers), L 4 um |
+| MB | W 20 um, L 4 um; Iref = 8.5 uA |
+| M3 to M6 | W 320 um (8 units of four 10 um fingers), L 1 um: 0.2125 uA per square |
+| MD1, MD2 | W 200 um (10 units of two 10 um fingers), L 8 um; control current 5.31 uA, at the quad's current per square |
+| MS | W 20 um, L 4 um |
+| RD | two segments of 5.73 x 1.2 um, 910.5 ohm |
+| CD1, CD2 | 17.84 um squares, 0.647 pF each |
+| RL1, RL2 | two segments of 1.41 x 1.23 um, 3731 ohm |
+
+The search kept the point of 68 uA a side, 0.11 uA/um in the input pair, 0.24 uA per square in the quad (0.2125 after the quad's width was rounded up to whole units) and the diodes at the quad's density. The layout is 41942 um2 (signoff's bounding box), against 36505 um2 for the first cut, and misses the stretch area row (`hagstone:compact_layout`).
+
+### What binds
+
+Every point of less current next to the kept one (12 of them) was stopped by the bandwidth in the physical set at `ff_cold_high_passives` (ff, -40 C, 3.6 V, high passives). There, RL at its high corner and with its temperature coefficient at -40 C is 1.34 times its value at tt (4999 ohm against 3731 ohm). The gain bound sits at the opposite extreme, `ss_hot_low_passives` in the physical set at the bottom of the window, where RL is 0.75 times its value at tt (2780 ohm). RL must be large enough for the one and small enough for the other. Between the two, the output pole needs gm over the output capacitance, and that is what the side current buys.
+
+The wide input pair comes from the same trade. At a low current per width, M1 runs near weak inversion, where gm per uA is highest, so the gain bound needs less RL, and less RL moves the output pole up. Its cost is area and input capacitance, which no row of the specification counts.
+
+The tightest rows of the kept point, from `sizing.rows` of `design/gilbert.json`:
+
+| Row or target | Least figure | Where (corner / set / common mode) | Bound | Limit |
+|---|---|---|---|---|
+| gain_max | 6.220 dB | ss_hot_low_passives / physical / 1.35 V | 6.2 dB | 6 dB |
+| saturation of M1 | 0.010 V | ff_hot / 3.0 V / 1.65 V | 0 V | (target) |
+| bandwidth | 21.23 MHz | ff_cold_high_passives / physical / 1.65 V | 21 MHz | 20 MHz |
+| degeneration share | 0.3399 | tt | 0.3333 | (target) |
+| feedthrough, 3 sigma | 0.02126 | ss_cold | 0.023 | 0.031623 |
+| law error | 0.932% | ss_cold | 1.5% | 2% |
+| room at ctl1 | 0.731 V | ss_cold | 0.5 V | (target) |
+| saturation of M7 | 0.101 V | fs / 3.3 V / 1.35 V | 0 V | (target) |
+| input noise | 11.80 uV | ss_hot / physical | 45 uV | 50 uV |
+| supply current | 149.1 uA | ff_hot | 190 uA | 200 uA |
+
+The saturation of M1 at the top of the window is tight by construction. A higher common mode lifts sa towards xa, and xa sits near cs, a threshold above vss, for the control inputs' room.
+
+## Figures
+
+### Predicted at every corner and crossing
+
+From `design/gilbert.json` (the sizer's run of commit 4bba720, which CI reproduces). Gain, bandwidth and noise are in the wiring set and the physical set.
+
+| Corner | Supply (uA) | Gain (dB), wiring / physical | Bandwidth (MHz), wiring / physical | Noise (uV), wiring / physical | Law error (%) | Feedthrough, 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 148.5 | 8.83 / 8.81 | 27.54 / 27.66 | 10.61 / 10.60 | 0.45 | 0.0166 |
+| ss_hot | 148.7 | 8.63 / 7.85 | 24.08 / 27.66 | 12.17 / 11.80 | 0.37 | 0.0139 |
+| ff_cold | 148.3 | 9.24 / 9.90 | 32.44 / 28.35 | 8.84 / 9.16 | 0.47 | 0.0212 |
+| ss_hot_low_passives | 148.7 | 7.05 / 6.31 | 31.50 / 35.44 | 11.48 / 11.29 | 0.26 | 0.0139 |
+| ss_cold | 147.8 | 9.89 / 10.54 | 27.90 / 24.19 | 9.22 / 9.64 | 0.93 | 0.0213 |
+| ff_hot | 149.1 | 7.92 / 7.16 | 27.17 / 30.90 | 11.93 / 11.65 | 0.23 | 0.0139 |
+| ff_cold_high_passives | 148.3 | 10.55 / 11.19 | 24.73 / 21.26 | 9.65 / 10.19 | 0.61 | 0.0212 |
+| sf | 148.9 | 8.88 / 8.86 | 27.75 / 27.87 | 10.56 / 10.55 | 0.30 | 0.0165 |
+| fs | 148.1 | 8.79 / 8.76 | 27.32 / 27.44 | 10.66 / 10.65 | 0.37 | 0.0166 |
+
+Both noise columns count the res_xhigh_po bodies' thermal noise, which the noise bench adds to ngspice's (design review R6); the wiring column takes the bodies at ngspice's value, as the bench does, and the physical one with their temperature coefficient.
+
+### On the schematic and after extraction
+
+From CI run 9c2c98c, on a clean clone pinned to two cores, which ended in SIGNOFF PASS with all three faults caught:
+- **model, without wiring:** `design/gilbert.json`, `predicted.CORNER.schematic`;
+- **ngspice on the schematic:** `make predict`, `build/predict/report.md`;
+- **model, with wiring:** `predicted.CORNER.wiring`;
+- **extracted:** `signoff run`, from its report.json;
+- **physical:** the extracted figure scaled by the model's physical set over its wiring set (`build/predict/extracted.md`).
+
+| Row | Corner | Model, no wiring | ngspice, schematic | Model, wiring | Extracted | Physical |
+|---|---|---|---|---|---|---|
+| supply current (uA) | tt | 148.5 | 148.6 | 148.5 | 148.6 | 148.6 |
+| | ss_hot | 148.7 | 148.7 | 148.7 | 148.7 | 148.7 |
+| | ff_cold | 148.3 | 148.3 | 148.3 | 148.3 | 148.3 |
+| | ss_hot_low_passives | 148.7 | 148.7 | 148.7 | 148.7 | 148.7 |
+| gain (dB) | tt | 8.830 | 8.832 | 8.830 | 8.831 | 8.808 |
+| | ss_hot | 8.626 | 8.618 | 8.626 | 8.617 | 7.840 |
+| | ff_cold | 9.245 | 9.243 | 9.245 | 9.242 | 9.901 |
+| | ss_hot_low_passives | 7.053 | 7.057 | 7.053 | 7.056 | 6.311 |
+| bandwidth (MHz) | tt | 34.94 | 35.10 | 27.54 | 27.29 | 27.41 |
+| | ss_hot | 30.61 | 30.77 | 24.08 | 23.88 | 27.42 |
+| | ff_cold | 41.08 | 41.24 | 32.44 | 32.14 | 28.10 |
+| | ss_hot_low_passives | 40.22 | 40.38 | 31.50 | 31.24 | 35.15 |
+| input noise (uV) | tt | 10.61 | 10.62 | 10.61 | 10.62 | 10.61 |
+| | ss_hot | 12.17 | 12.17 | 12.17 | 12.17 | 11.81 |
+| | ff_cold | 8.837 | 8.841 | 8.837 | 8.841 | 9.162 |
+| | ss_hot_low_passives | 11.48 | 11.47 | 11.48 | 11.47 | 11.29 |
+| law error (%) | tt | 0.447 | 0.299 | 0.447 | 0.299 | 0.299 |
+| | ss_hot | 0.365 | 0.308 | 0.365 | 0.308 | 0.308 |
+| | ff_cold | 0.467 | 0.504 | 0.467 | 0.504 | 0.504 |
+| | ss_hot_low_passives | 0.258 | 0.204 | 0.258 | 0.204 | 0.204 |
+
+Feedthrough is judged by signoff as the 3-sigma bound of 30 extracted samples nearer the limit. The sigma is the same in every set, because the model's sigma depends on no wiring.
+
+| Corner | Model, 3 sigma | Extracted, 3-sigma bound of 30 samples |
+|---|---|---|
+| tt | 0.0166 | -0.01792 |
+| ss_hot | 0.0139 | -0.01509 |
+| ff_cold | 0.0212 | -0.02284 |
+
+At ff_cold, `make predict`'s 30 schematic samples gave a sigma of 0.006896 against the model's 0.007066. The worst extracted figures against their limits:
+- **gain:** 7.056 dB at ss_hot_low_passives, with 1.056 dB of margin; the physical gain there is 6.311 dB;
+- **bandwidth:** 23.88 MHz at ss_hot, with 19% of margin;
+- **input noise:** 12.17 uV at ss_hot, against 50 uV;
+- **law error:** 0.504% at ff_cold, against 2%;
+- **feedthrough:** 0.02284 at ff_cold, against 0.031623;
+- **supply current:** 148.7 uA, against 200 uA.
+
+The physical gain at ss_hot_low_passives now meets the row, which the first cut missed (5.71 dB).
+
+The wiring set reads the bandwidth 0.8% to 0.9% above the extracted figure at every corner. The sizer's 5% bandwidth margin holds this.
+
+### At the crossings, extracted
+
+`tools/crossings.py` ran the op, ac, noise, law and feedthrough benches (30 samples) on the extracted netlist at every crossing, outside CI, at commit 6fb32f3. Its results are in `doc/crossings.csv`, and every row was met:
+
+| Crossing | Supply (uA) | Gain (dB) | Bandwidth (MHz) | Noise (uV) | Law error (%) | Feedthrough, 3-sigma bound |
+|---|---|---|---|---|---|---|
+| ss_cold | 147.9 | 9.906 | 27.63 | 9.224 | 0.609 | -0.02280 |
+| ff_hot | 149.1 | 7.922 | 26.99 | 11.79 | 0.251 | -0.01514 |
+| ff_cold_high_passives | 148.3 | 10.54 | 24.49 | 9.649 | 0.626 | -0.02275 |
+| sf | 148.9 | 8.868 | 27.51 | 10.57 | 0.231 | -0.01790 |
+| fs | 148.1 | 8.780 | 27.07 | 10.67 | 0.362 | -0.01795 |
+
+The first run of the script, before the benches' start was narrowed to the outputs, found no operating point at ss_cold: started at tt's inner nodes, ngspice settled there with the outputs below vss. The op bench at that crossing is now a test (`tests/test_netlist.py`), and the benches start only the outputs. No crossing missed a row, so none was added to the configuration's corners.
+
+The physical bandwidth at `ff_cold_high_passives` binds the sizer. No bench measures it, because ngspice drops the temperature coefficient. Scaled from the extracted 24.49 MHz by the model's physical set over its wiring set (21.26 / 24.73), it is 21.05 MHz, 5% above the row.
+
+## Known limits
+
+- **Sizer time.** The sizer takes over three minutes on one core, past the architecture's minute (`hagstone:sizer_time`).
+- **Wiring estimate.** The wiring estimate follows the plan, whose floorplan still stacks every group in one column. The compact floorplan of the next issue will move the output wiring, and with it the bandwidth that binds.
+- **The kept design.**
+  - The input pair is 640 um wide, with about 1.6 pF of gate per side. No row counts this.
+  - The control current is 5.3 uA, so a weight change settles slowly. The datasheet's study is to give its time.
+- **Common-mode window.** The window is judged at its nominal and end points only. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 10 mV in the model.
+- **Noise budget.** The budget's bounds on RD and RL, and the input pair's least area, are taken at the tables' bias from the source-fed solve, with the drain at 1.1 V, not at the model's xa.
