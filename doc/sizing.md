@@ -9,7 +9,7 @@
     make design        # adopt it: copies build/size/gilbert.json to design/gilbert.json
     make netlist layout
 
-`make size` never writes the committed `design/gilbert.json`. CI runs `make size` from the tables that it has just built and fails unless the result equals the committed file byte for byte (the `cmp` step of `.ci/run`, and the `[[rebuilt]]` entry of `signoff/gilbert.toml`). To try another specification, give the sizer options: `python3 -m hagstone size --help` lists them. For example, `python3 -m hagstone size --supply-limit 50 --out /tmp/x.json` tightens the supply row to 50 uA. It fails with a line that names the rows that bind, and it leaves the output file as it was.
+`make size` never writes the committed `design/gilbert.json`. CI runs `make size` from the tables that it has just built and fails unless the result equals the committed file byte for byte (the `cmp` step of `.ci/run`, and the `[[rebuilt]]` entry of `signoff/gilbert.toml`). To try another specification, give the sizer options: `python3 -m hagstone size --help` lists them. For example, `python3 -m hagstone size --supply-limit 50 --out build/size/tight.json` tightens the supply row to 50 uA. It fails with a line that names the rows that bind, and it leaves the output file as it was.
 
 The sizer prints the following, and `tools/benchmark_sizer.py` runs it pinned to one core and prints its count and its time:
 - each candidate with the row and corner that rejected it;
