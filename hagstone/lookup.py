@@ -211,8 +211,9 @@ class Interpolant:
         return first * (1 - weight) + second * weight
 
 
-# tables read in this process, by path, size and time of change
+# tables read in this process, by path, size and time of change; the cell's corners need fourteen at most
 LOADED = {}
+LOADED_MOST = 32
 
 
 class Table:
@@ -284,7 +285,8 @@ class Table:
         status = path.stat()
         key = (str(path.resolve()), status.st_size, status.st_mtime_ns)
         if key not in LOADED:
-            LOADED.clear() if len(LOADED) > 32 else None
+            if len(LOADED) >= LOADED_MOST:
+                LOADED.clear()
             LOADED[key] = cls.read(path)
         return LOADED[key]
 
@@ -679,7 +681,7 @@ class Table:
         """A table array at one point or a broadcast set of points, for one instance of the table's width."""
         axes = self.noise_axes if name == "sid" else self.axes
         if not interpolate_l and all(isinstance(value, (float, int)) for value in (vgs, vds, vsb)):
-            return self.interpolate_one(name, l, axes, (vsb, vds, vgs))
+            return self.interpolate_one(name, l, (vsb, vds, vgs))
         inputs = (l if interpolate_l else 1.0, vsb, vds, vgs)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in inputs))
         coordinates = [self.clip(axis, axes[axis], value) for axis, value in zip(AXES[1:], points[1:])]
@@ -691,7 +693,7 @@ class Table:
             raise TableError(f"{name} is not finite at L = {l}, VGS = {vgs}, VDS = {vds}, VSB = {vsb} in {self.path.name}")
         return float(values) if values.ndim == 0 else values
 
-    def interpolate_one(self, name, l, axes, point):
+    def interpolate_one(self, name, l, point):
         """interpolate() at one bias given as plain numbers, with the same checks and the same result."""
         coordinates = []
         for axis, value in zip(AXES[1:], point):
