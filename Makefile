@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP = build/.installed
 
-.PHONY: all install tables size design netlist layout test predict extracted check clean
+.PHONY: all install tables size design netlist layout ringcheck test predict extracted check clean
 
 all: install tables size netlist layout
 
@@ -43,6 +43,10 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(PYTHON) -m hagstone layout
 
+# The guard ring of every group of the plan, on the GDS that make layout wrote
+ringcheck: $(STAMP)
+	$(PYTHON) -m hagstone.layout.ringcheck
+
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
@@ -52,9 +56,11 @@ predict: $(STAMP)
 extracted: $(STAMP)
 	$(PYTHON) -m hagstone.predict extracted
 
-# The extracted step runs after a failed sign-off too, and check fails if either fails.
+# The ring check runs before the sign-off and the extracted step after it, each even when one before it failed,
+# and check fails if any fails.
 check: test
 	@status=0; \
+	$(PYTHON) -m hagstone.layout.ringcheck || status=1; \
 	$(SIGNOFF) run signoff/gilbert.toml || status=$$?; \
 	$(PYTHON) -m hagstone.predict extracted || status=1; \
 	exit $$status

@@ -50,8 +50,8 @@ The findings below come from the design review of the plan, held before any desi
    * - R8
      - Removing one ring of several leaves the substrate tied, so LVS passes.
      - planted fault uncaught
-     - Two faults. The fault with every ring removed is built.
-     - ``[[fault]] no_guard_rings`` (fails lvs). The input-ring fault and the ring check wait for ``hagstone:fault_input_ring`` and ``hagstone:ring_check``.
+     - Two faults. With every ring removed, LVS fails. With the input pair's ring alone removed, LVS passes, and the project's ring check (``make ringcheck``, ``hagstone/layout/ringcheck.py``) names the input pair's missing ring. DRC fires too on that layout: Magic's latch-up rule LU.2 (n-diffusion within 15 um of a p-tap) at 204 places, in a ``signoff run --only drc,lvs`` of the patched layout at commit f0e2be0, outside CI.
+     - ``[[fault]] no_guard_rings`` (fails lvs) and ``[[fault]] no_input_ring`` (``make ringcheck`` says the input pair's ring is missing). ``tests/test_ringcheck.py``: a closed contacted ring on vss passes; a ring with a gap, without licon or mcon, with its cuts just too far apart, on another net, and a missing ring fail; a missing or garbled GDS fails; the committed design's layout passes.
    * - R9
      - The quad's drain capacitance needs RL near 4.4 kOhm, and the plan's Gm left out gmb.
      - blocks gain_max or supply_current

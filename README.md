@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make check
 
-`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), runs the sizer, which writes its design with the model's predictions at every corner and crossing to `build/size/gilbert.json` (a design equal to the committed `design/gilbert.json` on the same tables), the netlist of the committed design (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice` the noise bench's resistor segments in `benches/segments.spice` and `benches/segments.control`, and every bench's node prints in `benches/probes.control`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
+`make` installs the Python packages that the project imports (from `requirements.txt`), builds the device tables (`build/tables/`, 14 ngspice runs that `make -j N` runs side by side), runs the sizer, which writes its design with the model's predictions at every corner and crossing to `build/size/gilbert.json` (a design equal to the committed `design/gilbert.json` on the same tables), the netlist of the committed design (`cells/gilbert.spice`, with the testbench bias in `benches/bias.spice`, the noise bench's resistor segments in `benches/segments.spice` and `benches/segments.control`, and every bench's node prints in `benches/probes.control`) and the layout (`build/gds/gilbert.gds`). `make check` runs the unit tests, then the ring check on the GDS, then `signoff run signoff/gilbert.toml` whole, then compares the model with the extracted figures.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
@@ -26,7 +26,8 @@ The design names laygo2 as the main layout path. This release draws the layout p
 | `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
 | `make predict` | `design/gilbert.json`, `cells/gilbert.spice`, the benches | `build/predict/report.md` (the model against ngspice on the schematic) |
 | `make test` | everything above | the unit tests |
-| `make check` | everything above | the unit tests, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
+| `make ringcheck` | `design/gilbert.json` (the plan's groups), `build/gds/gilbert.gds` | a line for each group: its ring closed, contacted and on vss, or the fault |
+| `make check` | everything above | the unit tests, then the ring check, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
 
 Each step can run alone and prints its time. `make size` also prints its count of evaluations, and `tools/benchmark_sizer.py` runs it pinned to one core and prints that count and its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control` and `benches/probes.control` are generated files and are committed with their generator named in them. Edit the generator, not the file.
 
