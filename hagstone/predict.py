@@ -459,7 +459,8 @@ def run(arguments):
     if runs.exists():
         shutil.rmtree(runs)
     todo = jobs(arguments.configuration)
-    workers = arguments.jobs or os.cpu_count() or 1
+    # the cores this process may run on, which taskset or a container can make fewer than the machine has
+    workers = arguments.jobs or len(os.sched_getaffinity(0)) or 1
     say(f"predict: {len(todo)} runs on {workers} workers, netlist {arguments.netlist}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(lambda job: run_job(job, runs, settings, arguments.netlist), todo))
