@@ -174,12 +174,9 @@ class Bias:
     gm: float
     gmb: float
     gds: float
-    cgs: float
-    cgd: float
-    cgb: float
-    cdb: float
-    csb: float
     vth: float
+    # the table's cgg, cgs and cgd with the intrinsic charge rows and overlaps, from which charge_matrix builds the
+    # device's capacitance
     charges: dict = dataclasses.field(default_factory=dict)
 
     @property
@@ -241,12 +238,11 @@ class Solver:
         if vgs < self.vgs_range[0]:
             scale = math.exp((vgs - self.vgs_range[0]) / (2 * self.ut))
             vgs = self.vgs_range[0]
+        charges = ("cgg", "cgs", "cgd") + lookup.CHARGES
         value = {quantity: float(self.table.at(quantity, device.w, device.l, vgs, vds, vsb, device.fingers))
-                 for quantity in ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth") + lookup.CHARGES}
+                 for quantity in ("id", "gm", "gmb", "gds", "vth") + charges}
         return Bias(name, vg, vd, vs, value["id"] * scale, value["gm"] * scale, value["gmb"] * scale, value["gds"] * scale,
-                    value["cgs"], value["cgd"], value["cgg"] - value["cgs"] - value["cgd"], value["cdb"], value["csb"],
-                    value["vth"], {quantity: value[quantity] for quantity in lookup.CHARGES} | {"cgg": value["cgg"],
-                    "cgs": value["cgs"], "cgd": value["cgd"]})
+                    value["vth"], {quantity: value[quantity] for quantity in charges})
 
     def diode(self, name, current, vs):
         """Gate (and drain) voltage of a diode-connected device that carries current with its source at vs."""

@@ -130,12 +130,6 @@ class Check:
         return self.value <= self.bound if self.sense == "max" else self.value >= self.bound
 
     @property
-    def margin(self):
-        """How far inside its limit the figure lies, as a fraction of the limit (negative outside)."""
-        scale = abs(self.limit) or 1.0
-        return (self.limit - self.value) / scale if self.sense == "max" else (self.value - self.limit) / scale
-
-    @property
     def slack(self):
         scale = abs(self.bound) or 1.0
         return (self.bound - self.value) / scale if self.sense == "max" else (self.value - self.bound) / scale

@@ -49,7 +49,7 @@ UNITS = {
     "l": "um", "vgs": "V", "vds": "V", "vsb": "V",
     "id": "A", "gm": "S", "gds": "S", "gmb": "S",
     "cgg": "F", "cgs": "F", "cgd": "F", "cdb": "F", "csb": "F", "vth": "V",
-    **{name: "F" for name in ("cdg", "cdd", "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo")},
+    **{name: "F" for name in CHARGES},
     "noise_l": "um", "noise_vgs": "V", "noise_vds": "V", "noise_vsb": "V",
     "noise_frequencies": "Hz", "sid": "A^2/Hz",
 }
@@ -65,7 +65,9 @@ NOTES = (
     "drain current), gm = gm, gds = gds, gmb = gmbs, vth = |vth| (von), cgg = cgg + cgso + cgdo + cgbo, "
     "cgs = cgso - cgs, cgd = cgdo - cgd, cdb = -cbd, csb = -cbs (the body charge's own derivatives, so that each is "
     "a capacitance that loads its node, where BSIM4's cdb and csb are the drain and source charges' "
-    "transcapacitances to the body), and the drain and source rows of BSIM4's intrinsic charge matrix as ngspice gives them (cdg, cdd, cds, csg, csd, css) with the overlaps cgso, cgdo and cgbo. sid is the square of the instance's own "
+    "transcapacitances to the body), and the drain and source rows of BSIM4's intrinsic charge matrix as "
+    "ngspice gives them (cdg, cdd, cds, csg, csd, css) with the overlaps cgso, cgdo and cgbo. sid is the square "
+    "of the instance's own "
     "total in ngspice's noise summary at each of noise_frequencies, with every terminal held by an ideal source."
 )
 
