@@ -68,9 +68,15 @@ def main(argv=None):
             raise SystemExit(f"hagstone: {error}; no file was written")
         write_all(files)
     elif arguments.step == "layout":
-        from .layout import draw
-        pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-        draw.write(load(arguments.design), arguments.out)
+        from .layout import generate
+        record = pathlib.Path(arguments.out).with_suffix(".drawn")
+        record.unlink(missing_ok=True)
+        try:
+            drawn_by = generate.write(load(arguments.design), arguments.out)
+        except ValueError as error:
+            raise SystemExit(f"hagstone: {error}; no layout was written")
+        print(f"hagstone layout: drawn by {drawn_by}")
+        record.write_text(drawn_by + "\n")
     print(f"hagstone {arguments.step}: wrote {arguments.out} in {time.monotonic() - start:.1f} s")
     return 0
 

@@ -409,27 +409,23 @@ def extract_rules(kit=KIT):
 # Layout
 
 def scratch_layout(design):
-    """The unit cells drawn once a size, the layout plan, and the guard rings with their ties, in a scratch layout."""
-    import klayout.db as db
-
+    """The layout plan, its unit cells drawn once a size, and its guard rings, in a scratch layout."""
     from .layout import draw, plan
 
-    layout = db.Layout()
-    layout.dbu = DBU
-    cells, units = {}, {}
-    for group in plan.groups(design):
-        for row in group.rows:
-            for slot in row:
-                if slot.key not in cells:
-                    cells[slot.key], units[slot.key] = draw.draw_unit(layout, slot.key)
-    routes = plan.build(design, units, draw.ring_outer)
+    routes = plan.build(design)
+    layout = draw.new_layout()
+    cells = {key: draw.make_cell(layout, unit) for key, unit in routes.units.items()}
+    units = {key: (unit.width, unit.height, unit.pins) for key, unit in routes.units.items()}
     rings = layout.create_cell("rings")
-    draw.draw_rings(layout, rings, routes)
+    for ring in routes.rings:
+        draw.put(rings, draw.make_cell(layout, ring), 0, 0)
     return layout, cells, units, routes, rings
 
 
 def layout_plan(design):
-    return scratch_layout(design)[3]
+    from .layout import plan
+
+    return plan.build(design)
 
 
 def drawn(layout, cell, name):
@@ -479,9 +475,8 @@ def unit_shapes(layout, cell, pins):
     # name each group by the pin that lies on it
     names = {}
     for pin, (layer, box) in pins.items():
-        centre = db.DBox(*box).center()
-        point = db.Point(round(centre.x / DBU), round(centre.y / DBU))
-        hits = [index for index, piece in enumerate(pieces.get(layer, [])) if piece.inside(point)]
+        centre = db.Box(*box).center()
+        hits = [index for index, piece in enumerate(pieces.get(layer, [])) if piece.inside(centre)]
         if len(hits) != 1:
             raise ParasiticError(f"the pin {pin} of {cell.name} lies on {len(hits)} {layer} shapes")
         group = root((layer, hits[0]))
@@ -508,7 +503,7 @@ def layout_shapes(design):
     are vss, and the plan's wires and via pads carry their own nets."""
     import klayout.db as db
 
-    from .layout import draw
+    from .layout import grids
 
     layout, cells, units, routes, rings = scratch_layout(design)
     shapes = {}
@@ -522,28 +517,27 @@ def layout_shapes(design):
     for slot in routes.slots:
         found, left = by_key[slot.key]
         lost += left
-        move = db.Trans(round(slot.x / DBU), round(slot.y / DBU))
+        move = db.Trans(slot.x, slot.y)
         for layer, by_pin in found.items():
             for pin, region in by_pin.items():
                 if pin not in slot.nets:
                     raise ParasiticError(f"{slot.name} has no net on its pin {pin}")
                 add(layer, slot.nets[pin], region.transformed(move))
 
-    # rings, rungs and ties
+    # rings and rungs
     add("diff", "vss", drawn(layout, rings, "tap"))
     for layer in WIRING:
         add(layer, "vss", drawn(layout, rings, layer))
 
     # wires and via pads
-    for wire in routes.wires:
-        if wire.layer not in WIRING:
-            raise ParasiticError(f"the plan draws a wire of {wire.net} on {wire.layer}, which is not extracted here")
-        add(wire.layer, wire.net, db.Region(db.DBox(*wire.box).to_itype(DBU)))
+    for route in routes.routes:
+        if route.layer not in WIRING:
+            raise ParasiticError(f"the plan draws a wire of {route.net} on {route.layer}, which is not extracted here")
+        add(route.layer, route.net, db.Region(db.Box(*route.box)))
     for via in routes.vias:
-        _, below, below_pad, above, above_pad = draw.VIAS[via.layer]
+        _, below, below_pad, above, above_pad = grids.VIAS[via.cell]
         for layer, pad in ((below, below_pad), (above, above_pad)):
-            box = db.DBox(via.x - pad / 2, via.y - pad / 2, via.x + pad / 2, via.y + pad / 2)
-            add(layer, via.net, db.Region(box.to_itype(DBU)))
+            add(layer, via.net, db.Region(db.Box(via.x - pad // 2, via.y - pad // 2, via.x + pad // 2, via.y + pad // 2)))
 
     for by_net in shapes.values():
         for net in by_net:

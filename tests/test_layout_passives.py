@@ -1,14 +1,28 @@
 """Resistor segment and MIM unit tests."""
 
+import collections
+
 import klayout.db as db
 import pytest
 
-from hagstone.layout import passives
-from tests.geometry import new_layout, on_grid, region
+from hagstone.layout import passives, units
+from hagstone.layout.geometry import on_grid as on_dbu_grid
+from tests.geometry import on_grid
+
+Key = collections.namedtuple("Key", "kind width length fingers")
 
 
-def covered(layout, cell, key, box):
-    return (db.Region(box.to_itype(layout.dbu)) - region(layout, cell, key)).is_empty()
+def region(cell, layer):
+    return db.Region([db.Box(*box) for box in cell.shapes.get(layer, [])])
+
+
+def bounds(cell):
+    found = db.Region([db.Box(*box) for _, box in cell.boxes()]).bbox()
+    return (found.left, found.bottom, found.right, found.top)
+
+
+def covered(cell, layer, box):
+    return (db.Region(db.Box(*box)) - region(cell, layer)).is_empty()
 
 
 @pytest.mark.parametrize("width", passives.XHIGH_PO_WIDTHS)
@@ -53,9 +67,9 @@ def test_resistor_rejects_bad_values():
         passives.xhigh_po_length(800.0, 1.41)
     assert passives.xhigh_po_length(805.0, 1.41) == pytest.approx(0.51)
     with pytest.raises(ValueError, match="below the minimum"):
-        passives.xhigh_po_segment(new_layout(), "short", 1.41, 0.5)
+        passives.xhigh_po_segment("short", 1.41, 0.5)
     with pytest.raises(ValueError, match="width"):
-        passives.xhigh_po_segment(new_layout(), "odd", 1.0, 5.0)
+        passives.xhigh_po_segment("odd", 1.0, 5.0)
     print("resistor limits refused")
 
 
@@ -88,80 +102,93 @@ def test_mim_rejects_bad_values():
     with pytest.raises(ValueError, match="length"):
         passives.mim_capacitance(5.0, 30.005)
     with pytest.raises(ValueError, match="length"):
-        passives.mim_unit(new_layout(), "tiny", 5.0, 1.5)
+        passives.mim_unit("tiny", 5.0, 1.5)
     print("MIM limits refused")
 
 
 @pytest.mark.parametrize("width, length", [(0.35, 0.51), (1.41, 5.0), (5.73, 12.345)])
 def test_segment_geometry(width, length):
-    layout = new_layout()
-    unit = passives.xhigh_po_segment(layout, "segment", width, length)
-    print(f"segment w={width} l={length}: {unit.width} x {unit.height} um")
+    unit = passives.xhigh_po_segment("segment", width, length)
+    print(f"segment w={width} l={length}: {unit.width} x {unit.height} dbu")
 
     # check the body
     assert (unit.w, unit.l) == (width, pytest.approx(length))
-    body = region(layout, unit.cell, "poly_res").merged()
+    body = region(unit, "poly_res").merged()
     assert body.count() == 1
     box = body.bbox()
-    assert box.width() * layout.dbu == pytest.approx(width)
-    assert box.height() * layout.dbu == pytest.approx(length)
+    assert (box.width(), box.height()) == (round(width * 1000), round(length * 1000))
 
     # check the outline
-    assert on_grid(unit.width) and on_grid(unit.height)
-    outline = db.DBox(0, 0, unit.width, unit.height)
-    assert unit.cell.dbbox() == outline
-    poly = region(layout, unit.cell, "poly").bbox().to_dtype(layout.dbu)
-    assert poly.left >= passives.XHIGH_PO_SPACING / 2 - 1e-9
-    assert unit.width - poly.right >= passives.XHIGH_PO_SPACING / 2 - 1e-9
+    assert on_dbu_grid(unit.width, unit.height)
+    assert bounds(unit) == (0, 0, unit.width, unit.height)
+    poly = region(unit, "poly").bbox()
+    assert poly.left >= passives.XHIGH_PO_SPACING / 2 * 1000
+    assert unit.width - poly.right >= passives.XHIGH_PO_SPACING / 2 * 1000
 
     # check the pins
     assert sorted(unit.pins) == ["a", "b"]
-    assert unit.pins["a"].top < box.bottom * layout.dbu + 0.1 < unit.pins["b"].bottom + 0.2
-    for name, pin in unit.pins.items():
-        assert outline.contains(pin.p1) and outline.contains(pin.p2), name
-        assert covered(layout, unit.cell, "met1", pin), name
+    (_, pin_a), (_, pin_b) = unit.pins["a"], unit.pins["b"]
+    assert pin_a[3] < box.bottom + 100 < pin_b[1] + 200
+    for name, (layer, pin) in unit.pins.items():
+        assert layer == "met1", name
+        assert 0 <= pin[0] < pin[2] <= unit.width and 0 <= pin[1] < pin[3] <= unit.height, name
+        assert covered(unit, "met1", pin), name
     for key in ("via1", "met2", "via2", "met3", "via3", "met4"):
-        assert region(layout, unit.cell, key).is_empty(), key
+        assert region(unit, key).is_empty(), key
 
 
 @pytest.mark.parametrize("width, length", [(2.0, 2.0), (10.0, 10.0), (30.0, 7.5)])
 def test_mim_geometry(width, length):
-    layout = new_layout()
-    unit = passives.mim_unit(layout, "mim", width, length)
-    print(f"MIM {width} x {length}: {unit.width} x {unit.height} um")
+    unit = passives.mim_unit("mim", width, length)
+    print(f"MIM {width} x {length}: {unit.width} x {unit.height} dbu")
 
     # check the capm
-    capm = region(layout, unit.cell, "capm").bbox().to_dtype(layout.dbu)
-    assert (capm.width(), capm.height()) == (pytest.approx(width), pytest.approx(length))
+    capm = region(unit, "capm").bbox()
+    assert (capm.width(), capm.height()) == (round(width * 1000), round(length * 1000))
     assert (unit.w, unit.l) == (pytest.approx(width), pytest.approx(length))
 
     # check the outline
-    assert on_grid(unit.width) and on_grid(unit.height)
-    outline = db.DBox(0, 0, unit.width, unit.height)
-    assert unit.cell.dbbox().inside(outline)
-    assert capm.left >= passives.CAPM_MARGIN - 1e-9
-    assert unit.height - capm.top >= passives.CAPM_MARGIN - 1e-9
+    assert on_dbu_grid(unit.width, unit.height)
+    left, bottom, right, top = bounds(unit)
+    assert 0 <= left and 0 <= bottom and right <= unit.width and top <= unit.height
+    assert capm.left >= passives.CAPM_MARGIN * 1000
+    assert unit.height - capm.top >= passives.CAPM_MARGIN * 1000
 
     # check the pins
     assert sorted(unit.pins) == ["bottom", "top"]
-    top, bottom = unit.pins["top"], unit.pins["bottom"]
-    for name, pin in unit.pins.items():
-        assert outline.contains(pin.p1) and outline.contains(pin.p2), name
-    assert covered(layout, unit.cell, "met4", top)
-    assert covered(layout, unit.cell, "met3", bottom)
-    assert not bottom.overlaps(capm)
-    assert capm.bottom - bottom.top >= 0.1
+    assert [unit.pins[name][0] for name in ("top", "bottom")] == ["met4", "met3"]
+    (_, top), (_, bottom) = unit.pins["top"], unit.pins["bottom"]
+    for name, (layer, pin) in unit.pins.items():
+        assert 0 <= pin[0] < pin[2] <= unit.width and 0 <= pin[1] < pin[3] <= unit.height, name
+        assert covered(unit, layer, pin), name
+    assert not db.Box(*bottom).overlaps(capm)
+    assert capm.bottom - bottom[3] >= 100
     for key in ("poly", "li", "met1", "met2", "via2"):
-        assert region(layout, unit.cell, key).is_empty(), key
+        assert region(unit, key).is_empty(), key
 
 
-def test_layout_misuse():
-    layout = new_layout()
-    passives.xhigh_po_segment(layout, "twice", 1.41, 5.0)
-    with pytest.raises(ValueError, match="already exists"):
-        passives.mim_unit(layout, "twice", 5.0, 5.0)
-    coarse = db.Layout()
-    coarse.dbu = 0.005
-    with pytest.raises(ValueError, match="dbu"):
-        passives.xhigh_po_segment(coarse, "coarse", 1.41, 5.0)
-    print("duplicate cell and wrong dbu refused")
+def test_routed_mim():
+    core = passives.mim_unit("core", 17.84, 17.84)
+    unit = units.unit(Key("mim", 17.84, 17.84, 1))
+    print(f"{unit.name}: {unit.width} x {unit.height} dbu, core {core.width} x {core.height} dbu")
+    assert unit.name == "mim_17p84x17p84_1"
+
+    # the core's shapes, with the island, strap and via3 added
+    for layer, boxes in core.shapes.items():
+        assert unit.shapes[layer][:len(boxes)] == boxes, layer
+    assert {layer: len(unit.shapes[layer]) - len(core.shapes.get(layer, [])) for layer in unit.shapes} == {
+        "capm": 0, "met3": 1, "via3": 1, "met4": 1}
+
+    # both pins on met3, the island clear of the core's outline by the met3 keep-out
+    assert unit.pins["bottom"] == core.pins["bottom"]
+    layer, island = unit.pins["top"]
+    assert layer == "met3"
+    assert island[1] - core.height == round(passives.MIM_MET3_CLEARANCE * 1000)
+    assert unit.height == island[3] + 100 and unit.width == core.width
+
+    # the island meets the top plate through met4 and the via3
+    met4 = region(unit, "met4").merged()
+    assert met4.count() == 1
+    via = region(unit, "via3") & db.Region(db.Box(*island))
+    assert via.count() == 1 and (via - met4).is_empty()
+    assert bounds(unit)[3] <= unit.height

@@ -12,7 +12,8 @@ import time
 import pytest
 
 from hagstone import netlist, ngspice, parasitics
-from hagstone.layout import plan
+from hagstone.layout import grids
+from hagstone.layout.geometry import um
 from hagstone.parasitics import ParasiticError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -184,9 +185,10 @@ def check_against_magic(boxes, magic):
 def test_tracks_and_crossing_against_magic(tmp_path):
     """Two met3 trunks at the plan's width and pitch over a met2 riser of the plan's width that crosses both."""
     length = 50.0
-    boxes = [("met3", "a", (0.0, 0.0, length, plan.TRACK_WIDTH)),
-             ("met3", "b", (0.0, plan.TRACK_PITCH, length, plan.TRACK_PITCH + plan.TRACK_WIDTH)),
-             ("met2", "c", (20.0, -5.0, 20.0 + plan.RISER_WIDTH, 5.0))]
+    width, pitch, riser = um(grids.TRACK.width), um(grids.TRACK_PITCH), um(grids.RISER.width)
+    boxes = [("met3", "a", (0.0, 0.0, length, width)),
+             ("met3", "b", (0.0, pitch, length, pitch + width)),
+             ("met2", "c", (20.0, -5.0, 20.0 + riser, 5.0))]
     grounds, couplings = check_against_magic(boxes, extracted_by_magic(tmp_path, boxes))
     assert couplings[("a", "b")] > grounds["a"] > couplings[("a", "c")] > 0
 
@@ -195,7 +197,7 @@ def test_halo_and_nearest_shape_against_magic(tmp_path):
     """A trunk couples to another just inside the side halo and not at the halo, and only to the nearer of two
     trunks, whichever of them is named first."""
     halo = parasitics.extract_rules().halo
-    width = plan.TRACK_WIDTH
+    width = um(grids.TRACK.width)
     boxes = [("met3", "a", (0.0, 0.0, 20.0, width)), ("met3", "b", (0.0, width + halo - 0.005, 20.0, 2 * width + halo)),
              ("met3", "c", (40.0, 0.0, 60.0, width)), ("met3", "d", (40.0, width + halo, 60.0, 2 * width + halo))]
     for start, (near, far) in ((80.0, ("f", "g")), (120.0, ("i", "h"))):
@@ -232,7 +234,7 @@ def test_wiring_of_every_net():
     print(f"wiring of {len(found)} nets in {seconds:.2f} s, outp {found['outp'] * 1e15:.1f} fF, "
           f"outn {found['outn'] * 1e15:.1f} fF, {len(couplings)} couplings")
     nets = {net for by_net in shapes.values() for net in by_net}
-    assert set(found) == nets and nets >= {wire.net for wire in parasitics.layout_plan(DESIGN).wires}
+    assert set(found) == nets and nets >= {route.net for route in parasitics.layout_plan(DESIGN).routes}
     assert lost == 0
     assert all(value > 0 for value in found.values())
     assert all(first < second for first, second in couplings)
@@ -275,8 +277,8 @@ def test_unit_pins_and_their_faults():
     from hagstone.layout.tech import LAYERS
 
     layout = new_layout()
-    for key in {slot.key for slot in parasitics.layout_plan(DESIGN).slots}:
-        cell, (_, _, pins) = draw.draw_unit(layout, key)
+    for unit in parasitics.layout_plan(DESIGN).units.values():
+        cell, pins = draw.make_cell(layout, unit), unit.pins
         found, lost = parasitics.unit_shapes(layout, cell, pins)
         print(f"{cell.name}: {', '.join(sorted(found))} on pins {', '.join(sorted(pins))}")
         assert lost == 0 and set().union(*found.values()) == set(pins)
@@ -284,12 +286,12 @@ def test_unit_pins_and_their_faults():
     # a bridge that joins two pins, and a pin on no shape
     cell = layout.create_cell("bridged")
     metal = layout.layer(*LAYERS["met1"])
-    for box in ((0, 0, 1, 1), (2, 0, 3, 1), (0, 0.4, 3, 0.6)):
-        cell.shapes(metal).insert(db.DBox(*box))
+    for box in ((0, 0, 1000, 1000), (2000, 0, 3000, 1000), (0, 400, 3000, 600)):
+        cell.shapes(metal).insert(db.Box(*box))
     with pytest.raises(ParasiticError, match="joined inside the unit"):
-        parasitics.unit_shapes(layout, cell, {"a": ("met1", (0, 0, 1, 1)), "b": ("met1", (2, 0, 3, 1))})
+        parasitics.unit_shapes(layout, cell, {"a": ("met1", (0, 0, 1000, 1000)), "b": ("met1", (2000, 0, 3000, 1000))})
     with pytest.raises(ParasiticError, match="lies on 0 met1 shapes"):
-        parasitics.unit_shapes(layout, cell, {"a": ("met1", (5, 5, 6, 6))})
+        parasitics.unit_shapes(layout, cell, {"a": ("met1", (5000, 5000, 6000, 6000))})
 
 
 def test_extract_section(made_up):

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from hagstone.layout import plan, rings, ringcheck
+from hagstone.layout.geometry import dbu
 from hagstone.layout.tech import LABELS, LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -61,7 +62,9 @@ def write_case(path, ring=True, net="vss", edit=None):
     layout.dbu = 0.001
     cell = layout.create_cell("ringcase")
     if ring:
-        rings.guard_ring(layout, cell, db.DBox(*BOX))
+        drawn = rings.guard_ring("ring", tuple(dbu(edge) for edge in BOX))
+        for key, box in drawn.cell.boxes():
+            cell.shapes(layer(layout, key)).insert(db.Box(*box))
         label(layout, cell, net, 3.0, SIDE_MIDDLE)
     if net != "vss" or not ring:
         vss_strip(layout, cell)
@@ -205,6 +208,7 @@ def test_committed_design_without_the_input_ring_fails_on_it_alone(built, tmp_pa
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
     window = db.DBox(*box).enlarged(ringcheck.RING_MARGIN)
     for key in ("tap", "psdm"):
         shapes = top.shapes(layer(layout, key))

@@ -1,11 +1,10 @@
 """Thick-oxide nfet finger group."""
 
+import dataclasses
 import numbers
-from dataclasses import dataclass
 
-import klayout.db as db
-
-from hagstone.layout.tech import DBU, GRID, LAYERS, Unit
+from hagstone.layout.geometry import STEP, Cell, dbu
+from hagstone.layout.tech import GRID
 
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -43,16 +42,6 @@ EDGE = 0.08
 GATE_BAR = CUT + 2 * POLY_OVER_LICON
 
 
-def to_dbu(value):
-    """Convert um to database units."""
-    return int(round(value / DBU))
-
-
-def to_um(value):
-    """Convert database units to um."""
-    return round(value * DBU, 6)
-
-
 def on_grid(value):
     """Tell whether a length in um lies on the manufacturing grid."""
     steps = value / GRID
@@ -61,17 +50,18 @@ def on_grid(value):
 
 def cut_positions(start, stop, size, space):
     """Place as many cuts as fit in [start, stop], centred on the grid."""
-    grid = to_dbu(GRID)
     count = (stop - start - size) // (size + space) + 1
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    offset = ((stop - start - used) // 2) // grid * grid
+    offset = ((stop - start - used) // 2) // STEP * STEP
     return [start + offset + index * (size + space) for index in range(count)]
 
 
-@dataclass
-class NfetUnit(Unit):
+@dataclasses.dataclass
+class NfetUnit(Cell):
+    """A finger group's cell, with the device's sizes in um as the kit's model takes them."""
+
     fingers: int = 0
     finger_width: float = 0.0
     length: float = 0.0
@@ -100,44 +90,37 @@ def _check(width, length, fingers):
             raise ValueError(f"{name} {value} um is off the {GRID} um grid")
 
 
-def nfet_unit(layout, name, width, length, fingers):
-    """Draw a finger group of the kit's thick-oxide nfet into a new cell."""
+def nfet_unit(name, width, length, fingers):
+    """A finger group of the kit's thick-oxide nfet, with met1 straps d, g and s across it."""
     _check(width, length, fingers)
     fingers = int(fingers)
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise ValueError(f"layout database unit is {layout.dbu} um, not {DBU} um")
-    if layout.has_cell(name):
-        raise ValueError(f"cell {name} already exists")
+    cell = NfetUnit(name, fingers=fingers, finger_width=width, length=length,
+                    gate_area=round(fingers * width * length, 6), total_width=round(fingers * width, 6))
+    box = cell.add
 
-    layer = {key: layout.layer(*LAYERS[key]) for key in LAYERS}
-    cell = layout.create_cell(name)
-
-    def box(key, left, bottom, right, top):
-        cell.shapes(layer[key]).insert(db.Box(left, bottom, right, top))
-
-    cut = to_dbu(CUT)
-    strip = to_dbu(SOURCE_DRAIN)
-    gate = to_dbu(length)
-    finger = to_dbu(width)
-    strap = to_dbu(STRAP)
+    cut = dbu(CUT)
+    strip = dbu(SOURCE_DRAIN)
+    gate = dbu(length)
+    finger = dbu(width)
+    strap = dbu(STRAP)
 
     # columns along x
-    diff_left = to_dbu(MARKER_OVER_DIFF)
+    diff_left = dbu(MARKER_OVER_DIFF)
     pitch = strip + gate
     strip_left = [diff_left + index * pitch for index in range(fingers + 1)]
     gate_left = [left + strip for left in strip_left[:-1]]
     diff_right = strip_left[-1] + strip
-    outline_right = diff_right + to_dbu(MARKER_OVER_DIFF)
+    outline_right = diff_right + dbu(MARKER_OVER_DIFF)
 
     # rows along y
-    gate_mid = to_dbu(EDGE) + strap // 2
-    source_bottom = gate_mid + strap // 2 + to_dbu(STRAP_GAP)
+    gate_mid = dbu(EDGE) + strap // 2
+    source_bottom = gate_mid + strap // 2 + dbu(STRAP_GAP)
     source_top = source_bottom + strap
-    diff_bottom = source_top + to_dbu(STRAP_TO_DIFF)
+    diff_bottom = source_top + dbu(STRAP_TO_DIFF)
     diff_top = diff_bottom + finger
-    drain_bottom = diff_top + to_dbu(STRAP_TO_DIFF)
+    drain_bottom = diff_top + dbu(STRAP_TO_DIFF)
     drain_top = drain_bottom + strap
-    outline_top = drain_top + to_dbu(EDGE)
+    outline_top = drain_top + dbu(EDGE)
 
     # markers and implant over the whole outline
     for key in ("hvi", "nsdm", "hvntm"):
@@ -145,35 +128,35 @@ def nfet_unit(layout, name, width, length, fingers):
 
     # diffusion and gates
     box("diff", diff_left, diff_bottom, diff_right, diff_top)
-    bar_half = to_dbu(GATE_BAR) // 2
+    bar_half = dbu(GATE_BAR) // 2
     for left in gate_left:
-        box("poly", left, gate_mid - bar_half, left + gate, diff_top + to_dbu(ENDCAP))
+        box("poly", left, gate_mid - bar_half, left + gate, diff_top + dbu(ENDCAP))
     bar_left, bar_right = gate_left[0], gate_left[-1] + gate
     box("poly", bar_left, gate_mid - bar_half, bar_right, gate_mid + bar_half)
 
     # gate contacts along the bar
-    inset = to_dbu(POLY_OVER_LICON)
-    licons = cut_positions(bar_left + inset, bar_right - inset, cut, to_dbu(LICON_SPACE))
+    inset = dbu(POLY_OVER_LICON)
+    licons = cut_positions(bar_left + inset, bar_right - inset, cut, dbu(LICON_SPACE))
     for x in licons:
         box("licon", x, gate_mid - cut // 2, x + cut, gate_mid + cut // 2)
-    npc = to_dbu(NPC_OVER_LICON)
+    npc = dbu(NPC_OVER_LICON)
     box("npc", licons[0] - npc, gate_mid - cut // 2 - npc, licons[-1] + cut + npc,
         gate_mid + cut // 2 + npc)
     box("li", bar_left, gate_mid - bar_half, bar_right, gate_mid + bar_half)
-    for x in cut_positions(bar_left + inset, bar_right - inset, cut, to_dbu(MCON_SPACE)):
+    for x in cut_positions(bar_left + inset, bar_right - inset, cut, dbu(MCON_SPACE)):
         box("mcon", x, gate_mid - cut // 2, x + cut, gate_mid + cut // 2)
 
     # source and drain contacts
-    licon_bottom = diff_bottom + to_dbu(DIFF_OVER_LICON)
-    licon_top = diff_top - to_dbu(DIFF_OVER_LICON)
-    licon_rows = cut_positions(licon_bottom, licon_top, cut, to_dbu(LICON_SPACE))
-    mcon_rows = cut_positions(licon_bottom, licon_top, cut, to_dbu(MCON_SPACE))
-    li_bottom = min(licon_rows[0], mcon_rows[0]) - to_dbu(LI_OVER_LICON)
-    li_top = max(licon_rows[-1], mcon_rows[-1]) + cut + to_dbu(LI_OVER_LICON)
-    side = to_dbu(MET1_OVER_MCON_SIDE)
-    end = to_dbu(MET1_OVER_MCON_END)
+    licon_bottom = diff_bottom + dbu(DIFF_OVER_LICON)
+    licon_top = diff_top - dbu(DIFF_OVER_LICON)
+    licon_rows = cut_positions(licon_bottom, licon_top, cut, dbu(LICON_SPACE))
+    mcon_rows = cut_positions(licon_bottom, licon_top, cut, dbu(MCON_SPACE))
+    li_bottom = min(licon_rows[0], mcon_rows[0]) - dbu(LI_OVER_LICON)
+    li_top = max(licon_rows[-1], mcon_rows[-1]) + cut + dbu(LI_OVER_LICON)
+    side = dbu(MET1_OVER_MCON_SIDE)
+    end = dbu(MET1_OVER_MCON_END)
     for index, left in enumerate(strip_left):
-        x = left + to_dbu(LICON_TO_GATE)
+        x = left + dbu(LICON_TO_GATE)
         for y in licon_rows:
             box("licon", x, y, x + cut, y + cut)
         box("li", x, li_bottom, x + cut, li_top)
@@ -185,26 +168,15 @@ def nfet_unit(layout, name, width, length, fingers):
             box("met1", x - side, mcon_rows[0] - end, x + cut + side, drain_top)
 
     # terminal straps across the unit
-    strap_left = to_dbu(STRAP_INSET)
-    strap_right = outline_right - to_dbu(STRAP_INSET)
+    strap_left = dbu(STRAP_INSET)
+    strap_right = outline_right - dbu(STRAP_INSET)
     rows = {
         "g": (gate_mid - strap // 2, gate_mid + strap // 2),
         "s": (source_bottom, source_top),
         "d": (drain_bottom, drain_top),
     }
-    pins = {}
     for terminal, (bottom, top) in rows.items():
-        box("met1", strap_left, bottom, strap_right, top)
-        pins[terminal] = db.DBox(to_um(strap_left), to_um(bottom), to_um(strap_right), to_um(top))
+        cell.pin(terminal, "met1", box("met1", strap_left, bottom, strap_right, top))
 
-    return NfetUnit(
-        cell=cell,
-        width=to_um(outline_right),
-        height=to_um(outline_top),
-        pins=pins,
-        fingers=fingers,
-        finger_width=width,
-        length=length,
-        gate_area=round(fingers * width * length, 6),
-        total_width=round(fingers * width, 6),
-    )
+    cell.width, cell.height = outline_right, outline_top
+    return cell

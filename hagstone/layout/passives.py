@@ -1,11 +1,11 @@
 """Resistor and MIM unit cells."""
 
+import dataclasses
 import math
-from dataclasses import dataclass
 
-import klayout.db as db
-
-from hagstone.layout.tech import DBU, GRID, LAYERS, Unit, snap
+from hagstone.layout.geometry import STEP, Cell, dbu, um
+from hagstone.layout.mos import cut_positions
+from hagstone.layout.tech import snap
 
 # res_xhigh_po widths that have a model of their own, in um
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -64,8 +64,10 @@ MIM_MET3_SPACING = 1.34
 MIM_MET3_CLEARANCE = MIM_MET3_SPACING - CAPM_MARGIN
 
 
-@dataclass
-class PassiveUnit(Unit):
+@dataclasses.dataclass
+class PassiveUnit(Cell):
+    """A resistor segment's or MIM unit's cell, with the device's drawn w and l in um."""
+
     w: float = 0.0
     l: float = 0.0
 
@@ -161,93 +163,71 @@ def mim_size(capacitance):
     return snap(side)
 
 
-def _new_cell(layout, name):
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise ValueError(f"layout dbu must be {DBU} um, got {layout.dbu}")
-    if layout.has_cell(name):
-        raise ValueError(f"cell {name} already exists in the layout")
-    return layout.create_cell(name)
-
-
-def _box(layout, cell, layer, left, bottom, right, top):
-    for value in (left, bottom, right, top):
-        if abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise ValueError(f"{layer} edge {value} um is off the {GRID} um grid")
-    box = db.DBox(left, bottom, right, top)
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    return box
-
-
 def _row(start, stop, size, space, border):
     """Lower edges of equal cuts centred between start and stop."""
-    room = stop - start - 2 * border
-    count = int(math.floor((room + space) / (size + space) + 1e-9))
-    if count < 1:
-        raise ValueError(f"no room for a {size} um cut in {stop - start:.3f} um")
-    span = count * size + (count - 1) * space
-    first = snap(start + (stop - start - span) / 2)
-    return [snap(first + index * (size + space)) for index in range(count)]
+    found = cut_positions(start + border, stop - border, size, space)
+    if not found:
+        raise ValueError(f"no room for a {um(size)} um cut in {um(stop - start)} um")
+    return found
 
 
-def _head(layout, cell, left, right, marker_edge, outwards):
-    """Draw one contact head and return its met1 pad."""
-    sign = 1 if outwards > 0 else -1
-    slot_near = marker_edge
-    slot_far = marker_edge + sign * SLOT_LENGTH
-    pad_near = marker_edge - sign * SLOT_BORDER
-    pad_far = marker_edge + sign * HEAD_LENGTH
+def _head(cell, left, right, marker_edge, outwards):
+    """Draw one contact head, outwards (+1 or -1) from the body marker's edge, and return its met1 pad."""
+    slot_far = marker_edge + outwards * dbu(SLOT_LENGTH)
+    pad_near = marker_edge - outwards * dbu(SLOT_BORDER)
+    pad_far = marker_edge + outwards * dbu(HEAD_LENGTH)
 
     # cut the slot contacts
-    for x in _row(left, right, SLOT_WIDTH, SLOT_SPACE, SLOT_BORDER):
-        _box(layout, cell, "licon", x, min(slot_near, slot_far),
-             snap(x + SLOT_WIDTH), max(slot_near, slot_far))
+    slot = dbu(SLOT_WIDTH)
+    for x in _row(left, right, slot, dbu(SLOT_SPACE), dbu(SLOT_BORDER)):
+        cell.add("licon", x, min(marker_edge, slot_far), x + slot, max(marker_edge, slot_far))
 
     # cover the head with li and met1
     low, high = min(pad_near, pad_far), max(pad_near, pad_far)
-    _box(layout, cell, "li", left, low, right, high)
-    for x in _row(left, right, MCON_SIZE, MCON_SPACE, MCON_BORDER):
-        for y in _row(low, high, MCON_SIZE, MCON_SPACE, MCON_BORDER):
-            _box(layout, cell, "mcon", x, y, snap(x + MCON_SIZE), snap(y + MCON_SIZE))
-    return _box(layout, cell, "met1", left, low, right, high)
+    cell.add("li", left, low, right, high)
+    cut, space, border = dbu(MCON_SIZE), dbu(MCON_SPACE), dbu(MCON_BORDER)
+    for x in _row(left, right, cut, space, border):
+        for y in _row(low, high, cut, space, border):
+            cell.add("mcon", x, y, x + cut, y + cut)
+    return cell.add("met1", left, low, right, high)
 
 
-def xhigh_po_segment(layout, name, width, length):
-    """Draw one res_xhigh_po segment, vertical, with met1 pads a (bottom) and b (top).
+def xhigh_po_segment(name, width, length):
+    """One res_xhigh_po segment, vertical, with met1 pads a (bottom) and b (top).
 
     The outline holds the implants and markers edge to edge, so segments
     abutted at their outlines are DRC clean and share one implant.
     """
     width = _standard_width(width)
     length = snap(_body_length(length))
-    cell = _new_cell(layout, name)
+    cell = PassiveUnit(name, w=width, l=length)
 
     # size the outline
-    margin = XHIGH_PO_SPACING / 2
-    outline_width = snap(max(width + XHIGH_PO_SPACING, URPM_MIN_WIDTH))
-    outline_height = snap(length + 2 * HEAD_LENGTH + XHIGH_PO_SPACING)
-    left = snap((outline_width - width) / 2)
-    right = snap(left + width)
-    bottom_marker = snap(margin + HEAD_LENGTH)
-    top_marker = snap(bottom_marker + length)
+    margin = dbu(XHIGH_PO_SPACING) // 2
+    head = dbu(HEAD_LENGTH)
+    cell.width = max(dbu(width) + dbu(XHIGH_PO_SPACING), dbu(URPM_MIN_WIDTH))
+    cell.height = dbu(length) + 2 * head + dbu(XHIGH_PO_SPACING)
+    left = (cell.width - dbu(width)) // 2 // STEP * STEP
+    right = left + dbu(width)
+    bottom_marker = margin + head
+    top_marker = bottom_marker + dbu(length)
 
     # draw the poly and the body marker
-    _box(layout, cell, "poly", left, margin, right, snap(top_marker + HEAD_LENGTH))
-    _box(layout, cell, "poly_res", left, bottom_marker, right, top_marker)
+    cell.add("poly", left, margin, right, top_marker + head)
+    cell.add("poly_res", left, bottom_marker, right, top_marker)
 
     # fill the outline with the implants
     for layer in ("urpm", "psdm", "npc"):
-        _box(layout, cell, layer, 0.0, 0.0, outline_width, outline_height)
+        cell.add(layer, 0, 0, cell.width, cell.height)
 
     # add the contact heads
-    pin_a = _head(layout, cell, left, right, bottom_marker, -1)
-    pin_b = _head(layout, cell, left, right, top_marker, +1)
-
-    return PassiveUnit(cell=cell, width=outline_width, height=outline_height,
-                       pins={"a": pin_a, "b": pin_b}, w=width, l=length)
+    cell.pin("a", "met1", _head(cell, left, right, bottom_marker, -1))
+    cell.pin("b", "met1", _head(cell, left, right, top_marker, +1))
+    return cell
 
 
-def mim_unit(layout, name, width, length):
-    """Draw one cap_mim_m3_1, top plate on met4 and bottom plate on met3.
+def mim_unit(name, width, length):
+    """One cap_mim_m3_1, top plate on met4 and bottom plate on met3.
 
     The met3 bottom plate runs MIM_TAB below the capm as the bottom pin,
     so a via2 or a met3 wire can land there. Units abutted at their
@@ -256,34 +236,34 @@ def mim_unit(layout, name, width, length):
     # check the size against the model range
     mim_capacitance(width, length)
     width, length = snap(width), snap(length)
-    cell = _new_cell(layout, name)
+    cell = PassiveUnit(name, w=width, l=length)
 
     # place the capm inside the outline
-    outline_width = snap(width + 2 * CAPM_MARGIN)
-    capm_bottom = snap(MET3_MARGIN + MIM_TAB + CAPM_MET3_ENCLOSURE)
-    capm_top = snap(capm_bottom + length)
-    outline_height = snap(capm_top + CAPM_MARGIN)
-    capm_left = CAPM_MARGIN
-    capm_right = snap(CAPM_MARGIN + width)
-    _box(layout, cell, "capm", capm_left, capm_bottom, capm_right, capm_top)
+    margin = dbu(CAPM_MARGIN)
+    enclosure = dbu(CAPM_MET3_ENCLOSURE)
+    capm_left, capm_right = margin, margin + dbu(width)
+    capm_bottom = dbu(MET3_MARGIN) + dbu(MIM_TAB) + enclosure
+    capm_top = capm_bottom + dbu(length)
+    cell.width = capm_right + margin
+    cell.height = capm_top + margin
+    cell.add("capm", capm_left, capm_bottom, capm_right, capm_top)
 
-    # draw the bottom plate with its tab
-    _box(layout, cell, "met3", MET3_MARGIN, MET3_MARGIN,
-         snap(outline_width - MET3_MARGIN), snap(capm_top + CAPM_MET3_ENCLOSURE))
-    bottom_pin = db.DBox(MET3_MARGIN, MET3_MARGIN,
-                         snap(outline_width - MET3_MARGIN), snap(MET3_MARGIN + MIM_TAB))
+    # draw the bottom plate, its tab below the capm apart as the pin
+    plate_left, plate_right = dbu(MET3_MARGIN), cell.width - dbu(MET3_MARGIN)
+    tab_top = dbu(MET3_MARGIN) + dbu(MIM_TAB)
+    cell.pin("bottom", "met3", cell.add("met3", plate_left, dbu(MET3_MARGIN), plate_right, tab_top))
+    cell.add("met3", plate_left, tab_top, plate_right, capm_top + enclosure)
 
     # tile the top plate contacts
-    contact = (snap(capm_left + MIM_CONTACT_INSET), snap(capm_bottom + MIM_CONTACT_INSET),
-               snap(capm_right - MIM_CONTACT_INSET), snap(capm_top - MIM_CONTACT_INSET))
-    for x in _row(contact[0], contact[2], VIA3_SIZE, VIA3_SPACE, VIA3_BORDER):
-        for y in _row(contact[1], contact[3], VIA3_SIZE, VIA3_SPACE, VIA3_BORDER):
-            _box(layout, cell, "via3", x, y, snap(x + VIA3_SIZE), snap(y + VIA3_SIZE))
+    inset = dbu(MIM_CONTACT_INSET)
+    contact = (capm_left + inset, capm_bottom + inset, capm_right - inset, capm_top - inset)
+    via, space, border = dbu(VIA3_SIZE), dbu(VIA3_SPACE), dbu(VIA3_BORDER)
+    for x in _row(contact[0], contact[2], via, space, border):
+        for y in _row(contact[1], contact[3], via, space, border):
+            cell.add("via3", x, y, x + via, y + via)
 
     # cover the contacts with met4
-    top_pin = _box(layout, cell, "met4",
-                   snap(contact[0] - MET4_OVER_CONTACT), snap(contact[1] - MET4_OVER_CONTACT),
-                   snap(contact[2] + MET4_OVER_CONTACT), snap(contact[3] + MET4_OVER_CONTACT))
-
-    return PassiveUnit(cell=cell, width=outline_width, height=outline_height,
-                       pins={"top": top_pin, "bottom": bottom_pin}, w=width, l=length)
+    over = dbu(MET4_OVER_CONTACT)
+    cell.pin("top", "met4", cell.add("met4", contact[0] - over, contact[1] - over,
+                                     contact[2] + over, contact[3] + over))
+    return cell

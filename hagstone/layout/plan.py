@@ -1,32 +1,40 @@
-"""Placement and routing plan of the Gilbert synapse"""
+"""Placement and routing plan of the Gilbert synapse, in database units on the grids of grids.py"""
 
 import dataclasses
 
 from .. import circuit
-from . import rings
+from . import grids, rings, units as unit_cells
+from .geometry import STEP, dbu
 
-# routing grid, in um
-RISER_WIDTH = 0.32
-RISER_PITCH = 0.8
-RISER_MARGIN = 0.4
-TRACK_WIDTH = 0.5
-TRACK_PITCH = 1.0
-CHANNEL_MARGIN = 0.8
-TRACK_MARGIN = 0.5
-SPINE_WIDTH = 0.6
-SPINE_PITCH = 1.6
-SPINE_MARGIN = 2.0
-GROUP_GAP = 1.5
-GROUP_MARGIN = 1.6
-RUNG_CLEARANCE = max(0.6, rings.CLEARANCE)
-RUNG_WIDTH = 0.41
-UNIT_GAP = {"nfet": 0.7, "res": 1.0, "mim": 1.5}
+# placement: gaps between unit outlines by kind, from a group's box to its units, and between the rings' keep-outs
+UNIT_GAP = {"nfet": 700, "res": 1000, "mim": 1500}
+GROUP_MARGIN = 1600
+GROUP_GAP = 1500
+
+# routing: a riser's least distance from its unit's edge, the tracks' margin inside a row or a channel, the spines'
+# distance from the groups beside them, and a rung of tap between the rows of a ring with its clearance
+RISER_MARGIN = 400
+TRACK_MARGIN = 500
+CHANNEL_MARGIN = 800
+SPINE_MARGIN = 2000
+RUNG_CLEARANCE = max(600, dbu(rings.CLEARANCE))
+RUNG_WIDTH = 410
+
+# the least space between met3 shapes (m3.2), and the step of the search for a side group's height
+MET3_SPACE = 300
+SHIFT = 500
+SHIFTS = 400
+
+# the floorplan: the main column from the bottom up, the side column right of the spines, and the group on top of both
+MAIN = ("tail", "input")
+SIDE = ("bypass", "resistors")
+TOP = ("quad",)
 
 # pin order of each kind of unit, in the order of the circuit's nets
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "res": ("a", "b", "sub"), "mim": ("top", "bottom")}
 
-# the layer that a pin lies on, and the via that joins it to a riser
-PIN_VIAS = {"met1": "via1", "met3": "via2"}
+# the grid whose via joins a pin's layer to a riser
+PIN_GRIDS = {"met1": "pins", "met3": "risers"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,23 +50,47 @@ class Slot:
     name: str
     key: UnitKey
     nets: dict
-    x: float = 0.0
-    y: float = 0.0
+    x: int = 0
+    y: int = 0
 
 
 @dataclasses.dataclass
-class Wire:
-    layer: str
+class Route:
+    """A straight wire of a net between two points of a routing grid."""
+
+    grid: str
     net: str
-    box: tuple
+    start: tuple
+    end: tuple
+
+    @property
+    def layer(self):
+        return grids.GRIDS[self.grid].layer(self.start, self.end)
+
+    @property
+    def box(self):
+        return grids.GRIDS[self.grid].box(self.start, self.end)
 
 
 @dataclasses.dataclass
 class Via:
-    layer: str
+    """The via of a routing grid at one of its crossings."""
+
+    grid: str
     net: str
-    x: float
-    y: float
+    x: int
+    y: int
+
+    @property
+    def cell(self):
+        return grids.GRIDS[self.grid].via
+
+
+@dataclasses.dataclass
+class Label:
+    net: str
+    layer: str
+    box: tuple
 
 
 @dataclasses.dataclass
@@ -69,16 +101,19 @@ class Group:
     ring: bool = True
     rungs: list = dataclasses.field(default_factory=list)
     symmetric: bool = False
+    tracks: list = dataclasses.field(default_factory=list)
+    tie: tuple = None
 
 
 @dataclasses.dataclass
 class Plan:
     groups: list
     slots: list
-    wires: list
+    routes: list
     vias: list
     labels: list
-    ring_ties: list
+    units: dict
+    rings: list
 
 
 def unit_key(device):
@@ -164,11 +199,15 @@ def groups(design):
     def some(*names):
         return {name: pools[name] for name in names}
 
-    # tail mirror: ABBA runs with MB in the centre, MS after the row
-    count = len(pools["M7"]) + len(pools["M8"])
-    left = [("M7" if index % 4 in (0, 3) else "M8") for index in range(count // 2)]
-    tail = fill([left + ["MB"] + list(reversed(left))], some("M7", "M8", "MB"), pools["M7"][0].key, "tail")
-    tail[0] += pools["MS"] + [dummy(pools["MS"][0].key, "dummy_level")]
+    # tail mirror: two rows, ABBA with MB in the centre over BAAB with MS in the centre
+    count = len(pools["M7"])
+    if count != len(pools["M8"]) or count % 4:
+        raise ValueError("the tail needs equal unit counts of M7 and M8, a multiple of 4 each")
+    first = [("M7" if index % 4 in (0, 3) else "M8") for index in range(count // 2)]
+    second = [("M8" if name == "M7" else "M7") for name in first]
+    level = ["MS"] * len(pools["MS"])
+    tail = fill([first + ["MB"] * len(pools["MB"]) + first[::-1], second + level + second[::-1]],
+                some("M7", "M8", "MB", "MS"), pools["M7"][0].key, "tail")
 
     # control quad: four rows in point symmetry about the array's centre, diodes in the middle
     count, diodes = len(pools["M3"]), len(pools["MD1"])
@@ -227,147 +266,261 @@ def row_nets(row, extra=()):
     return ordered
 
 
-def riser_columns(slot, width, pins):
+
+def snap(value):
+    """The nearest point of the manufacturing grid."""
+    return STEP * round(value / STEP)
+
+
+def riser_columns(slot, cell):
     """One riser for each net of the unit, evenly inside its outline and over every pin of that net."""
     nets = []
     for net in slot.nets.values():
         if net not in nets:
             nets.append(net)
 
-    # order the nets by where their pins lie, left to right
-    def centre(net):
-        spans = [pins[pin][1] for pin, pin_net in slot.nets.items() if pin_net == net]
-        return sum((left + right) / 2 for left, _, right, _ in spans) / len(spans)
+    def spans(net):
+        return [cell.pins[pin][1] for pin, pin_net in slot.nets.items() if pin_net == net]
 
-    nets.sort(key=centre)
-    usable = width - 2 * RISER_MARGIN
-    if len(nets) > 1 and usable / (len(nets) - 1) < RISER_PITCH:
-        raise ValueError(f"{slot.name} is {width} um wide, too narrow for {len(nets)} risers")
-    step = usable / (len(nets) - 1) if len(nets) > 1 else 0
+    # order the nets by where their pins lie, left to right
+    nets.sort(key=lambda net: sum(left + right for left, _, right, _ in spans(net)) / len(spans(net)))
+    usable = cell.width - 2 * RISER_MARGIN
+    if len(nets) > 1 and usable < (len(nets) - 1) * grids.RISER_PITCH:
+        raise ValueError(f"{slot.name} is {cell.width / 1000} um wide, too narrow for {len(nets)} risers")
+    half = grids.RISER.width // 2
     columns = {}
     for index, net in enumerate(nets):
-        column = RISER_MARGIN + index * step if len(nets) > 1 else width / 2
-        spans = [pins[pin][1] for pin, pin_net in slot.nets.items() if pin_net == net]
-        low = max(left for left, _, _, _ in spans) + RISER_WIDTH / 2
-        high = min(right for _, _, right, _ in spans) - RISER_WIDTH / 2
+        column = RISER_MARGIN + index * usable / (len(nets) - 1) if len(nets) > 1 else cell.width / 2
+        low = max(left for left, _, _, _ in spans(net)) + half
+        high = min(right for _, _, right, _ in spans(net)) - half
         if low > high:
             raise ValueError(f"{slot.name}: the pins of {net} share no column")
-        columns[net] = round(slot.x + min(max(column, low), high), 3)
+        columns[net] = slot.x + min(max(snap(column), low), high)
     placed = sorted(columns.values())
-    if any(b - a < RISER_PITCH - 1e-6 for a, b in zip(placed, placed[1:])):
-        raise ValueError(f"{slot.name}: risers closer than {RISER_PITCH} um")
+    if any(b - a < grids.RISER_PITCH for a, b in zip(placed, placed[1:])):
+        raise ValueError(f"{slot.name}: risers closer than {grids.RISER_PITCH / 1000} um")
     return columns
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
+@dataclasses.dataclass
+class Laid:
+    """A group's routes, vias and tracks as (net, y, riser columns), with its last row's vss track."""
+
+    routes: list
+    vias: list
+    tracks: list
+    vss: int = None
 
 
-def build(design, units, ring_outer):
-    """Place every slot and route every net.
+def lay(group, units):
+    """Place the group's rows from its box's lower left corner at the origin, with the risers from each pin to its
+    track. Tracks run on met3 over a row whose units use nothing above met1, and in a channel above a row of MIM units."""
+    laid = Laid([], [], [])
 
-    units maps a UnitKey to (width, height, pins), with pins as name -> (layer, (left, bottom, right, top)), and
-    ring_outer maps an inner box and its rungs to the ring's outer box. Trunks run on met3 over a row whose units
-    use nothing above met1, and in a channel above a row of MIM units.
-    """
-    all_groups = groups(design)
-    slots, wires, vias, ties = [], [], [], []
-    trunks = {}
-    y = 0.0
+    # A row's tracks set the gap above it. In a common-centroid array of n rows, the gaps above rows k and n - 2 - k
+    # take the greater track count of the two, so that the rows stay in point symmetry.
+    extra = ("vss",) if group.ring else ()
+    counts = [len(row_nets(row, extra)) for row in group.rows]
+    if group.symmetric:
+        last = len(counts) - 2
+        counts = [max(count, counts[last - index]) if index <= last else count for index, count in enumerate(counts)]
 
-    for group in all_groups:
-        inner_left = GROUP_MARGIN
-        inner_bottom = y
-        top = y + GROUP_MARGIN
+    top = GROUP_MARGIN
+    for row_index, row in enumerate(group.rows):
+        # place the row
+        x, height = GROUP_MARGIN, 0
+        for slot in row:
+            cell = units[slot.key]
+            slot.x, slot.y = x, top
+            x += cell.width + UNIT_GAP[slot.key.kind]
+            height = max(height, cell.height)
+        row_top = top + height
+        nets = row_nets(row, extra)
+        count = counts[row_index]
 
-        # A row's tracks set the gap above it. In a common-centroid array of n rows, the gaps above rows k and
-        # n - 2 - k take the greater track count of the two, so that the rows stay in point symmetry.
-        extra = ("vss",) if group.ring else ()
-        counts = [len(row_nets(row, extra)) for row in group.rows]
-        if group.symmetric:
-            last = len(counts) - 2
-            counts = [max(count, counts[last - index]) if index <= last else count
-                      for index, count in enumerate(counts)]
-        for row_index, row in enumerate(group.rows):
-            # place the row
-            x = inner_left
-            height = 0.0
-            for slot in row:
-                width, unit_height, _ = units[slot.key]
-                slot.x, slot.y = snap(x), snap(top)
-                x += width + UNIT_GAP[slot.key.kind]
-                height = max(height, unit_height)
-                slots.append(slot)
-            row_top = top + height
-            nets = row_nets(row, extra)
-            count = counts[row_index]
+        # tracks over the row where its units leave met3 free, else in a channel above it
+        over = all(slot.key.kind != "mim" for slot in row) and count * grids.TRACK_PITCH <= height - 2 * TRACK_MARGIN
+        base = top + TRACK_MARGIN if over else row_top + CHANNEL_MARGIN
+        tracks = {net: base + grids.TRACK.width // 2 + index * grids.TRACK_PITCH for index, net in enumerate(nets)}
+        channel_top = row_top if over else row_top + 2 * CHANNEL_MARGIN + count * grids.TRACK_PITCH
 
-            # tracks over the row where its units leave met3 free, else in a channel above it
-            over = all(slot.key.kind != "mim" for slot in row) and count * TRACK_PITCH <= height - 2 * TRACK_MARGIN
-            base = top + TRACK_MARGIN if over else row_top + CHANNEL_MARGIN
-            tracks = {net: snap(base + TRACK_WIDTH / 2 + index * TRACK_PITCH) for index, net in enumerate(nets)}
-            channel_top = row_top if over else row_top + 2 * CHANNEL_MARGIN + count * TRACK_PITCH
+        # tap rung between rows, so that no device is far from a substrate tie
+        if group.ring and row_index < len(group.rows) - 1:
+            group.rungs.append((channel_top + RUNG_CLEARANCE, channel_top + RUNG_CLEARANCE + RUNG_WIDTH))
+            channel_top += 2 * RUNG_CLEARANCE + RUNG_WIDTH
+        elif over:
+            channel_top += CHANNEL_MARGIN
 
-            # tap rung between rows, so that no device is far from a substrate tie
-            if group.ring and row_index < len(group.rows) - 1:
-                group.rungs.append((snap(channel_top + RUNG_CLEARANCE), snap(channel_top + RUNG_CLEARANCE + RUNG_WIDTH)))
-                channel_top += 2 * RUNG_CLEARANCE + RUNG_WIDTH
-            elif over:
-                channel_top += CHANNEL_MARGIN
+        # risers from each pin up to its track
+        columns = {}
+        for slot in row:
+            cell = units[slot.key]
+            for net, column in riser_columns(slot, cell).items():
+                ends = [tracks[net]]
+                for pin, pin_net in slot.nets.items():
+                    if pin_net != net:
+                        continue
+                    layer, (_, bottom, _, pin_top) = cell.pins[pin]
+                    if layer not in PIN_GRIDS:
+                        raise ValueError(f"{slot.name}.{pin} is on {layer}, which no riser reaches")
+                    middle = slot.y + snap((bottom + pin_top) / 2)
+                    laid.vias.append(Via(PIN_GRIDS[layer], net, column, middle))
+                    ends.append(middle)
+                laid.routes.append(Route("risers", net, (column, min(ends)), (column, max(ends))))
+                laid.vias.append(Via("risers", net, column, tracks[net]))
+                columns.setdefault(net, []).append(column)
+        # the top row's vss track also reaches the riser that ties the ring, in the group's left margin
+        if group.ring and row_index == len(group.rows) - 1:
+            columns.setdefault("vss", []).append(GROUP_MARGIN // 2)
+            laid.vss = tracks["vss"]
+        laid.tracks += [(net, tracks[net], found) for net, found in columns.items()]
+        top = channel_top
 
-            # risers from each pin up to its track
-            for slot in row:
-                width, _, pins = units[slot.key]
-                for net, column in riser_columns(slot, width, pins).items():
-                    lowest = highest = None
-                    for pin, pin_net in slot.nets.items():
-                        if pin_net != net:
-                            continue
-                        layer, (left, bottom, right, pin_top) = pins[pin]
-                        if layer not in PIN_VIAS:
-                            raise ValueError(f"{slot.name}.{pin} is on {layer}, which no riser reaches")
-                        middle = slot.y + (bottom + pin_top) / 2
-                        vias.append(Via(PIN_VIAS[layer], net, column, snap(middle)))
-                        lowest = middle if lowest is None else min(lowest, middle)
-                        highest = middle if highest is None else max(highest, middle)
-                    track = tracks[net]
-                    low, high = min(lowest, track, highest), max(highest, track, lowest)
-                    wires.append(Wire("met2", net, (snap(column - RISER_WIDTH / 2), snap(low - 0.2),
-                                                    snap(column + RISER_WIDTH / 2), snap(high + 0.2))))
-                    vias.append(Via("via2", net, column, track))
-                    trunks.setdefault(net, []).append((track, column))
-            top = snap(channel_top)
-        right = max(slot.x + units[slot.key][0] for row in group.rows for slot in row) + GROUP_MARGIN
-        group.box = (0.0, inner_bottom, snap(right), top)
-        if group.ring:
-            outer = ring_outer(group.box, group.rungs)
-            tie = snap(GROUP_MARGIN / 2)
-            ties.append((group.name, group.box, tracks["vss"], tie))
-            trunks.setdefault("vss", []).append((tracks["vss"], tie))
-            y = snap(outer[3] + GROUP_GAP + (inner_bottom - outer[1]))
+    right = max(slot.x + units[slot.key].width for row in group.rows for slot in row) + GROUP_MARGIN
+    group.box = (0, 0, right, top)
+    return laid
+
+
+def shift(group, laid, dx, dy):
+    """Move a laid group by dx, dy."""
+    for row in group.rows:
+        for slot in row:
+            slot.x, slot.y = slot.x + dx, slot.y + dy
+    left, bottom, right, top = group.box
+    group.box = (left + dx, bottom + dy, right + dx, top + dy)
+    group.rungs = [(low + dy, high + dy) for low, high in group.rungs]
+    for route in laid.routes:
+        route.start = (route.start[0] + dx, route.start[1] + dy)
+        route.end = (route.end[0] + dx, route.end[1] + dy)
+    for via in laid.vias:
+        via.x, via.y = via.x + dx, via.y + dy
+    laid.tracks = [(net, y + dy, [column + dx for column in columns]) for net, y, columns in laid.tracks]
+    if laid.vss is not None:
+        laid.vss += dy
+
+
+def outer(group):
+    """The group's box with its ring and the ring's keep-out."""
+    return rings.ring_outer(group.box, group.rungs) if group.ring else group.box
+
+
+def move_to(group, laid, left, bottom):
+    box = outer(group)
+    shift(group, laid, left - box[0], bottom - box[1])
+
+
+def trunks(laid, spines):
+    """Each track as a met3 route from its risers to its net's spine."""
+    found = []
+    for net, y, columns in laid.tracks:
+        ends = columns + [spines[net]]
+        found.append(Route("risers", net, (min(ends), y), (max(ends), y)))
+    return found
+
+
+def clash(first, second):
+    """Tell whether two met3 routes of different nets lie closer than the met3 space."""
+    if first.net == second.net:
+        return False
+    a, b = first.box, second.box
+    return (a[0] < b[2] + MET3_SPACE and b[0] < a[2] + MET3_SPACE
+            and a[1] < b[3] + MET3_SPACE and b[1] < a[3] + MET3_SPACE)
+
+
+def spine_order(groups, laid):
+    """The nets in spine order, left to right: the nets that the side column doesn't carry, then those that it shares
+    with the main column, then its own. A side track runs left to its spine and a main track right to its own, so
+    this order leaves the fewest pairs that could meet between the columns."""
+    nets = {name: {net for net, _, _ in laid[name].tracks} for name in laid}
+    side = set().union(*(nets[name] for name in SIDE))
+    beside = set().union(*(nets[name] for name in MAIN))
+    every = set().union(*nets.values())
+    return sorted(every, key=lambda net: (net in side, net in side and net not in beside, net))
+
+
+def floorplan(groups, laid):
+    """Place the groups and return the spines' x by net. The main column stacks its groups at the left, the spines
+    run up beside it, the side column stacks its groups right of the spines, each at the least height where its
+    tracks clear those placed before, and the top group sits over both columns with the spines over its units."""
+    by_name = {group.name: group for group in groups}
+    if set(by_name) != set(MAIN + SIDE + TOP):
+        raise ValueError(f"the floorplan places {MAIN + SIDE + TOP}, the plan has {sorted(by_name)}")
+
+    bottom = 0
+    for name in MAIN:
+        move_to(by_name[name], laid[name], 0, bottom)
+        bottom = outer(by_name[name])[3] + GROUP_GAP
+
+    # spines on the trunk grid's pitch
+    edge = max(outer(by_name[name])[2] for name in MAIN) + SPINE_MARGIN
+    first = -(-edge // grids.SPINE_PITCH) * grids.SPINE_PITCH
+    spines = {net: first + index * grids.SPINE_PITCH for index, net in enumerate(spine_order(groups, laid))}
+    side_left = snap(max(spines.values()) + SPINE_MARGIN)
+
+    placed = [route for name in MAIN for route in trunks(laid[name], spines)]
+    bottom = 0
+    for name in SIDE:
+        group = by_name[name]
+        for _ in range(SHIFTS):
+            move_to(group, laid[name], side_left, bottom)
+            own = trunks(laid[name], spines)
+            if not any(clash(route, other) for route in own for other in placed):
+                break
+            bottom += SHIFT
         else:
-            y = snap(top + GROUP_GAP)
+            raise ValueError(f"no height within {SHIFTS * SHIFT / 1000} um clears the tracks of {name}")
+        placed += own
+        bottom = outer(group)[3] + GROUP_GAP
 
-    # spines right of every ring, one a net
-    edge = max(ring_outer(group.box, group.rungs)[2] if group.ring else group.box[2] for group in all_groups)
-    spines = {}
-    for index, net in enumerate(sorted(trunks, key=lambda name: (name not in circuit.PORTS, name))):
-        spines[net] = snap(edge + SPINE_MARGIN + index * SPINE_PITCH)
+    top = max(outer(group)[3] for group in groups if group.name not in TOP) + GROUP_GAP
+    for name in TOP:
+        move_to(by_name[name], laid[name], 0, top)
+        top = outer(by_name[name])[3] + GROUP_GAP
+    return spines
 
-    # trunks from their risers to the net's spine
+
+def build(design):
+    """Place every unit, route every net and ring every group."""
+    all_groups = groups(design)
+    units = {}
+    for group in all_groups:
+        for row in group.rows:
+            for slot in row:
+                if slot.key not in units:
+                    units[slot.key] = unit_cells.unit(slot.key)
+    laid = {group.name: lay(group, units) for group in all_groups}
+    spines = floorplan(all_groups, laid)
+
+    routes, vias, ring_cells = [], [], []
+    for group in all_groups:
+        routes += laid[group.name].routes + trunks(laid[group.name], spines)
+        vias += laid[group.name].vias
+        vias += [Via("trunks", net, spines[net], y) for net, y, _ in laid[group.name].tracks]
+
+    # guard rings, each tied to the vss track of its group's top row by a riser in the group's left margin
+    for group in all_groups:
+        if not group.ring:
+            continue
+        ring = rings.guard_ring(f"ring_{group.name}", group.box, group.rungs)
+        ring_cells.append(ring.cell)
+        x, track = group.box[0] + GROUP_MARGIN // 2, laid[group.name].vss
+        _, low, _, high = ring.sides["top"]
+        middle = snap((low + high) / 2)
+        routes.append(Route("risers", "vss", (x, track), (x, middle)))
+        vias += [Via("risers", "vss", x, track), Via("pins", "vss", x, middle)]
+
+    # spines, each labelled with its net
     labels = []
-    for net, points in trunks.items():
-        spine = spines[net]
-        by_track = {}
-        for track, column in points:
-            by_track.setdefault(track, []).append(column)
-        for track, columns in by_track.items():
-            wires.append(Wire("met3", net, (snap(min(columns) - 0.3), snap(track - TRACK_WIDTH / 2),
-                                            snap(spine + SPINE_WIDTH / 2), snap(track + TRACK_WIDTH / 2))))
-            vias.append(Via("via3", net, spine, track))
-        low, high = min(by_track), max(by_track)
-        box = (snap(spine - SPINE_WIDTH / 2), snap(low - 0.3), snap(spine + SPINE_WIDTH / 2), snap(high + 0.3))
-        wires.append(Wire("met4", net, box))
-        labels.append((net, "met4", box))
+    for net, x in spines.items():
+        ys = [y for group in all_groups for track_net, y, _ in laid[group.name].tracks if track_net == net]
+        spine = Route("trunks", net, (x, min(ys)), (x, max(ys)))
+        routes.append(spine)
+        labels.append(Label(net, spine.layer, spine.box))
 
-    return Plan(all_groups, slots, wires, vias, labels, ties)
+    tracks = [route for route in routes if route.layer == "met3"]
+    for index, route in enumerate(tracks):
+        for other in tracks[index + 1:]:
+            if clash(route, other):
+                raise ValueError(f"met3 of {route.net} at {route.box} and of {other.net} at {other.box} are too close")
+    slots = [slot for group in all_groups for row in group.rows for slot in row]
+    return Plan(all_groups, slots, routes, vias, labels, units, ring_cells)

@@ -196,10 +196,10 @@ def check(gds, groups):
 
 def plan_groups(design):
     """The plan's groups of the design, as check takes them."""
-    from . import draw
+    from . import plan
+    from .geometry import um
 
-    _, layout_plan = draw.draw(design)
-    return [(group.name, group.box, group.ring) for group in layout_plan.groups]
+    return [(group.name, tuple(um(edge) for edge in group.box), group.ring) for group in plan.build(design).groups]
 
 
 def main(argv=None):

@@ -1,12 +1,10 @@
 """P+ substrate guard ring."""
 
-from dataclasses import dataclass, field
+import dataclasses
 
-import klayout.db as db
-
-from hagstone.layout.mos import (CUT, LICON_SPACE, MCON_SPACE, as_length, cut_positions,
-                                 on_grid, to_dbu, to_um)
-from hagstone.layout.tech import DBU, GRID, LAYERS
+from hagstone.layout.geometry import STEP, Cell, dbu, on_grid, um
+from hagstone.layout.mos import CUT, LICON_SPACE, MCON_SPACE, cut_positions
+from hagstone.layout.tech import GRID
 
 # The tap is a low-voltage one outside hvi, so the ring works around any
 # contents. Its clearance keeps the ring's psdm 0.38 um (psdm.1) from psdm
@@ -20,144 +18,167 @@ PSDM_OVER_TAP = 0.125
 # farther than this from every contact of the ring fails DRC.
 LATCHUP_REACH = 14.9
 
+# the same in database units
+RING_WIDTH_DBU = dbu(RING_WIDTH)
+CLEARANCE_DBU = dbu(CLEARANCE)
+LATCHUP_REACH_DBU = dbu(LATCHUP_REACH)
 
-@dataclass
+
+@dataclasses.dataclass
 class Ring:
-    outer: db.DBox
-    tap: db.DBox
-    sides: dict = field(default_factory=dict)
-    rungs: list = field(default_factory=list)
+    """A drawn ring: its cell, in the inner box's own coordinates, and its boxes in database units."""
+
+    cell: Cell
+    outer: tuple
+    tap: tuple
+    sides: dict = dataclasses.field(default_factory=dict)
+    rungs: list = dataclasses.field(default_factory=list)
 
 
-def _dbox(box):
-    return db.DBox(to_um(box.left), to_um(box.bottom), to_um(box.right), to_um(box.top))
+def _box_um(box):
+    return tuple(um(value) for value in box)
+
+
+def _enlarged(box, by):
+    left, bottom, right, top = box
+    return (left - by, bottom - by, right + by, top + by)
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
 
 
 def _inner_box(inner):
-    """Snap the inner box outwards to the grid, in dbu."""
-    if not isinstance(inner, db.DBox) or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
-        raise ValueError(f"guard ring needs an inner box of non-zero size, got {inner}")
-    grid = to_dbu(GRID)
-
-    def down(value):
-        return (to_dbu(value) // grid) * grid
-
-    def up(value):
-        return -((-to_dbu(value)) // grid) * grid
-
-    return db.Box(down(inner.left), down(inner.bottom), up(inner.right), up(inner.top))
+    """Check the inner box: four edges in database units on the grid, of non-zero size."""
+    try:
+        left, bottom, right, top = inner
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"guard ring needs an inner box (left, bottom, right, top), got {inner!r}") from error
+    if not all(_whole(value) for value in inner):
+        raise ValueError(f"guard ring needs an inner box in whole database units, got {inner!r}")
+    if left >= right or bottom >= top:
+        raise ValueError(f"guard ring needs an inner box of non-zero size, got {inner!r}")
+    if not on_grid(left, bottom, right, top):
+        raise ValueError(f"inner box {_box_um(inner)} um is off the {GRID} um grid")
+    return (left, bottom, right, top)
 
 
 def _check_section(width, clearance):
-    width = as_length("ring width", width)
-    clearance = as_length("ring clearance", clearance)
-    if width < RING_WIDTH - 1e-9:
-        raise ValueError(f"ring width {width} um is below {RING_WIDTH} um")
-    if clearance < CLEARANCE - 1e-9:
-        raise ValueError(f"ring clearance {clearance} um is below {CLEARANCE} um")
+    for name, value in (("ring width", width), ("ring clearance", clearance)):
+        if not _whole(value):
+            raise ValueError(f"{name} must be a whole number of database units, got {value!r}")
+    if width < RING_WIDTH_DBU:
+        raise ValueError(f"ring width {um(width)} um is below {RING_WIDTH} um")
+    if clearance < CLEARANCE_DBU:
+        raise ValueError(f"ring clearance {um(clearance)} um is below {CLEARANCE} um")
     for name, value in (("ring width", width), ("ring clearance", clearance)):
         if not on_grid(value):
-            raise ValueError(f"{name} {value} um is off the {GRID} um grid")
+            raise ValueError(f"{name} {um(value)} um is off the {GRID} um grid")
 
 
 def _rung_boxes(inner, hole, rungs, width):
-    """Check the rungs against the inner box and return them as boxes, in dbu."""
+    """Check the rungs against the inner box and return them as boxes across the hole."""
+    try:
+        rungs = list(rungs)
+    except TypeError as error:
+        raise ValueError(f"rungs must be a list of (bottom, top) pairs, got {rungs!r}") from error
     boxes = []
     for rung in rungs:
         try:
-            bottom, top = (as_length("rung edge", value) for value in rung)
+            bottom, top = rung
         except (TypeError, ValueError) as error:
-            raise ValueError(f"a rung must be a (bottom, top) pair in um, got {rung!r}") from error
-        if not (on_grid(bottom) and on_grid(top)):
-            raise ValueError(f"rung {rung} is off the {GRID} um grid")
-        if top - bottom < width - 1e-9:
-            raise ValueError(f"rung {rung} is narrower than the ring width {width} um")
-        boxes.append(db.Box(hole.left, to_dbu(bottom), hole.right, to_dbu(top)))
-    boxes.sort(key=lambda box: box.bottom)
-    gap = hole.top - inner.top
-    lowest = inner.bottom
+            raise ValueError(f"a rung must be a (bottom, top) pair in database units, got {rung!r}") from error
+        if not (_whole(bottom) and _whole(top)):
+            raise ValueError(f"a rung must be a (bottom, top) pair in database units, got {rung!r}")
+        if not on_grid(bottom, top):
+            raise ValueError(f"rung {_box_um(rung)} um is off the {GRID} um grid")
+        if top - bottom < width:
+            raise ValueError(f"rung {_box_um(rung)} um is narrower than the ring width {um(width)} um")
+        boxes.append((hole[0], bottom, hole[2], top))
+    boxes.sort(key=lambda box: box[1])
+    gap = hole[3] - inner[3]
+    lowest = inner[1]
     for box in boxes:
-        if box.bottom < lowest:
-            raise ValueError(f"rung {_dbox(box)} leaves the inner box or lies within "
-                             f"{to_um(2 * gap)} um of another rung")
-        lowest = box.top + 2 * gap
-    if boxes and boxes[-1].top > inner.top:
-        raise ValueError(f"rung {_dbox(boxes[-1])} leaves the inner box")
+        if box[1] < lowest:
+            raise ValueError(f"rung {_box_um(box)} um leaves the inner box or lies within "
+                             f"{um(2 * gap)} um of another rung")
+        lowest = box[3] + 2 * gap
+    if boxes and boxes[-1][3] > inner[3]:
+        raise ValueError(f"rung {_box_um(boxes[-1])} um leaves the inner box")
     return boxes
 
 
-def max_inner_span(width=RING_WIDTH, clearance=CLEARANCE):
-    """Return the largest inner box side that keeps LU.2 met with no rungs."""
-    return round(2 * (LATCHUP_REACH - (width - CUT) / 2) - 2 * clearance, 3)
+def _reach(width):
+    """The widest band between two taps whose middle stays within LU.2 reach of a contact."""
+    return 2 * LATCHUP_REACH_DBU - (width - dbu(CUT))
+
+
+def max_inner_span(width=RING_WIDTH_DBU, clearance=CLEARANCE_DBU):
+    """The largest inner box side, in database units, that keeps LU.2 met with no rungs."""
+    return _reach(width) - 2 * clearance
 
 
 def _check_reach(hole, rungs, width):
     """Fail where a band between taps is out of reach in both directions."""
-    limit = to_dbu(2 * (LATCHUP_REACH - (width - CUT) / 2))
-    if hole.width() <= limit:
+    limit = _reach(width)
+    span = hole[2] - hole[0]
+    if span <= limit:
         return
-    edges = [hole.bottom] + [edge for box in rungs for edge in (box.bottom, box.top)] + [hole.top]
+    edges = [hole[1]] + [edge for box in rungs for edge in (box[1], box[3])] + [hole[3]]
     for bottom, top in zip(edges[0::2], edges[1::2]):
         if top - bottom > limit:
             raise ValueError(
-                f"the band from {to_um(bottom)} to {to_um(top)} um inside the ring is "
-                f"{to_um(hole.width())} x {to_um(top - bottom)} um, so its middle lies more than "
+                f"the band from {um(bottom)} to {um(top)} um inside the ring is "
+                f"{um(span)} x {um(top - bottom)} um, so its middle lies more than "
                 f"{LATCHUP_REACH} um from the taps; add a rung")
 
 
-def _layout(inner, width, clearance, rungs):
+def _layout(inner, rungs, width, clearance):
     _check_section(width, clearance)
     box = _inner_box(inner)
-    hole = box.enlarged(to_dbu(clearance))
+    hole = _enlarged(box, clearance)
     rung_boxes = _rung_boxes(box, hole, rungs, width)
     _check_reach(hole, rung_boxes, width)
-    return hole, hole.enlarged(to_dbu(width)), rung_boxes
+    return hole, _enlarged(hole, width), rung_boxes
 
 
-def ring_outer(inner, width=RING_WIDTH, clearance=CLEARANCE, rungs=()):
-    """Return the outer box of the ring around inner, with its outer keep-out."""
-    _, tap, _ = _layout(inner, width, clearance, rungs)
-    return _dbox(tap.enlarged(to_dbu(clearance)))
+def ring_outer(inner, rungs=(), width=RING_WIDTH_DBU, clearance=CLEARANCE_DBU):
+    """The outer box of the ring around inner, with its outer keep-out, in database units."""
+    _, tap, _ = _layout(inner, rungs, width, clearance)
+    return _enlarged(tap, clearance)
 
 
-def guard_ring(layout, cell, inner, width=RING_WIDTH, clearance=CLEARANCE, rungs=()):
-    """Draw a contacted p+ tap ring around inner into cell, with optional rungs across it."""
-    hole, tap, rung_boxes = _layout(inner, width, clearance, rungs)
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise ValueError(f"layout database unit is {layout.dbu} um, not {DBU} um")
-    ring = (db.Region(tap) - db.Region(hole)) + db.Region(rung_boxes)
-    ring.merge()
+def guard_ring(name, inner, rungs=(), width=RING_WIDTH_DBU, clearance=CLEARANCE_DBU):
+    """A contacted p+ tap ring around inner, with optional rungs across it, as a cell placed at the origin."""
+    hole, tap, rung_boxes = _layout(inner, rungs, width, clearance)
+    sides = {
+        "bottom": (tap[0], tap[1], tap[2], hole[1]),
+        "top": (tap[0], hole[3], tap[2], tap[3]),
+        "left": (tap[0], tap[1], hole[0], tap[3]),
+        "right": (hole[2], tap[1], tap[2], tap[3]),
+    }
+    outer = _enlarged(tap, clearance)
+    cell = Cell(name, outer[2] - outer[0], outer[3] - outer[1])
 
-    layer = {key: layout.layer(*LAYERS[key]) for key in LAYERS}
-
-    # tap, interconnect and metal
-    for key in ("tap", "li", "met1"):
-        cell.shapes(layer[key]).insert(ring)
-    cell.shapes(layer["psdm"]).insert(ring.sized(to_dbu(PSDM_OVER_TAP)))
+    # tap, interconnect and metal, with the implant around them
+    for box in list(sides.values()) + rung_boxes:
+        for layer in ("tap", "li", "met1"):
+            cell.add(layer, *box)
+        cell.add("psdm", *_enlarged(box, dbu(PSDM_OVER_TAP)))
 
     # contacts along the sides and the rungs
-    cut = to_dbu(CUT)
-    grid = to_dbu(GRID)
-    centre = (to_dbu(width) - cut) // 2 // grid * grid
-    for key, space in (("licon", to_dbu(LICON_SPACE)), ("mcon", to_dbu(MCON_SPACE))):
-        shapes = cell.shapes(layer[key])
-        for x in cut_positions(tap.left + centre, tap.right - centre, cut, space):
-            for y in (tap.bottom + centre, tap.top - centre - cut):
-                shapes.insert(db.Box(x, y, x + cut, y + cut))
-        for y in cut_positions(tap.bottom + centre + cut + space, tap.top - centre - cut - space,
-                               cut, space):
-            for x in (tap.left + centre, tap.right - centre - cut):
-                shapes.insert(db.Box(x, y, x + cut, y + cut))
+    cut = dbu(CUT)
+    centre = (width - cut) // 2 // STEP * STEP
+    for layer, space in (("licon", dbu(LICON_SPACE)), ("mcon", dbu(MCON_SPACE))):
+        for x in cut_positions(tap[0] + centre, tap[2] - centre, cut, space):
+            for y in (tap[1] + centre, tap[3] - centre - cut):
+                cell.add(layer, x, y, x + cut, y + cut)
+        for y in cut_positions(tap[1] + centre + cut + space, tap[3] - centre - cut - space, cut, space):
+            for x in (tap[0] + centre, tap[2] - centre - cut):
+                cell.add(layer, x, y, x + cut, y + cut)
         for box in rung_boxes:
-            y = (box.bottom + box.top - cut) // 2 // grid * grid
-            for x in cut_positions(hole.left + space, hole.right - space, cut, space):
-                shapes.insert(db.Box(x, y, x + cut, y + cut))
+            y = (box[1] + box[3] - cut) // 2 // STEP * STEP
+            for x in cut_positions(hole[0] + space, hole[2] - space, cut, space):
+                cell.add(layer, x, y, x + cut, y + cut)
 
-    sides = {
-        "bottom": _dbox(db.Box(tap.left, tap.bottom, tap.right, hole.bottom)),
-        "top": _dbox(db.Box(tap.left, hole.top, tap.right, tap.top)),
-        "left": _dbox(db.Box(tap.left, tap.bottom, hole.left, tap.top)),
-        "right": _dbox(db.Box(hole.right, tap.bottom, tap.right, tap.top)),
-    }
-    return Ring(outer=_dbox(tap.enlarged(to_dbu(clearance))), tap=_dbox(tap), sides=sides,
-                rungs=[_dbox(box) for box in rung_boxes])
+    return Ring(cell=cell, outer=outer, tap=tap, sides=sides, rungs=rung_boxes)

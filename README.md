@@ -13,7 +13,7 @@ On a fresh machine, run these two commands from the project's root:
 
 The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every open item with its reason.
 
-The design names laygo2 as the main layout path. This release draws the layout plan with klayout.db alone, and the laygo2 path is an open item in `signoff/pending`.
+`make layout` draws the layout plan through laygo2 0.6.9 (pinned in `requirements.txt`, installed from PyPI by `make`), and translates laygo2's design into klayout.db to write the GDS. If laygo2 fails to import or to build, it prints one line that says so and draws the same plan with klayout.db alone. It records the path that drew the GDS in `build/gds/gilbert.drawn`, and CI fails unless that is laygo2. `doc/layout.md` tells you how the plan and the two paths fit together.
 
 ## Steps
 
@@ -23,7 +23,7 @@ The design names laygo2 as the main layout path. This release draws the layout p
 | `make size` | the tables, the specification, the corners and crossings, the sizer's targets in `hagstone/size.py`, the model in `hagstone/model.py` | `build/size/gilbert.json` |
 | `make design` | `build/size/gilbert.json` (after `make size`) | `design/gilbert.json`, the committed design |
 | `make netlist` | `design/gilbert.json` | `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control`, `benches/probes.control` |
-| `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds` |
+| `make layout` | `design/gilbert.json` | `build/gds/gilbert.gds`, `build/gds/gilbert.drawn` |
 | `make predict` | `design/gilbert.json`, `cells/gilbert.spice`, the benches | `build/predict/report.md` (the model against ngspice on the schematic) |
 | `make test` | everything above | the unit tests |
 | `make ringcheck` | `design/gilbert.json` (the plan's groups), `build/gds/gilbert.gds` | a line for each group: its ring closed, contacted and on vss, or the fault |
