@@ -642,6 +642,43 @@ def compare_extracted(design, values, limits, pending, corner_names):
     return rows
 
 
+def read_stretch_figures(path, limits):
+    """The figure of every stretch row of the specification from a sign-off report."""
+    report = read_json(path, "the sign-off report")
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise PredictError(f"{path} holds no figures")
+    found = {}
+    for name, spec in limits.items():
+        if not spec.get("stretch"):
+            continue
+        value = figures.get(spec["figure"])
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise PredictError(f"{path} gives no number for {spec['figure']}, the figure of the stretch row {name}")
+        found[name] = float(value)
+    return found
+
+
+class Stretch(Extracted):
+    def line(self):
+        listed = f"listed as {self.pending}" if self.pending else "not in signoff/pending"
+        return f"extracted: {self.state} stretch row {self.row}: {self.extracted:.7g} {self.unit}, {self.miss}, {listed}"
+
+
+def compare_stretch(figures, limits, pending):
+    """Each stretch row against its figure. signoff only notes a stretch row, so once met it is held here: a miss
+    fails unless signoff/pending lists it as hagstone:stretch:ROW."""
+    rows = []
+    for name, value in figures.items():
+        spec = limits[name]
+        found = Stretch(name, "the cell", spec.get("unit", ""), value, value, value)
+        found.miss = outside(value, spec)
+        if found.miss and f"hagstone:stretch:{name}" in pending:
+            found.pending = f"hagstone:stretch:{name}"
+        rows.append(found)
+    return rows
+
+
 def extracted_table(rows):
     lines = ["| row | corner | predicted with wiring | extracted | error | physical | verdict |",
              "|---|---|---|---|---|---|---|"]
@@ -668,6 +705,7 @@ def extracted(arguments):
     pending = read_pending(arguments.pending)
     corner_names = [corner.name for corner in corners.corners(arguments.configuration)]
     rows = compare_extracted(design, values, limits, pending, corner_names)
+    stretch = compare_stretch(read_stretch_figures(arguments.report, limits), limits, pending)
 
     lines = ["# Predicted against the extracted figures", "",
              f"Commit {commit()}. Sign-off verdict {verdict}, spec check {spec['status']}.", "",
@@ -676,15 +714,20 @@ def extracted(arguments):
              "wiring at the same corner, by their difference for gain in dB. Supply current, law error and "
              "feedthrough are taken as extracted. A physical figure outside its row fails unless signoff/pending "
              "lists it as hagstone:physical:ROW:CORNER.", "",
-             *extracted_table(rows)]
+             *extracted_table(rows), "",
+             "A stretch row that signoff's report meets is held: a miss fails unless signoff/pending lists it as "
+             "hagstone:stretch:ROW.", "",
+             "| stretch row | figure | verdict |", "|---|---|---|",
+             *[f"| {row.row} | {row.extracted:.6g} {row.unit} | {row.state}"
+               f"{': ' + row.miss if row.miss else ''}{', ' + row.pending if row.pending else ''} |" for row in stretch]]
     out = pathlib.Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
 
-    for row in rows:
+    for row in rows + stretch:
         if row.miss:
             say(row.line())
-    failed = sum(row.state == "MISS" for row in rows)
+    failed = sum(row.state == "MISS" for row in rows + stretch)
     say(f"extracted: {len(rows)} figures, sign-off verdict {verdict}, {failed} physical misses not pending, "
         f"report in {out}")
     say(f"extracted: done in {time.monotonic() - start:.1f} s")

@@ -308,6 +308,38 @@ def test_extracted_fails_on_missing_or_garbled_values(tmp_path, capsys, change):
     assert code == 1
 
 
+def report_with_area(area):
+    return (CASES / "report.json").read_text().replace('"gilbert.area_um2": 19601.23', f'"gilbert.area_um2": {area}')
+
+
+@pytest.mark.parametrize("area, pending, code", [
+    (20000, "", 0),
+    (20000.01, "", 1),
+    (20000.01, "hagstone:stretch:area  the floorplan is open\n", 0),
+    (20000.01, "hagstone:stretch:gain_max  wrong row\n", 1),
+])
+def test_extracted_holds_a_met_stretch_row(tmp_path, capsys, area, pending, code):
+    base = (CASES / "pending").read_text()
+    assert run_extracted(tmp_path, report_json=report_with_area(area), pending=base + pending) == code
+    printed = capsys.readouterr().out
+    print(printed)
+    assert ("extracted: MISS stretch row area: 20000.01 um2, above 20000" in printed) == bool(code)
+    assert "| area | " in (tmp_path / "extracted.md").read_text()
+
+
+@pytest.mark.parametrize("area", ['"20k"', "null", "true"])
+def test_extracted_fails_on_a_garbled_stretch_figure(tmp_path, area):
+    assert run_extracted(tmp_path, report_json=report_with_area(area)) == 1
+
+
+def test_extracted_fails_without_the_stretch_figure(tmp_path, capsys):
+    text = (CASES / "report.json").read_text().replace(', "gilbert.area_um2": 19601.23', "")
+    assert run_extracted(tmp_path, report_json=text) == 1
+    printed = capsys.readouterr().err
+    print(printed)
+    assert "gives no number for gilbert.area_um2" in printed
+
+
 # Physical scaling
 
 def ideal_netlist(text, corner):

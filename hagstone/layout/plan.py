@@ -8,8 +8,8 @@ from .geometry import STEP, dbu
 
 # placement: gaps between unit outlines by kind, from a group's box to its units, and between the rings' keep-outs
 UNIT_GAP = {"nfet": 700, "res": 1000, "mim": 1500}
-GROUP_MARGIN = 1600
-GROUP_GAP = 1500
+GROUP_MARGIN = 1000
+GROUP_GAP = 500
 
 # routing: a riser's least distance from its unit's edge, the tracks' margin inside a row or a channel, the spines'
 # distance from the groups beside them, and a rung of tap between the rows of a ring with its clearance
@@ -27,7 +27,7 @@ SHIFTS = 400
 
 # the floorplan: the main column from the bottom up, the side column right of the spines, and the group on top of both
 MAIN = ("tail", "input")
-SIDE = ("bypass", "resistors")
+SIDE = ("resistors", "bypass")
 TOP = ("quad",)
 
 # pin order of each kind of unit, in the order of the circuit's nets
@@ -439,9 +439,10 @@ def spine_order(groups, laid):
 
 
 def floorplan(groups, laid):
-    """Place the groups and return the spines' x by net. The main column stacks its groups at the left, the spines
-    run up beside it, the side column stacks its groups right of the spines, each at the least height where its
-    tracks clear those placed before, and the top group sits over both columns with the spines over its units."""
+    """Place the groups and return the spines' x by net. The main column stacks its groups at the left, and the
+    spines run up over its units, left of its narrowest group's edge. The side column stacks its groups beside the
+    main column, each right of the main groups at its height and at the least height where its tracks clear those
+    placed before. The top group sits over both columns with the spines over its units."""
     by_name = {group.name: group for group in groups}
     if set(by_name) != set(MAIN + SIDE + TOP):
         raise ValueError(f"the floorplan places {MAIN + SIDE + TOP}, the plan has {sorted(by_name)}")
@@ -450,19 +451,26 @@ def floorplan(groups, laid):
     for name in MAIN:
         move_to(by_name[name], laid[name], 0, bottom)
         bottom = outer(by_name[name])[3] + GROUP_GAP
+    main = [outer(by_name[name]) for name in MAIN]
 
-    # spines on the trunk grid's pitch
-    edge = max(outer(by_name[name])[2] for name in MAIN) + SPINE_MARGIN
-    first = -(-edge // grids.SPINE_PITCH) * grids.SPINE_PITCH
-    spines = {net: first + index * grids.SPINE_PITCH for index, net in enumerate(spine_order(groups, laid))}
-    side_left = snap(max(spines.values()) + SPINE_MARGIN)
+    # spines on the trunk grid's pitch, the last one inside the narrowest main group
+    order = spine_order(groups, laid)
+    last = (min(box[2] for box in main) - SPINE_MARGIN) // grids.SPINE_PITCH * grids.SPINE_PITCH
+    spines = {net: last - (len(order) - 1 - index) * grids.SPINE_PITCH for index, net in enumerate(order)}
+
+    def beside(low, high):
+        """The least left edge of a side group from low to high, clear of the main groups and the spines."""
+        near = [box[2] for box in main if box[1] < high + GROUP_GAP and low < box[3] + GROUP_GAP]
+        return snap(max(near + [last + SPINE_MARGIN - GROUP_GAP]) + GROUP_GAP)
 
     placed = [route for name in MAIN for route in trunks(laid[name], spines)]
     bottom = 0
     for name in SIDE:
         group = by_name[name]
+        box = outer(group)
+        height = box[3] - box[1]
         for _ in range(SHIFTS):
-            move_to(group, laid[name], side_left, bottom)
+            move_to(group, laid[name], beside(bottom, bottom + height), bottom)
             own = trunks(laid[name], spines)
             if not any(clash(route, other) for route in own for other in placed):
                 break
