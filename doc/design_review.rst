@@ -36,7 +36,7 @@ The findings below come from the design review of the plan, held before any desi
      - The klayout.db fallback only placed units, so it had no wires.
      - flow fails
      - The plan (``hagstone/layout/plan.py``) holds every unit's place on the placement grid and every wire as a route on a named routing grid with its vias, in database units, and imports neither laygo2 nor klayout.db. laygo2 draws it on its grids, and the fallback draws the same plan with klayout.db (doc/layout.md).
-     - ``tests/test_layout_paths.py``: the forced fallback's GDS against the laygo2 GDS by XOR, no difference on any layer for three designs, and a planted difference caught. ``tests/test_plan.py``: every point on its grid, and no drawing library imported. The fallback GDS of commit 9506c71 passed LVS and DRC in a ``signoff run --only lvs,drc`` outside CI, and every sign-off run checks the laygo2 GDS.
+     - ``tests/test_layout_paths.py``: the forced fallback's GDS against the laygo2 GDS by XOR, no difference on any layer for three designs, and a planted difference caught. ``tests/test_plan.py``: every point on its grid, and no drawing library imported. The fallback GDS of commit b30021b passed LVS and DRC in a ``signoff run --only lvs,drc`` outside CI, and every sign-off run checks the laygo2 GDS.
    * - R6
      - ngspice gives the res_xhigh_po body no thermal noise and no temperature coefficient.
      - noise row passes falsely
@@ -50,7 +50,7 @@ The findings below come from the design review of the plan, held before any desi
    * - R8
      - Removing one ring of several leaves the substrate tied, so LVS passes.
      - planted fault uncaught
-     - Two faults. With every ring removed, LVS fails. With the input pair's ring alone removed, LVS passes, and the project's ring check (``make ringcheck``, ``hagstone/layout/ringcheck.py``) names the input pair's missing ring. DRC fires too on that layout: Magic's latch-up rule LU.2 (n-diffusion within 15 um of a p-tap) at 180 places on the compact floorplan, in a ``signoff run --only drc,lvs`` of the patched layout at commit 9506c71, outside CI (204 places on the one-column floorplan at commit f0e2be0).
+     - Two faults. With every ring removed, LVS fails. With the input pair's ring alone removed, LVS passes, and the project's ring check (``make ringcheck``, ``hagstone/layout/ringcheck.py``) names the input pair's missing ring. DRC fires too on that layout: Magic's latch-up rule LU.2 (n-diffusion within 15 um of a p-tap) at 81 places on the compact floorplan, in a ``signoff run --only drc,lvs`` of the patched layout at commit b30021b, outside CI (204 places on the one-column floorplan at commit f0e2be0).
      - ``[[fault]] no_guard_rings`` (fails lvs) and ``[[fault]] no_input_ring`` (``make ringcheck`` says the input pair's ring is missing). ``tests/test_ringcheck.py``: a closed contacted ring on vss passes; a ring with a gap, without licon or mcon, with its cuts just too far apart, on another net, and a missing ring fail; a missing or garbled GDS fails; the committed design's layout passes.
    * - R9
      - The quad's drain capacitance needs RL near 4.4 kOhm, and the plan's Gm left out gmb.

@@ -29,6 +29,12 @@ STARTED = FOLLOW_SUPPLY
 # the law error at tt from 0.57% to 2.04%.
 RELTOL = 1e-6
 
+# Newton's iterations on the DC solution before ngspice turns to gmin and source stepping. At Ib2 = 0, ctl2 carries
+# no current and its voltage is barely defined. For a design with the quad and diodes at L = 0.5 um (the short quad of
+# tests/test_model.py), the stepping after the default 100 iterations settled at Ib2 = 0 on a false state with the
+# outputs 0.78 V below vss and vdd sinking 145 mA, where 500 iterations reach the true one directly.
+NEWTON_ITERATIONS = 500
+
 
 # The noise post script holds every segment transfer to the noise analysis' frequency grid in benches/noise.sp.
 TRANSFER_SWEEP = "dec 100 1k 1meg"
@@ -139,7 +145,7 @@ def bias(design):
         f"* start of every operating point: the outputs at the model's drop below vdd at tt, Ib2 = 0 and "
         f"{number(supply)} V",
         ".nodeset " + " ".join(f"{probe(name)}={level(name)}" for name in STARTED),
-        f".options reltol={number(RELTOL)}",
+        f".options reltol={number(RELTOL)} itl1={NEWTON_ITERATIONS}",
         "",
     ])
 

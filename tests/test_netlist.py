@@ -289,7 +289,7 @@ def test_bias_starts_the_outputs_from_the_model():
     print(text)
     starts = dict(re.findall(r"(v\([\w.]+\))=(\S+)", text))
     assert starts == {"v(outp)": "{vdd-0.2599}", "v(outn)": "{vdd-0.2599}"}
-    assert ".options reltol=1e-06" in text.splitlines()
+    assert ".options reltol=1e-06 itl1=500" in text.splitlines()
 
 
 def test_bias_fails_without_a_number_for_each_node():

@@ -53,10 +53,10 @@ The budget is the noise row less its margin (45 uV). Each group's own noise, at 
 
 | Group | Share used | Share allowed |
 |---|---|---|
-| input pair | 2.7% | 35% |
+| input pair | 3.0% | 35% |
 | tails | 0.8% | 20% |
-| RD | 1.3% | 15% |
-| RL1 and RL2 | 0.8% | 15% |
+| RD | 1.4% | 15% |
+| RL1 and RL2 | 0.9% | 15% |
 | quad, diodes and level | 0.0% | 15% |
 
 The budget is the first step of every candidate's sizes. From each group's share, the sizer takes:
@@ -69,9 +69,9 @@ For the kept point, these bounds are:
 
 | Group | Bound from the budget | Kept design |
 |---|---|---|
-| input pair | at least 64 um2 per device | 640 um2 |
-| RD | at most 8994 ohm | 910.5 ohm |
-| RL | at most 32041 ohm | 3731 ohm |
+| input pair | at least 62 um2 per device | 560 um2 |
+| RD | at most 8993 ohm | 981 ohm |
+| RL | at most 32041 ohm | 3938 ohm |
 
 Noise binds nowhere: the bandwidth needs an input pair so wide and a degeneration so small that their noise falls far under the budget. The sizer prints each group's figure against its share, and `design/gilbert.json` keeps them under `sizing.noise_shares_tt` and `sizing.noise_bounds`.
 
@@ -108,46 +108,46 @@ Every nfet finger is 10 um wide, the tables' own width, and every length is a ta
 
 Two runs on the same tables give byte-identical files (`tests/test_size.py`).
 
-The sizer judged 273 candidates, in CI run 9c2c98c and in every run since. `tools/benchmark_sizer.py` pinned it to one core of the shared machine at commit 4bba720, where it took 196 s for the search and 218.7 s in all. About 110 of the candidates reached the wiring stage, and each of those draws its layout plan for the wiring estimate, about 1.8 s. The noise budget's widening of the input pair, added at commit 3fca0ac, solves the pair's noise at nine corners for each candidate. At commit 6fb32f3, `tools/benchmark_sizer.py` gave 210.9 s for the search and 235.9 s in all. That is past the architecture's "about a minute" and is listed in `signoff/pending` as `hagstone:sizer_time`.
+The sizer judged 273 candidates, in CI run 9c2c98c and in every run up to commit 25f0bf3. `tools/benchmark_sizer.py` pinned it to one core of the shared machine at commit 4bba720, where it took 196 s for the search and 218.7 s in all. About 110 of the candidates reached the wiring stage, and each of those draws its layout plan for the wiring estimate, about 1.8 s. The noise budget's widening of the input pair, added at commit 3fca0ac, solves the pair's noise at nine corners for each candidate. At commit 6fb32f3, `tools/benchmark_sizer.py` gave 210.9 s for the search and 235.9 s in all. At commit b30021b, with the wiring estimate of the compact floorplan, the sizer judged 238 candidates and took 195.9 s for the search and 223.3 s in all, pinned with taskset to one core of the shared machine while other jobs ran (no `tools/benchmark_sizer.py` run was made for it). That is past the architecture's "about a minute" and is listed in `signoff/pending` as `hagstone:sizer_time`.
 
 ## The sized cell
 
-It draws 148.5 uA at tt, against the first cut's 180.1 uA (model) and 180.3 uA (ngspice).
+In the sizer's run of commit b30021b, it draws 144.0 uA at tt, against 148.5 uA for the design of commit 25f0bf3, which the sizer made for the one-column floorplan, and the first cut's 180.1 uA (model) and 180.3 uA (ngspice).
 
 | Device | Size |
 |---|---|
-| M1, M2 | W 640 um (32 units of two 10 um fingers), L 1 um, at 68 uA: 0.106 uA/um |
+| M1, M2 | W 560 um (28 units of two 10 um fingers), L 1 um, at 65 uA: 0.116 uA/um |
 | M7, M8 | W 160 um (8 units of two 10 um fingers), L 4 um |
-| MB | W 20 um, L 4 um; Iref = 8.5 uA |
-| M3 to M6 | W 320 um (8 units of four 10 um fingers), L 1 um: 0.2125 uA per square |
-| MD1, MD2 | W 200 um (10 units of two 10 um fingers), L 8 um; control current 5.31 uA, at the quad's current per square |
+| MB | W 20 um, L 4 um; Iref = 8.125 uA |
+| M3 to M6 | W 320 um (8 units of four 10 um fingers), L 1 um: 0.203 uA per square |
+| MD1, MD2 | W 200 um (10 units of two 10 um fingers), L 8 um; control current 7.11 uA, at 1.4 times the quad's current per square |
 | MS | W 20 um, L 4 um |
-| RD | two segments of 5.73 x 1.2 um, 910.5 ohm |
-| CD1, CD2 | 17.84 um squares, 0.647 pF each |
-| RL1, RL2 | two segments of 1.41 x 1.23 um, 3731 ohm |
+| RD | two segments of 5.73 x 1.3 um, 981 ohm |
+| CD1, CD2 | 16.46 um squares, 0.552 pF each |
+| RL1, RL2 | two segments of 1.41 x 1.3 um, 3938 ohm |
 
-The search kept the point of 68 uA a side, 0.11 uA/um in the input pair, 0.24 uA per square in the quad (0.2125 after the quad's width was rounded up to whole units) and the diodes at the quad's density. The layout is 41942 um2 (signoff's bounding box), against 36505 um2 for the first cut, and misses the stretch area row (`hagstone:compact_layout`).
+The search kept the point of 65 uA a side, 0.12 uA/um in the input pair, 0.24 uA per square in the quad (0.203 after the quad's width was rounded up to whole units) and the diodes at 1.4 times the quad's density. The layout is 19601 um2 (signoff's bounding box, in a whole signoff run on the tree of commit b30021b, outside CI), against 36505 um2 for the first cut, and meets the stretch area row of 20000 um2.
 
 ### What binds
 
-Every point of less current next to the kept one (12 of them) was stopped by the bandwidth in the physical set at `ff_cold_high_passives` (ff, -40 C, 3.6 V, high passives). There, RL at its high corner and with its temperature coefficient at -40 C is 1.34 times its value at tt (4999 ohm against 3731 ohm). The gain bound sits at the opposite extreme, `ss_hot_low_passives` in the physical set at the bottom of the window, where RL is 0.75 times its value at tt (2780 ohm). RL must be large enough for the one and small enough for the other. Between the two, the output pole needs gm over the output capacitance, and that is what the side current buys.
+In the sizer's run of commit b30021b, 14 points of less current next to the kept one were judged. Thirteen were stopped by the bandwidth in the physical set at `ff_cold_high_passives` (ff, -40 C, 3.6 V, high passives), and one (64 uA a side at 0.11 uA/um) by the gain bound. At `ff_cold_high_passives`, RL at its high corner and with its temperature coefficient at -40 C is 1.34 times its value at tt (5280 ohm against 3938 ohm). The gain bound sits at the opposite extreme, `ss_hot_low_passives` in the physical set at the bottom of the window, where RL is 0.74 times its value at tt (2933 ohm). RL must be large enough for the one and small enough for the other. Between the two, the output pole needs gm over the output capacitance, and that is what the side current buys.
 
 The wide input pair comes from the same trade. At a low current per width, M1 runs near weak inversion, where gm per uA is highest, so the gain bound needs less RL, and less RL moves the output pole up. Its cost is area and input capacitance, which no row of the specification counts.
 
-The tightest rows of the kept point, from `sizing.rows` of `design/gilbert.json`:
+The tightest rows of the kept point, from `sizing.rows` of `design/gilbert.json` (the sizer's run of commit b30021b):
 
 | Row or target | Least figure | Where (corner / set / common mode) | Bound | Limit |
 |---|---|---|---|---|
-| gain_max | 6.220 dB | ss_hot_low_passives / physical / 1.35 V | 6.2 dB | 6 dB |
-| saturation of M1 | 0.010 V | ff_hot / 3.0 V / 1.65 V | 0 V | (target) |
-| bandwidth | 21.23 MHz | ff_cold_high_passives / physical / 1.65 V | 21 MHz | 20 MHz |
-| degeneration share | 0.3399 | tt | 0.3333 | (target) |
-| feedthrough, 3 sigma | 0.02126 | ss_cold | 0.023 | 0.031623 |
-| law error | 0.932% | ss_cold | 1.5% | 2% |
-| room at ctl1 | 0.731 V | ss_cold | 0.5 V | (target) |
-| saturation of M7 | 0.101 V | fs / 3.3 V / 1.35 V | 0 V | (target) |
-| input noise | 11.80 uV | ss_hot / physical | 45 uV | 50 uV |
-| supply current | 149.1 uA | ff_hot | 190 uA | 200 uA |
+| gain_max | 6.202 dB | ss_hot_low_passives / physical / 1.35 V | 6.2 dB | 6 dB |
+| bandwidth | 21.11 MHz | ff_cold_high_passives / physical / 1.65 V | 21 MHz | 20 MHz |
+| degeneration share | 0.3452 | tt | 0.3333 | (target) |
+| saturation of M1 | 0.059 V | ff_hot / 3.0 V / 1.65 V | 0 V | (target) |
+| feedthrough, 3 sigma | 0.02136 | ss_cold | 0.023 | 0.031623 |
+| law error | 0.759% | ff_hot | 1.5% | 2% |
+| room at ctl1 | 0.692 V | ss_cold | 0.5 V | (target) |
+| saturation of M7 | 0.102 V | fs / 3.3 V / 1.35 V | 0 V | (target) |
+| input noise | 12.34 uV | ss_hot / physical | 45 uV | 50 uV |
+| supply current | 144.5 uA | ff_hot | 190 uA | 200 uA |
 
 The saturation of M1 at the top of the window is tight by construction. A higher common mode lifts sa towards xa, and xa sits near cs, a threshold above vss, for the control inputs' room.
 
@@ -155,25 +155,25 @@ The saturation of M1 at the top of the window is tight by construction. A higher
 
 ### Predicted at every corner and crossing
 
-From `design/gilbert.json` (the sizer's run of commit 4bba720, which CI reproduces). Gain, bandwidth and noise are in the wiring set and the physical set.
+From `design/gilbert.json` (the sizer's run of commit b30021b). Gain, bandwidth and noise are in the wiring set and the physical set.
 
 | Corner | Supply (uA) | Gain (dB), wiring / physical | Bandwidth (MHz), wiring / physical | Noise (uV), wiring / physical | Law error (%) | Feedthrough, 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | 148.5 | 8.83 / 8.81 | 27.54 / 27.66 | 10.61 / 10.60 | 0.45 | 0.0166 |
-| ss_hot | 148.7 | 8.63 / 7.85 | 24.08 / 27.66 | 12.17 / 11.80 | 0.37 | 0.0139 |
-| ff_cold | 148.3 | 9.24 / 9.90 | 32.44 / 28.35 | 8.84 / 9.16 | 0.47 | 0.0212 |
-| ss_hot_low_passives | 148.7 | 7.05 / 6.31 | 31.50 / 35.44 | 11.48 / 11.29 | 0.26 | 0.0139 |
-| ss_cold | 147.8 | 9.89 / 10.54 | 27.90 / 24.19 | 9.22 / 9.64 | 0.93 | 0.0213 |
-| ff_hot | 149.1 | 7.92 / 7.16 | 27.17 / 30.90 | 11.93 / 11.65 | 0.23 | 0.0139 |
-| ff_cold_high_passives | 148.3 | 10.55 / 11.19 | 24.73 / 21.26 | 9.65 / 10.19 | 0.61 | 0.0212 |
-| sf | 148.9 | 8.88 / 8.86 | 27.75 / 27.87 | 10.56 / 10.55 | 0.30 | 0.0165 |
-| fs | 148.1 | 8.79 / 8.76 | 27.32 / 27.44 | 10.66 / 10.65 | 0.37 | 0.0166 |
+| tt | 144.0 | 8.78 / 8.76 | 27.53 / 27.65 | 11.11 / 11.10 | 0.69 | 0.0166 |
+| ss_hot | 144.2 | 8.59 / 7.82 | 24.07 / 27.70 | 12.73 / 12.34 | 0.55 | 0.0140 |
+| ff_cold | 143.8 | 9.18 / 9.83 | 32.44 / 28.32 | 9.26 / 9.60 | 0.41 | 0.0213 |
+| ss_hot_low_passives | 144.2 | 7.03 / 6.29 | 31.62 / 35.64 | 11.99 / 11.79 | 0.64 | 0.0139 |
+| ss_cold | 143.4 | 9.82 / 10.46 | 27.82 / 24.09 | 9.66 / 10.11 | 0.39 | 0.0214 |
+| ff_hot | 144.5 | 7.93 / 7.18 | 27.32 / 31.13 | 12.34 / 12.04 | 0.76 | 0.0140 |
+| ff_cold_high_passives | 143.8 | 10.47 / 11.10 | 24.61 / 21.14 | 10.11 / 10.69 | 0.31 | 0.0213 |
+| sf | 144.4 | 8.83 / 8.81 | 27.77 / 27.89 | 11.05 / 11.04 | 0.67 | 0.0166 |
+| fs | 143.6 | 8.74 / 8.72 | 27.30 / 27.42 | 11.15 / 11.14 | 0.59 | 0.0166 |
 
 Both noise columns count the res_xhigh_po bodies' thermal noise, which the noise bench adds to ngspice's (design review R6); the wiring column takes the bodies at ngspice's value, as the bench does, and the physical one with their temperature coefficient.
 
 ### On the schematic and after extraction
 
-From CI run 9c2c98c, on a clean clone pinned to two cores, which ended in SIGNOFF PASS with all three faults caught:
+From a whole signoff run on the tree of commit b30021b, outside CI, which ended in SIGNOFF PASS with all four faults caught, and from `make predict` on the same tree:
 - **model, without wiring:** `design/gilbert.json`, `predicted.CORNER.schematic`;
 - **ngspice on the schematic:** `make predict`, `build/predict/report.md`;
 - **model, with wiring:** `predicted.CORNER.wiring`;
@@ -182,69 +182,71 @@ From CI run 9c2c98c, on a clean clone pinned to two cores, which ended in SIGNOF
 
 | Row | Corner | Model, no wiring | ngspice, schematic | Model, wiring | Extracted | Physical |
 |---|---|---|---|---|---|---|
-| supply current (uA) | tt | 148.5 | 148.6 | 148.5 | 148.6 | 148.6 |
-| | ss_hot | 148.7 | 148.7 | 148.7 | 148.7 | 148.7 |
-| | ff_cold | 148.3 | 148.3 | 148.3 | 148.3 | 148.3 |
-| | ss_hot_low_passives | 148.7 | 148.7 | 148.7 | 148.7 | 148.7 |
-| gain (dB) | tt | 8.830 | 8.832 | 8.830 | 8.831 | 8.808 |
-| | ss_hot | 8.626 | 8.618 | 8.626 | 8.617 | 7.840 |
-| | ff_cold | 9.245 | 9.243 | 9.245 | 9.242 | 9.901 |
-| | ss_hot_low_passives | 7.053 | 7.057 | 7.053 | 7.056 | 6.311 |
-| bandwidth (MHz) | tt | 34.94 | 35.10 | 27.54 | 27.29 | 27.41 |
-| | ss_hot | 30.61 | 30.77 | 24.08 | 23.88 | 27.42 |
-| | ff_cold | 41.08 | 41.24 | 32.44 | 32.14 | 28.10 |
-| | ss_hot_low_passives | 40.22 | 40.38 | 31.50 | 31.24 | 35.15 |
-| input noise (uV) | tt | 10.61 | 10.62 | 10.61 | 10.62 | 10.61 |
-| | ss_hot | 12.17 | 12.17 | 12.17 | 12.17 | 11.81 |
-| | ff_cold | 8.837 | 8.841 | 8.837 | 8.841 | 9.162 |
-| | ss_hot_low_passives | 11.48 | 11.47 | 11.48 | 11.47 | 11.29 |
-| law error (%) | tt | 0.447 | 0.299 | 0.447 | 0.299 | 0.299 |
-| | ss_hot | 0.365 | 0.308 | 0.365 | 0.308 | 0.308 |
-| | ff_cold | 0.467 | 0.504 | 0.467 | 0.504 | 0.504 |
-| | ss_hot_low_passives | 0.258 | 0.204 | 0.258 | 0.204 | 0.204 |
+| supply current (uA) | tt | 144.0 | 144.0 | 144.0 | 144.0 | 144.0 |
+| | ss_hot | 144.2 | 144.2 | 144.2 | 144.2 | 144.2 |
+| | ff_cold | 143.8 | 143.8 | 143.8 | 143.8 | 143.8 |
+| | ss_hot_low_passives | 144.2 | 144.2 | 144.2 | 144.2 | 144.2 |
+| gain (dB) | tt | 8.783 | 8.786 | 8.783 | 8.785 | 8.762 |
+| | ss_hot | 8.589 | 8.586 | 8.589 | 8.584 | 7.815 |
+| | ff_cold | 9.179 | 9.186 | 9.179 | 9.185 | 9.837 |
+| | ss_hot_low_passives | 7.033 | 7.040 | 7.033 | 7.039 | 6.299 |
+| bandwidth (MHz) | tt | 32.89 | 33.02 | 27.53 | 27.31 | 27.43 |
+| | ss_hot | 28.78 | 28.92 | 24.07 | 23.89 | 27.49 |
+| | ff_cold | 38.70 | 38.85 | 32.44 | 32.17 | 28.08 |
+| | ss_hot_low_passives | 37.97 | 38.11 | 31.62 | 31.41 | 35.40 |
+| input noise (uV) | tt | 11.11 | 11.13 | 11.11 | 11.13 | 11.11 |
+| | ss_hot | 12.73 | 12.74 | 12.73 | 12.74 | 12.35 |
+| | ff_cold | 9.257 | 9.270 | 9.257 | 9.270 | 9.612 |
+| | ss_hot_low_passives | 11.99 | 12.00 | 11.99 | 12.00 | 11.80 |
+| law error (%) | tt | 0.693 | 0.660 | 0.693 | 0.661 | 0.661 |
+| | ss_hot | 0.553 | 0.624 | 0.553 | 0.624 | 0.624 |
+| | ff_cold | 0.408 | 0.490 | 0.408 | 0.490 | 0.490 |
+| | ss_hot_low_passives | 0.643 | 0.749 | 0.643 | 0.749 | 0.749 |
 
 Feedthrough is judged by signoff as the 3-sigma bound of 30 extracted samples nearer the limit. The sigma is the same in every set, because the model's sigma depends on no wiring.
 
 | Corner | Model, 3 sigma | Extracted, 3-sigma bound of 30 samples |
 |---|---|---|
-| tt | 0.0166 | -0.01792 |
-| ss_hot | 0.0139 | -0.01509 |
-| ff_cold | 0.0212 | -0.02284 |
+| tt | 0.0166 | 0.02037 |
+| ss_hot | 0.0140 | 0.01713 |
+| ff_cold | 0.0213 | 0.02597 |
 
-At ff_cold, `make predict`'s 30 schematic samples gave a sigma of 0.006896 against the model's 0.007066. The worst extracted figures against their limits:
-- **gain:** 7.056 dB at ss_hot_low_passives, with 1.056 dB of margin; the physical gain there is 6.311 dB;
-- **bandwidth:** 23.88 MHz at ss_hot, with 19% of margin;
-- **input noise:** 12.17 uV at ss_hot, against 50 uV;
-- **law error:** 0.504% at ff_cold, against 2%;
-- **feedthrough:** 0.02284 at ff_cold, against 0.031623;
-- **supply current:** 148.7 uA, against 200 uA.
+At ff_cold, `make predict`'s 30 schematic samples gave a sigma of 0.00571 against the model's 0.007085, and the extracted bound of 0.02597 is 22% over the model's 0.0213. The 3-sigma bound of 30 extracted samples moves from one layout to the next of the same devices. Signoff runs of the design of commit 25f0bf3 on three layouts gave 0.02284 (the one-column floorplan), 0.01754 and 0.02316 at ff_cold, from 17% under to 9% over the model's 0.0212 for that design, and the highest is 32% above the lowest. The likely cause is that each extracted netlist lists its devices in its own order, so each device takes other random draws, but no run has tested that. This design's 22% over the model lies outside the range of those three runs, and the row keeps 18% of margin at its bound. The model's feedthrough can't be taken as better than about a third either way on one 30-sample run.
+
+The worst extracted figures against their limits:
+- **gain:** 7.039 dB at ss_hot_low_passives, with 1.039 dB of margin; the physical gain there is 6.299 dB;
+- **bandwidth:** 23.89 MHz at ss_hot, with 19% of margin;
+- **input noise:** 12.74 uV at ss_hot, against 50 uV;
+- **law error:** 0.749% at ss_hot_low_passives, against 2%;
+- **feedthrough:** 0.02597 at ff_cold, against 0.031623;
+- **supply current:** 144.2 uA, against 200 uA.
 
 The physical gain at ss_hot_low_passives now meets the row, which the first cut missed (5.71 dB).
 
-The wiring set reads the bandwidth 0.8% to 0.9% above the extracted figure at every corner. The sizer's 5% bandwidth margin holds this.
+The wiring set reads the bandwidth 0.7% to 0.8% above the extracted figure at every corner. The sizer's 5% bandwidth margin holds this.
 
 ### At the crossings, extracted
 
-`tools/crossings.py` ran the op, ac, noise, law and feedthrough benches (30 samples) on the extracted netlist at every crossing, outside CI, at commit 6fb32f3. Its results are in `doc/crossings.csv`, and every row was met:
+`tools/crossings.py` ran the op, ac, noise, law and feedthrough benches (30 samples) on the extracted netlist at every crossing, outside CI, on the tree of commit b30021b. Its results are in `doc/crossings.csv`, and every row was met:
 
 | Crossing | Supply (uA) | Gain (dB) | Bandwidth (MHz) | Noise (uV) | Law error (%) | Feedthrough, 3-sigma bound |
 |---|---|---|---|---|---|---|
-| ss_cold | 147.9 | 9.906 | 27.63 | 9.224 | 0.609 | -0.02280 |
-| ff_hot | 149.1 | 7.922 | 26.99 | 11.79 | 0.251 | -0.01514 |
-| ff_cold_high_passives | 148.3 | 10.54 | 24.49 | 9.649 | 0.626 | -0.02275 |
-| sf | 148.9 | 8.868 | 27.51 | 10.57 | 0.231 | -0.01790 |
-| fs | 148.1 | 8.780 | 27.07 | 10.67 | 0.362 | -0.01795 |
+| ss_cold | 143.4 | 9.838 | 27.57 | 9.673 | 0.498 | 0.02594 |
+| ff_hot | 144.5 | 7.921 | 27.13 | 12.33 | 0.786 | 0.01719 |
+| ff_cold_high_passives | 143.8 | 10.46 | 24.39 | 10.12 | 0.387 | 0.02587 |
+| sf | 144.4 | 8.827 | 27.56 | 11.08 | 0.734 | 0.02034 |
+| fs | 143.6 | 8.732 | 27.07 | 11.17 | 0.596 | 0.02040 |
 
 The first run of the script, before the benches' start was narrowed to the outputs, found no operating point at ss_cold: started at tt's inner nodes, ngspice settled there with the outputs below vss. The op bench at that crossing is now a test (`tests/test_netlist.py`), and the benches start only the outputs. No crossing missed a row, so none was added to the configuration's corners.
 
-The physical bandwidth at `ff_cold_high_passives` binds the sizer. No bench measures it, because ngspice drops the temperature coefficient. Scaled from the extracted 24.49 MHz by the model's physical set over its wiring set (21.26 / 24.73), it is 21.05 MHz, 5% above the row.
+The physical bandwidth at `ff_cold_high_passives` binds the sizer. No bench measures it, because ngspice drops the temperature coefficient. Scaled from the extracted 24.39 MHz by the model's physical set over its wiring set (21.14 / 24.61), it is 20.95 MHz, 5% above the row.
 
 ## Known limits
 
 - **Sizer time.** The sizer takes over three minutes on one core, past the architecture's minute (`hagstone:sizer_time`).
-- **Wiring estimate.** The wiring estimate follows the plan, whose floorplan still stacks every group in one column. The compact floorplan of the next issue will move the output wiring, and with it the bandwidth that binds.
+- **Wiring estimate.** The wiring estimate follows the plan of the compact floorplan (`doc/layout.md`, "Floorplan"). A change to that floorplan moves the output wiring, and with it the bandwidth that binds.
 - **The kept design.**
-  - The input pair is 640 um wide, with about 1.6 pF of gate per side. No row counts this.
-  - The control current is 5.3 uA, so a weight change settles slowly. The datasheet's study is to give its time.
-- **Common-mode window.** The window is judged at its nominal and end points only. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 10 mV in the model.
+  - The input pair is 560 um wide, with about 1.4 pF of gate per side. No row counts this.
+  - The control current is 7.1 uA, so a weight change settles slowly. The datasheet's study is to give its time.
+- **Common-mode window.** The window is judged at its nominal and end points only. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 59 mV in the model.
 - **Noise budget.** The budget's bounds on RD and RL, and the input pair's least area, are taken at the tables' bias from the source-fed solve, with the drain at 1.1 V, not at the model's xa.
