@@ -86,4 +86,4 @@ A first compact floorplan, with the spines in a band of their own between the co
 
 ## Extraction with resistance
 
-The cell is signed off with Magic's capacitance extraction ("c"). With `parasitics = "rc"` in a scratch copy of the configuration, `signoff run --only pex` took 34 s on the layout of commit b30021b and gave 96559 resistors, 93906 of them on vss, which the rings, their rungs and the dummies carry. No other net held more than 372. On the rc netlist of the first compact floorplan with the design of commit 25f0bf3 (120745 resistors), ngspice ran the ac testbench at tt for 15 minutes and reached 21 MHz of its sweep from 1 kHz to 1 GHz before it was stopped. A whole sign-off run has about ten minutes of the CI hour for its benches, so `hagstone:rc_extraction` stays in `signoff/pending`.
+The cell is signed off with Magic's capacitance extraction ("c"). With `parasitics = "rc"` in a scratch copy of the configuration, `signoff run --only pex` took 34 s on the layout of commit b30021b and gave 96559 resistors, 93906 of them on vss, which the rings, their rungs and the dummies carry. No other net held more than 372. On that netlist, ngspice ran the ac testbench at tt (601 points from 1 kHz to 1 GHz) in 22.5 minutes on one core of the shared machine, outside CI. It gave a gain of 8.681 dB and a bandwidth of 26.92 MHz, against 8.785 dB and 27.31 MHz on the "c" netlist of the same layout in the whole signoff run of that tree. So the wires' resistance costs 0.10 dB of gain and 1.4% of bandwidth at tt, well inside the rows' margins. A whole sign-off run holds 16 such benches (op, ac, noise and law at four corners) and 90 Monte Carlo samples of the feedthrough bench, where the CI hour leaves it about ten minutes, so `hagstone:rc_extraction` stays in `signoff/pending`.
