@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP = build/.installed
 
-.PHONY: all install tables size design netlist layout ringcheck test predict extracted check clean
+.PHONY: all install tables size design netlist layout ringcheck test predict extracted check datasheet clean
 
 all: install tables size netlist layout
 
@@ -64,6 +64,10 @@ check: test
 	$(SIGNOFF) run signoff/gilbert.toml || status=$$?; \
 	$(PYTHON) -m hagstone.predict extracted || status=1; \
 	exit $$status
+
+# The datasheet from the last sign-off run, the crossings, the studies and the calibration runs under doc/studies
+datasheet: $(STAMP)
+	$(PYTHON) -m hagstone.datasheet
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ The findings below come from the design review of the plan, held before any desi
      - The slope factor of the quad is 1.45 to 1.53, not 2.1, so the plan's example misses the feedthrough row at ff and -40 C.
      - blocks feedthrough
      - The design point takes n = 1.45 at every corner and aims the predicted 3 sigma at 0.026 or less (0.0255 at ff_cold). The device tables now give n at the quad's own bias (doc/tables.md), which the sizer will read.
-     - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The model (``hagstone/model.py``) takes n from the tables at the quad's own bias (1.85 to 1.87), and ``make predict`` holds its sigma against a 30-sample schematic Monte Carlo at ff_cold within 25%. The 300-sample calibration waits for ``hagstone:datasheet``.
+     - The feedthrough row, 30 samples at tt, ss_hot and ff_cold. The model (``hagstone/model.py``) takes n from the tables at the quad's own bias (1.85 to 1.87), and ``make predict`` holds its sigma against a 30-sample schematic Monte Carlo at ff_cold within 25%. Two 300-sample schematic Monte Carlo runs at ff_cold, outside CI (``tools/calibrate_feedthrough.py``, seeds 20261223 and 20270101, ``doc/studies/feedthrough_calibration.md``), gave sigmas 0.997 and 1.006 times the model's, each interval holding 1, so the model's calibration factor is 1.
    * - R3
      - Least-current sizing drives RD to its smallest value, and the half-RD fault escapes.
      - planted fault uncaught
@@ -81,7 +81,7 @@ The findings below come from the design review of the plan, held before any desi
      - 4 n UT at ff and -40 C is 117 mV, not 160 mV.
      - blocks feedthrough at ff_cold
      - UT at each corner's temperature. Diodes of 1575 um2 and quad devices of 420 um2.
-     - The feedthrough row at ff_cold (0.019 at 3 sigma), and ``make predict`` on the sigma at ff_cold. The 300-sample calibration run waits for ``hagstone:datasheet``.
+     - The feedthrough row at ff_cold (0.019 at 3 sigma), and ``make predict`` on the sigma at ff_cold. Two 300-sample schematic Monte Carlo runs at ff_cold, outside CI (``tools/calibrate_feedthrough.py``, seeds 20261223 and 20270101, ``doc/studies/feedthrough_calibration.md``), gave sigmas 0.997 and 1.006 times the model's, each interval holding 1, so the model's calibration factor is 1.
    * - R15
      - The model's wiring is not in the schematic, so ``make predict`` would fail the clean design on bandwidth.
      - CI fails on a clean tree
@@ -96,7 +96,7 @@ The findings below come from the design review of the plan, held before any desi
      - A least-current search at the old feedthrough target makes the row a lottery.
      - feedthrough row a lottery
      - The sizer holds the model's 3-sigma feedthrough at 0.023 or less at every corner and crossing, and sizes the quad and the diodes from that budget. The sized cell's model figure is 0.0213 at its worst corner (ss_cold).
-     - The feedthrough row at three corners in ``signoff run``; ``tests/test_size.py`` (a figure just inside and just past the target, and the cut table's design within it). The 300-sample calibration waits for ``hagstone:datasheet``.
+     - The feedthrough row at three corners in ``signoff run``; ``tests/test_size.py`` (a figure just inside and just past the target, and the cut table's design within it). Two 300-sample schematic Monte Carlo runs at ff_cold, outside CI (``tools/calibrate_feedthrough.py``, seeds 20261223 and 20270101, ``doc/studies/feedthrough_calibration.md``), gave sigmas 0.997 and 1.006 times the model's, each interval holding 1, so the model's calibration factor is 1.
    * - R18
      - The plan's example quad runs at a density past the law row, on lengths that are no table length.
      - blocks law_error

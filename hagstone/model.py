@@ -26,6 +26,11 @@ GMIN = 1e-12
 # the kit's sw_mm_vth0 for nfet_g5v0d10v5, in V um
 VT_MISMATCH = 8.2e-3
 
+# Calibration of the feedthrough sigma on the schematic's Monte Carlo at ff_cold (design-review R17). 300 samples from
+# seed 20261223 gave a sigma 0.997 times the model's (95% interval 0.923 to 1.084), and 300 more from seed 20270101
+# gave 1.006 times (doc/studies/feedthrough_calibration.md). Both intervals hold 1, so the model's sigma stands as is.
+FEEDTHROUGH_CALIBRATION = 1.0
+
 # the resistor corner names of the noise post script
 RES_CORNERS = {"typical": "typ", "low": "low", "high": "high"}
 
@@ -558,14 +563,15 @@ def law(solver, splits=SPLITS):
 
 
 def feedthrough(solver):
-    """The 3-sigma residual gain at Ib1 = Ib2 over Gmax, from the threshold mismatch of the diodes and the quad."""
+    """The sigma of the residual gain at Ib1 = Ib2 over Gmax, from the threshold mismatch of the diodes and the quad,
+    and the quad's slope factor."""
     operating = solver.dc(0.5)
     quad = operating.biases["M3"]
     slope = quad.id / (solver.ut * quad.gm)
     devices = solver.devices
     diode = VT_MISMATCH / math.sqrt(devices["MD1"].area)
     pair = VT_MISMATCH / math.sqrt(devices["M3"].area)
-    sigma = math.sqrt(8 * diode ** 2 + 4 * pair ** 2) / (4 * slope * solver.ut)
+    sigma = FEEDTHROUGH_CALIBRATION * math.sqrt(8 * diode ** 2 + 4 * pair ** 2) / (4 * slope * solver.ut)
     return sigma, slope
 
 

@@ -284,7 +284,7 @@ class Sizer:
                 least = min(least, 1 / table.at("gm_id", table.width, LEAST_LENGTH, float(vgs), 1.5, 1.1))
             except TableError as error:
                 raise SizingError(f"the quad at {density * 1e6:.3g} uA per square at {name}: {error}") from error
-        sigma = TARGETS["feedthrough_3sigma"] / 3
+        sigma = TARGETS["feedthrough_3sigma"] / 3 / model.FEEDTHROUGH_CALIBRATION
         self.budgets[density] = (sigma * 4 * least / model.VT_MISMATCH) ** 2
         return self.budgets[density]
 

@@ -28,6 +28,22 @@ The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout
 | `make test` | everything above | the unit tests |
 | `make ringcheck` | `design/gilbert.json` (the plan's groups), `build/gds/gilbert.gds` | a line for each group: its ring closed, contacted and on vss, or the fault |
 | `make check` | everything above | the unit tests, then the ring check, then `build/signoff/gilbert/report.json`, then `build/predict/extracted.md` |
+| `make datasheet` | the last whole sign-off run in `build/signoff/gilbert`, `design/gilbert.json`, `doc/crossings.csv`, the results files under `doc/studies/`, `doc/layout.png` | `doc/datasheet.md` and its figures in `doc/datasheet/` |
+
+The studies and the calibration run outside CI, each by its own script, and write the small results files that `make datasheet` reads:
+
+| Script | Writes |
+|---|---|
+| `tools/crossings.py` | `doc/crossings.csv`, the benches on the extracted netlist at every crossing |
+| `tools/calibrate_feedthrough.py --seed S` | `doc/studies/feedthrough_calibration_S.csv`, 300 schematic Monte Carlo samples of the feedthrough at ff_cold; `--summarise` writes `doc/studies/feedthrough_calibration.md` |
+| `tools/study_frequency.py` | `doc/studies/frequency.csv`, the frequency response at every corner |
+| `tools/study_bypass.py` | `doc/studies/bypass.csv`, gain and bandwidth against the size of the bypass MIMs |
+| `tools/study_settling.py` | `doc/studies/settling.csv`, the settling time of a weight change |
+| `tools/study_large_signal.py` | `doc/studies/large_signal.csv`, the 1 dB compression point and the THD |
+| `tools/study_window.py` | `doc/studies/window.csv`, the input common-mode window |
+| `tools/render_layout.py` | `doc/layout.png`, the layout picture |
+
+Run them after a whole sign-off run, then `make datasheet`. The datasheet fails, and writes nothing, when an input is missing or was made from another netlist or design than the sign-off run's.
 
 Each step can run alone and prints its time. `make size` also prints its count of evaluations, and `tools/benchmark_sizer.py` runs it pinned to one core and prints that count and its time. The corners come from `signoff/gilbert.toml` and the crossings from `signoff/crossings.toml`, and every step reads them through `hagstone/corners.py`. `design/gilbert.json`, `cells/gilbert.spice`, `benches/bias.spice`, `benches/segments.spice`, `benches/segments.control` and `benches/probes.control` are generated files and are committed with their generator named in them. Edit the generator, not the file.
 

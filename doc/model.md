@@ -92,5 +92,5 @@ The set with wiring comes within 0.9% of the extracted bandwidth and within 0.06
 - The wiring set counts a coupling between two signal nets (outp to outn, 18 fF) as if the far net were grounded, where the differential signal makes it act about twice as large. It uses the technology file's nominal values at every corner.
 - The tables hold one finger width of 10 um, and every device is scaled from it. The sizer draws every nfet finger at that width, so no width bin moves the figures.
 - The physical set leaves the resistors' voltage coefficients out, which move RL by about 0.4%.
-- The feedthrough model counts the threshold mismatch of the diodes and the quad alone. Its calibration against a 300-sample Monte Carlo is not run yet (`hagstone:datasheet`).
+- The feedthrough model counts the threshold mismatch of the diodes and the quad alone. Two 300-sample schematic Monte Carlo runs at ff_cold (`doc/studies/feedthrough_calibration.md`) gave sigmas 0.997 and 1.006 times the model's, so its calibration factor `FEEDTHROUGH_CALIBRATION` is 1. The calibration covers ff_cold only.
 - One corner takes about 0.5 s on one core (the look-up reads one point at a time without scipy's array machinery, and keeps the tables it has read).
