@@ -23,7 +23,7 @@ import numpy as np
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from hagstone import circuit, corners, post, predict, studies  # noqa: E402
+from hagstone import circuit, corners, model, post, predict, studies  # noqa: E402
 from hagstone.lookup import Table, TableError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -1249,7 +1249,12 @@ def calibration_section(sheet):
                      number(found.mean), number(found.sigma),
                      f"{number(found.sigma_low)} to {number(found.sigma_high)}",
                      f"{found.factor:.3f}", f"{found.factor_low:.3f} to {found.factor_high:.3f}"])
-    calibrated = sheet.model_sigma * calibration.factor
+    if not calibration.factor_low <= 1 <= calibration.factor_high:
+        raise DatasheetError(f"the calibration run of seeds {reference.first} to {reference.last} measures "
+                             f"{calibration.factor:.3f} times the model's sigma, and its interval "
+                             f"({calibration.factor_low:.3f} to {calibration.factor_high:.3f}) doesn't hold 1, so "
+                             "FEEDTHROUGH_CALIBRATION in hagstone/model.py must be set from that run")
+    calibrated = sheet.model_sigma
     lines = ["## Monte Carlo calibration of the feedthrough", "",
              f"The sizer's feedthrough sigma is calibrated on a Monte Carlo of the feedthrough bench on the schematic "
              f"at {predict.MONTE_CARLO_CORNER}, run outside CI by `tools/calibrate_feedthrough.py`, one mismatch "
@@ -1259,13 +1264,15 @@ def calibration_section(sheet):
              f"it. The intervals are {confidence} chi-square intervals of the sigma.", "",
              *table(["Run", "Commit", "Samples", "Mean", "Sigma", f"Sigma, {confidence} interval", "Factor",
                      f"Factor, {confidence} interval"], rows), "",
-             f"The run of seeds {reference.first} to {reference.last} sets the factor, {calibration.factor:.3f}, so "
-             f"the calibrated sigma is {number(sheet.model_sigma)} x {calibration.factor:.3f} = {number(calibrated)}."]
+             f"The run of seeds {reference.first} to {reference.last} measures {calibration.factor:.3f} times the "
+             f"model's sigma ({calibration.factor_low:.3f} to {calibration.factor_high:.3f}). That interval holds 1, "
+             f"so the model keeps its calibration factor, FEEDTHROUGH_CALIBRATION = {model.FEEDTHROUGH_CALIBRATION:g} "
+             f"in hagstone/model.py, and its sigma of {number(calibrated)} is the calibrated one."]
     for samples, found in checks:
         inside = found.sigma_low <= calibrated <= found.sigma_high
         lines += ["", f"The run of seeds {samples.first} to {samples.last} did not take part in the calibration. "
                       f"It measures a sigma of {number(found.sigma)} ({number(found.sigma_low)} to "
-                      f"{number(found.sigma_high)}), and the calibrated sigma lies "
+                      f"{number(found.sigma_high)}), and the model's sigma lies "
                       f"{'inside' if inside else 'outside'} that interval, "
                       f"{(calibrated - found.sigma) / found.sigma:+.1%} from the measured figure."]
     return lines
@@ -1387,8 +1394,22 @@ def settling_words(rows, corner_names):
         found.append(f"at {corner_name} in " + " and ".join(f"{number(seconds, 3)} us from {edge}"
                                                             for edge, seconds in times.items()))
     slowest = max(row["settling_us"] for row in rows if row["corner"] in corner_names)
-    return [f"Timed from the slower of its starts, a step of the split settles {', and '.join(found)}. Allow "
-            f"{number(slowest, 3)} us after a weight change before you read the output."]
+    chosen = [row for row in rows if row["corner"] in corner_names]
+    directions = max((abs(first["settling_us"] - second["settling_us"]) for first in chosen for second in chosen
+                      if first["corner"] == second["corner"] and first["start"] == second["start"]
+                      and first["edge"] != second["edge"]), default=None)
+    starts = max((abs(first["settling_us"] - second["settling_us"]) for first in chosen for second in chosen
+                  if first["corner"] == second["corner"] and first["edge"] == second["edge"]
+                  and first["start"] != second["start"]), default=None)
+    words = (f"Timed from the slower of its starts, a step of the split settles {', and '.join(found)}. Allow "
+             f"{number(slowest, 3)} us after a weight change before you read the output.")
+    if directions is not None:
+        words += f" From the same start the two directions differ by {number(directions, 2)} us at the most"
+        if starts is not None:
+            words += (f", while the start moves the time by up to {number(starts, 2)} us, so how long the weight was "
+                      "held matters more than which way it steps")
+        words += "."
+    return [words]
 
 
 def large_signal_words(rows):

@@ -244,3 +244,17 @@ def test_frequency_study_reads_its_sweep_and_refuses_a_short_one(tmp_path):
         path.write_text(" frequency gain phase\n" + text + "\n")
         with pytest.raises(module.FrequencyError, match=message):
             module.read_response(path)
+
+
+def test_calibration_that_doesnt_hold_the_model_fails(world, capsys):
+    path = world[0] / "studies" / "feedthrough_calibration_1.csv"
+    lines = path.read_text().splitlines()
+    scaled = []
+    for line in lines:
+        words = line.split(",")
+        if line.startswith("#") or words[0] == "sample":
+            scaled.append(line)
+        else:
+            scaled.append(",".join(words[:2] + [repr(3 * float(words[2]))]))
+    path.write_text("\n".join(scaled) + "\n")
+    fails(world, capsys, "doesn't hold 1, so FEEDTHROUGH_CALIBRATION in hagstone/model.py must be set")

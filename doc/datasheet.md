@@ -8,7 +8,7 @@ The cell is a degenerated cascode Gilbert multiplier on the SKY130 thick-oxide d
 
 With Ib2 = 0 the cell is a degenerated cascode amplifier of gain +Gmax, with Ib1 = 0 it inverts, and with Ib1 = Ib2 the signal currents cancel. Keep Ib1 + Ib2 at the control total below, so that only the split moves.
 
-Every figure of the specification on this page comes from the sign-off run of commit 40c3823 (`signoff run signoff/gilbert.toml`, signoff 1.6c), whose verdict is PASS (spec check: pass). The run is matched to its commit by the sha256 of each input that report.json records. The page was written on commit 40c3823. Each other run that the page reads is named where it is used and in the list of runs at the end.
+Every figure of the specification on this page comes from the sign-off run of commit 9596c95 (`signoff run signoff/gilbert.toml`, signoff 1.6c), whose verdict is PASS (spec check: pass). The run is matched to its commit by the sha256 of each input that report.json records. The page was written on commit 9596c95. Each other run that the page reads is named where it is used and in the list of runs at the end.
 
 ## Pins
 
@@ -60,7 +60,7 @@ Every row holds with the input common mode anywhere in the window below, from to
 
 ## Devices
 
-A transistor of W um is built of units placed side by side, each of its fingers of the finger width. A resistor is its units in series, each a body of W by L um, and its value includes the heads. The sizes are those of `design/gilbert.json`, the design of the sign-off run of commit 40c3823.
+A transistor of W um is built of units placed side by side, each of its fingers of the finger width. A resistor is its units in series, each a body of W by L um, and its value includes the heads. The sizes are those of `design/gilbert.json`, the design of the sign-off run of commit 9596c95.
 
 | Device | Kind | Role | W (um) | L (um) | Fingers a unit | Finger width (um) | Units | Value |
 |---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ A transistor of W um is built of units placed side by side, each of its fingers 
 
 ## Results at every corner
 
-Each row of the specification (`signoff/gilbert.limits.toml`) at each of its corners, from `spec/values.csv` of the sign-off run of commit 40c3823. The worst figure is the one nearest its limit, and the margin is its distance to that limit, positive when the row is met. The feedthrough row gives the mean less and plus 3 sigma of its 30 Monte Carlo samples at each corner.
+Each row of the specification (`signoff/gilbert.limits.toml`) at each of its corners, from `spec/values.csv` of the sign-off run of commit 9596c95. The worst figure is the one nearest its limit, and the margin is its distance to that limit, positive when the row is met. The feedthrough row gives the mean less and plus 3 sigma of its 30 Monte Carlo samples at each corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_low_passives | Worst | Margin |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ ngspice gives the kit's res_xhigh_po bodies no thermal noise and no temperature 
 | ff_cold | 7.742 | 9.27 | 9.105 | 30.2 |
 | ss_hot_low_passives | 9.709 | 12 | 12.25 | 34.5 |
 
-These are the noise bench's own figures of the sign-off run of commit 40c3823.
+These are the noise bench's own figures of the sign-off run of commit 9596c95.
 
 ## Crossings
 
@@ -133,7 +133,7 @@ The crossings of the operating ranges outside the sign-off corners, each bench r
 
 ## Predicted, extracted and physical figures
 
-The sizer's model predicts every figure twice, on the schematic and with its estimate of the wiring. The extracted figure is that of the sign-off run of commit 40c3823. The physical figure adds what ngspice leaves out of the kit's res_xhigh_po, the temperature coefficient of its body (about -2.6e-3 per kelvin at the high corner) and, for noise, the body noise at that value. It is the extracted figure scaled by the model's physical figure over its figure with wiring at the same corner, or moved by their difference for Gmax in dB, as `python3 -m hagstone.predict extracted` forms it. Supply current, law error and feedthrough are taken as extracted. The error is that of the extracted figure against the prediction with wiring, in percent, and the verdict holds the physical figure to the row.
+The sizer's model predicts every figure twice, on the schematic and with its estimate of the wiring. The extracted figure is that of the sign-off run of commit 9596c95. The physical figure adds what ngspice leaves out of the kit's res_xhigh_po, the temperature coefficient of its body (about -2.6e-3 per kelvin at the high corner) and, for noise, the body noise at that value. It is the extracted figure scaled by the model's physical figure over its figure with wiring at the same corner, or moved by their difference for Gmax in dB, as `python3 -m hagstone.predict extracted` forms it. Supply current, law error and feedthrough are taken as extracted. The error is that of the extracted figure against the prediction with wiring, in percent, and the verdict holds the physical figure to the row.
 
 | Row | Corner | predicted, schematic | predicted, with wiring | extracted | error (%) | physical | verdict |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ The sizer's model predicts every figure twice, on the schematic and with its est
 | bounding box of the cell with its guard rings | 19601.2 um2 | at most 20000 um2 (stretch) |
 | wiring capacitance of the extracted netlist, all nets | 2158.1 fF | none |
 
-Both are from report.json of the sign-off run of commit 40c3823 (its LVS and extraction checks). The wiring is extracted as capacitance only, so wire resistance is not in any figure of this page.
+Both are from report.json of the sign-off run of commit 9596c95 (its LVS and extraction checks). The wiring is extracted as capacitance only, so wire resistance is not in any figure of this page.
 
 ## Figures
 
@@ -177,7 +177,7 @@ Both are from report.json of the sign-off run of commit 40c3823 (its LVS and ext
 
 ![gm/ID of M1 and M3 against ID/W](datasheet/devices.png)
 
-*Figure 1. gm/ID against the current density of the input device M1 and the quad device M3 at tt, from the device table nfet_g5v0d10v5_tt_27, built 2026-12-22 23:33 UTC with ngspice-45, at the node voltages of the op bench of the sign-off run of commit 40c3823. The lone-device curve holds the source at 0 V and the drain at vdd / 2.*
+*Figure 1. gm/ID against the current density of the input device M1 and the quad device M3 at tt, from the device table nfet_g5v0d10v5_tt_27, built 2026-12-22 23:33 UTC with ngspice-45, at the node voltages of the op bench of the sign-off run of commit 9596c95. The lone-device curve holds the source at 0 V and the drain at vdd / 2.*
 
 At the cell's own current density the lone device misses gm/ID by -5.9% for M1 and -8.0% for M3, because it holds the source at 0 V and the drain at vdd / 2. The cell's point is read from the table at the node voltages of the op bench.
 
@@ -190,13 +190,13 @@ At the cell's own current density the lone device misses gm/ID by -5.9% for M1 a
 
 ![signed gain against the split](datasheet/law.png)
 
-*Figure 2. The signed gain at the law bench's eleven splits at tt, ss_hot_low_passives, ff_cold (the typical corner and those of the least and the greatest Gmax), from the law logs of the sign-off run of commit 40c3823, with the ideal law through each corner's Gmax.*
+*Figure 2. The signed gain at the law bench's eleven splits at tt, ss_hot_low_passives, ff_cold (the typical corner and those of the least and the greatest Gmax), from the law logs of the sign-off run of commit 9596c95, with the ideal law through each corner's Gmax.*
 
 ### Noise
 
 ![shares of the input noise](datasheet/noise.png)
 
-*Figure 3. Left, each group's share of the input noise power at tt as the sizer's model gives it (`design/gilbert.json`, sizing.noise_shares_tt). Right, the noise bench's own split at every corner, from the sign-off run of commit 40c3823: the power that ngspice reports and the res_xhigh_po body noise that the bench adds.*
+*Figure 3. Left, each group's share of the input noise power at tt as the sizer's model gives it (`design/gilbert.json`, sizing.noise_shares_tt). Right, the noise bench's own split at every corner, from the sign-off run of commit 9596c95: the power that ngspice reports and the res_xhigh_po body noise that the bench adds.*
 
 The sizer splits the power of its noise budget of 45 uV among the groups and sizes each to its allowed share. The model's shares at tt:
 
@@ -227,13 +227,13 @@ The bandwidth of the study is read from its points, 20 a decade, so it can diffe
 
 ![feedthrough samples](datasheet/feedthrough.png)
 
-*Figure 5. Top, the Monte Carlo samples of the sign-off run of commit 40c3823 at each corner of the feedthrough row. Bottom, the calibration runs on the schematic at ff_cold, outside CI (named below). Dashed lines are the mean less and plus 3 sigma, red lines the limits.*
+*Figure 5. Top, the Monte Carlo samples of the sign-off run of commit 9596c95 at each corner of the feedthrough row. Bottom, the calibration runs on the schematic at ff_cold, outside CI (named below). Dashed lines are the mean less and plus 3 sigma, red lines the limits.*
 
 ### Layout
 
 ![layout of the cell](layout.png)
 
-*Figure 6. The layout, `doc/layout.png`, drawn by `tools/render_layout.py` from build/gds/gilbert.gds (committed with commit 5c2642d). The area and the wiring above are those of the sign-off run of commit 40c3823.*
+*Figure 6. The layout, `doc/layout.png`, drawn by `tools/render_layout.py` from build/gds/gilbert.gds (committed with commit 5c2642d). The area and the wiring above are those of the sign-off run of commit 9596c95.*
 
 ## Monte Carlo calibration of the feedthrough
 
@@ -244,9 +244,9 @@ The sizer's feedthrough sigma is calibrated on a Monte Carlo of the feedthrough 
 | seeds 20261223 to 20261522 | 5c2642d-dirty | 300 | -0.0000725 | 0.007066 | 0.006542 to 0.007682 | 0.997 | 0.923 to 1.084 |
 | seeds 20270101 to 20270400 | 96a606c | 300 | -0.000259 | 0.007129 | 0.0066 to 0.00775 | 1.006 | 0.932 to 1.094 |
 
-The run of seeds 20261223 to 20261522 sets the factor, 0.997, so the calibrated sigma is 0.007085 x 0.997 = 0.007066.
+The run of seeds 20261223 to 20261522 measures 0.997 times the model's sigma (0.923 to 1.084). That interval holds 1, so the model keeps its calibration factor, FEEDTHROUGH_CALIBRATION = 1 in hagstone/model.py, and its sigma of 0.007085 is the calibrated one.
 
-The run of seeds 20270101 to 20270400 did not take part in the calibration. It measures a sigma of 0.007129 (0.0066 to 0.00775), and the calibrated sigma lies inside that interval, -0.9% from the measured figure.
+The run of seeds 20270101 to 20270400 did not take part in the calibration. It measures a sigma of 0.007129 (0.0066 to 0.00775), and the model's sigma lies inside that interval, -0.6% from the measured figure.
 
 ## Studies
 
@@ -296,7 +296,7 @@ The split steps from 0 to 1 and back with a DC differential input, and the time 
 | ss_hot | 1 to 0 | dc | 4.663 | -26.86 | 26.86 |
 | ss_hot | 0 to 1 | hold 40 us | 5.837 | 26.81 | -26.86 |
 
-Timed from the slower of its starts, a step of the split settles at tt in 4.94 us from 0 to 1 and 5 us from 1 to 0, and at ss_hot in 5.84 us from 0 to 1 and 5.92 us from 1 to 0. Allow 5.92 us after a weight change before you read the output.
+Timed from the slower of its starts, a step of the split settles at tt in 4.94 us from 0 to 1 and 5 us from 1 to 0, and at ss_hot in 5.84 us from 0 to 1 and 5.92 us from 1 to 0. Allow 5.92 us after a weight change before you read the output. From the same start the two directions differ by 0.18 us at the most, while the start moves the time by up to 1.4 us, so how long the weight was held matters more than which way it steps.
 
 ### Large signal
 
@@ -328,7 +328,7 @@ The figures of the window above at the design's common mode, at each end of the 
 
 | Run | Made by | Commit | Results |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gilbert.toml` | 40c3823 | build/signoff/gilbert |
+| sign-off | `signoff run signoff/gilbert.toml` | 9596c95 | build/signoff/gilbert |
 | crossings | `tools/crossings.py` | b30021b with uncommitted changes | doc/crossings.csv |
 | frequency response | `tools/study_frequency.py` | 96a606c | doc/studies/frequency.csv |
 | bypass | `tools/study_bypass.py` | 96a606c | doc/studies/bypass.csv |
