@@ -17,6 +17,9 @@ from hagstone import corners, predict
 from hagstone.layout import passives
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# the extracted netlist of the last whole sign-off run, which every study runs on
+EXTRACTED = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RAILS = "python3 -m hagstone.post rails"
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from hagstone import corners, studies  # noqa: E402
 from hagstone.studies import StudyError  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
+EXTRACTED = studies.EXTRACTED
 SCHEMATIC = ROOT / "cells" / "gilbert.spice"
 BENCH = ROOT / "benches" / "ac.sp"
 OUT = ROOT / "build" / "studies" / "bypass"

@@ -16,11 +16,11 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hagstone import corners, ngspice, post, predict  # noqa: E402
+from hagstone import corners, ngspice, post, predict, studies  # noqa: E402
 
 SCRIPT = "tools/study_frequency.py"
 BENCH = "benches/ac.sp"
-NETLIST = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
+NETLIST = studies.EXTRACTED
 OUT = ROOT / "doc" / "studies" / "frequency.csv"
 RUNS = ROOT / "build" / "studies" / "frequency"
 INPUTS = (BENCH, "benches/bias.spice", "benches/probes.control", "signoff/gilbert.toml",

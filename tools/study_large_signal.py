@@ -17,7 +17,7 @@ from hagstone import corners, studies  # noqa: E402
 from hagstone.post import NUMBER  # noqa: E402
 from hagstone.studies import StudyError  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
+EXTRACTED = studies.EXTRACTED
 OUT = ROOT / "build" / "studies" / "large_signal"
 RESULTS = ROOT / "doc" / "studies" / "large_signal.csv"
 CORNERS = ("tt", "ss_hot_low_passives")

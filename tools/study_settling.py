@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from hagstone import corners, studies  # noqa: E402
 from hagstone.studies import StudyError  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
+EXTRACTED = studies.EXTRACTED
 OUT = ROOT / "build" / "studies" / "settling"
 RESULTS = ROOT / "doc" / "studies" / "settling.csv"
 CORNERS = ("tt", "ss_hot")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from hagstone import corners, predict, studies  # noqa: E402
 from hagstone.studies import StudyError  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "signoff" / "gilbert" / "netlists" / "gilbert.spice"
+EXTRACTED = studies.EXTRACTED
 BIAS = ROOT / "benches" / "bias.spice"
 DESIGN = ROOT / "design" / "gilbert.json"
 LIMITS = ROOT / "signoff" / "gilbert.limits.toml"
