@@ -107,6 +107,11 @@ The findings below come from the design review of the plan, held before any desi
      - CI past 60 minutes
      - The noise budget and the rules fix every size from four axes (side current, the input pair's current per width, the quad's current per square and the diodes' density against the quad's). A grid of four axes in order of supply current, refined by a fixed-seed local search, with the count of evaluations capped (600) and printed. CI runs the sizer again and compares its result with the committed design.
      - The sizer's printed count and time in the CI log, the comparison of ``build/size/gilbert.json`` with ``design/gilbert.json`` in CI and in ``signoff run`` ([[rebuilt]]), and ``tests/test_size.py`` (two runs give byte-identical files). The sizer takes about 200 s on one core, past the architecture's minute (``hagstone:sizer_time``).
+   * - R29
+     - The datasheet took its window, margins and crossings from ngspice's resistors, without the temperature coefficient, and named no input source.
+     - datasheet misleads
+     - Margins from the physical figures, window and source stated.
+     - ``tests/test_datasheet.py``.
 
 Cases from a second review
 --------------------------

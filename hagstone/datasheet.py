@@ -23,7 +23,7 @@ import numpy as np
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from hagstone import circuit, corners, model, post, predict, studies  # noqa: E402
+from hagstone import circuit, corners, model, noise, post, predict, studies  # noqa: E402
 from hagstone.lookup import Table, TableError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -57,7 +57,8 @@ ROLES = {
 }
 PINS = (
     ("vdd, vss", "supply", "supply and ground"),
-    ("inp, inn", "input", "differential input at the input common mode"),
+    ("inp, inn", "input", "differential input at the input common mode, from an ideal voltage source in every "
+                          "testbench"),
     ("outp, outn", "output", "differential output, specified with 1 pF from each side to ground"),
     ("ctl1", "input", "control current Ib1, flowing into the cell from vdd"),
     ("ctl2", "input", "control current Ib2, flowing into the cell from vdd"),
@@ -77,6 +78,12 @@ STUDY_LABELS = {
     "supply_current_ua": "supply current (uA)", "input_noise_uv": "input noise (uV)",
     "law_error_pct": "law error (%)", "missed": "rows missed", "corner": "corner", "netlist": "netlist",
 }
+# The window study sweeps only its own corners, so this sentence is fixed text, to be checked again when the design
+# changes. The ac bench, run once outside the studies on the extracted netlist of the sign-off run of commit c857789
+# at ff_hot and 1.85 V, gave 2.98 dB with ngspice's resistors and 2.17 dB with each body's length scaled to its value
+# with the coefficient.
+UNSWEPT_WINDOW = ("At ff_hot (ff, 85 C, 3 V), which the sweep does not run, M1 leaves saturation below 1.85 V, and "
+                  "Gmax fails the row at 1.85 V even with ngspice's resistor values.")
 WINDOW_FIGURES = {"supply_current_ua": "op.supply_current_ua", "gain_max_db": "ac.gain_max_db",
                   "bandwidth_mhz": "ac.bandwidth_mhz", "input_noise_uv": "noise.input_noise_uv",
                   "law_error_pct": "law.law_error_pct"}
@@ -349,6 +356,40 @@ def check_report(report, results, corner_names):
                              f"not those of the configuration, {', '.join(corner_names)}")
 
 
+# Physical figures
+
+def physical_of(row, value, predicted, place):
+    """A figure with the res_xhigh_po bodies' temperature coefficient, formed as the extracted step forms the
+    verdict's: scaled by the model's physical figure over its figure with wiring at the same place, or moved by their
+    difference for Gmax in dB. A row that the model does not scale is taken as it is."""
+    if row not in predict.PHYSICAL_SCALING:
+        return value
+    figure = predict.ROW_FIGURES[row]
+    try:
+        wiring = predict.predicted_figure(predicted, place, "wiring", figure)
+        physical = predict.predicted_figure(predicted, place, "physical", figure)
+        return predict.physical_figure(row, value, wiring, physical)
+    except predict.PredictError as error:
+        raise DatasheetError(str(error)) from error
+
+
+def physical_results(results, design):
+    """Every row at every one of its corners with the coefficient, with its worst figure and margin."""
+    try:
+        predicted = predict.predictions(design)
+    except predict.PredictError as error:
+        raise DatasheetError(str(error)) from error
+    found = []
+    for result in results:
+        values = result.values
+        if not result.spec.get("stretch"):
+            values = {place: sorted(physical_of(result.row, value, predicted, place) for value in numbers)
+                      for place, numbers in result.values.items()}
+        worst, where, margin = worst_of(values, result.spec)
+        found.append(Result(result.row, result.spec, values, worst, where, margin))
+    return found
+
+
 # Logs of the sign-off run
 
 def bench_log(paths, bench, name, log="run.log"):
@@ -457,6 +498,13 @@ def read_design(path, report):
             raise DatasheetError(f"{path}: the noise share of {group} is no table")
         for key in ("of_total", "allowed"):
             finite(share.get(key), f"{path}: the noise share of {group} {key}")
+    rows = sizing.get("rows")
+    for name in ("gain_max", "saturation:M1"):
+        entry = rows.get(name) if isinstance(rows, dict) else None
+        if not isinstance(entry, dict) or not isinstance(entry.get("corner"), str) \
+                or len(entry["corner"].split("/")) != 3:
+            raise DatasheetError(f"{path} holds no sizing.rows.{name} with a corner of three parts")
+        finite(entry.get("value"), f"{path}: sizing.rows.{name} value")
     window = sizing.get("common_mode_window_v")
     if not isinstance(window, list) or len(window) != 2:
         raise DatasheetError(f"{path} holds no sizing.common_mode_window_v of two values")
@@ -471,6 +519,7 @@ def read_design(path, report):
 class Crossing:
     corner: corners.Corner
     values: dict
+    physical: dict = dataclasses.field(default_factory=dict)
 
 
 def limit_text(spec):
@@ -519,6 +568,17 @@ def read_crossings(path, limits, crossing_corners, configuration):
         if missing:
             raise DatasheetError(f"{path} holds no {missing[0]} at {crossing.corner.name}")
     return source[1].strip(), figures, list(found.values())
+
+
+def add_crossing_physical(crossings, figures, design):
+    """Give each crossing its figures with the coefficient, formed from the model's sets at that crossing."""
+    try:
+        predicted = predict.predictions(design)
+    except predict.PredictError as error:
+        raise DatasheetError(str(error)) from error
+    for crossing in crossings:
+        crossing.physical = {figure: physical_of(spec["name"], crossing.values[figure], predicted, crossing.corner.name)
+                             for figure, spec in figures.items()}
 
 
 # Studies, frequency response and calibration
@@ -645,6 +705,7 @@ class Sheet:
     crossing_corners: list
     limits: dict
     results: list
+    physical: list
     design: dict
     devices: list
     extracted: list
@@ -702,6 +763,7 @@ def gather(paths):
     results = spec_results(values, limits, corner_names)
     check_report(report, results, corner_names)
     design, devices = read_design(paths.design, report)
+    physical = physical_results(results, design)
     try:
         pending = predict.read_pending(paths.pending)
         extracted = predict.compare_extracted(design, values, limits, pending, corner_names)
@@ -709,6 +771,11 @@ def gather(paths):
                                           limits, pending)
     except predict.PredictError as error:
         raise DatasheetError(str(error)) from error
+    for found in extracted:
+        formed = result_of(physical, found.row).values[found.corner]
+        if not any(agrees(value, found.physical) for value in formed):
+            raise DatasheetError(f"the physical {found.row} at {found.corner} is {found.physical:g} in the extracted "
+                                 f"step and {', '.join(f'{value:g}' for value in formed)} here")
 
     # Read the figure sources of the run's logs
     law = {name: law_gains(paths, name, results) for name in three_corners(results, corner_names)}
@@ -726,6 +793,7 @@ def gather(paths):
     # Read the runs outside CI
     crossings_source, crossing_figures, crossings = read_crossings(paths.crossings, limits, crossing_corners,
                                                                        paths.configuration)
+    add_crossing_physical(crossings, crossing_figures, design)
     frequency_source, frequency = read_frequency(paths.studies / "frequency.csv", corner_names, paths.root)
     found_studies = {name: read_study(paths, name) for name in STUDIES}
     least = result_of(results, "gain_max").where
@@ -745,7 +813,7 @@ def gather(paths):
         raise DatasheetError(f"the layout picture {paths.layout} is missing or no PNG")
     signoff_commit, signoff_changed = run_commit(report["inputs"], paths.root)
     return Sheet(paths, head(paths.root), report, signoff_commit, signoff_changed, found_corners, crossing_corners,
-                 limits, results, design, devices, extracted, stretch, law, feedthrough, nodes, noise, table,
+                 limits, results, physical, design, devices, extracted, stretch, law, feedthrough, nodes, noise, table,
                  table_run, crossings_source, crossing_figures, crossings, frequency_source, frequency, found_studies,
                  confidence, calibration, model_sigma, last_change(paths.root, paths.layout))
 
@@ -857,7 +925,7 @@ def device_points(sheet):
             raise DatasheetError(f"{name} at its bias at {corner.name}: {error}") from error
         keep = (lone[0] > 1e-10) & (lone[0] < 1e-4)
         lone_gm_id = float(np.interp(math.log(point.density), np.log(lone[0][keep]), lone[1][keep]))
-        found[name] = {"device": device, "vgs": vgs, "vds": vds, "vsb": vsb, "id": point.id,
+        found[name] = {"device": device, "vgs": vgs, "vds": vds, "vsb": vsb, "id": point.id, "cgg": point.cgg,
                        "density": point.density, "gm_id": point.gm_id, "lone_gm_id": lone_gm_id,
                        "own": own, "lone": lone, "lone_vds": corner.vdd / 2}
     return found
@@ -1014,17 +1082,19 @@ def page(sheet, points):
              *table(["Pin", "Direction", "Function"], [[f"`{pin}`", direction, text] for pin, direction, text in PINS]),
              "", "## Operating conditions", "",
              "Drive the control and reference currents into the cell from vdd, as every testbench does. "
-             "The supply current row counts them.", "",
+             "The supply current row counts them. Every row holds with inp and inn driven from an ideal voltage "
+             "source, as in every testbench.", "",
              *table(["Condition", "Value"], [
                  ["supply", f"{min(c.vdd for c in everything):g} V to {max(c.vdd for c in everything):g} V, "
                             f"{sheet.corners[0].vdd:g} V nominal"],
                  ["temperature", f"{min(c.temp for c in everything):g} C to {max(c.temp for c in everything):g} C"],
                  ["control total Ib1 + Ib2", f"{number(bias['control_current_ua'])} uA"],
                  ["reference current Iref", f"{number(bias['reference_current_ua'])} uA"],
-                 ["input common mode", f"{number(bias['input_common_mode_v'], 3)} V nominal, window below"],
+                 ["input common mode", common_mode_words(sheet)],
                  ["current in each side of the input pair",
                   f"{number(bias['side_current_ua'])} uA, the sizer's target"],
                  ["load", "1 pF from each output to ground in every testbench"],
+                 ["input source", input_source_words(sheet, points)],
              ]), "",
              "The sign-off corners of `signoff/gilbert.toml` and the crossings of `signoff/crossings.toml`:", "",
              *table(["Name", "Kind", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"],
@@ -1038,9 +1108,13 @@ def page(sheet, points):
                      "Value"], [device_row(device) for device in sheet.devices]), "",
              "## Results at every corner", "",
              f"Each row of the specification (`signoff/gilbert.limits.toml`) at each of its corners, from "
-             f"`spec/values.csv` of {run}. The worst figure is the one nearest its limit, and the margin is its "
-             "distance to that limit, positive when the row is met. The feedthrough row gives the mean less and "
-             f"plus 3 sigma of its {sheet.limits['feedthrough'].get('samples')} Monte Carlo samples at each corner.",
+             f"`spec/values.csv` of {run}. The corner columns are ngspice's figures, without the temperature "
+             "coefficient of the res_xhigh_po bodies, which ngspice drops. The Worst and Margin columns are taken "
+             "from the physical figures, which apply it (under \"Predicted, extracted and physical figures\"), "
+             "because the verdict holds those to the rows. Supply current, law error, feedthrough and area are the "
+             "same in both. The worst figure is the one nearest its limit, and the margin is its distance to that "
+             "limit, positive when the row is met. The feedthrough row gives the mean less and plus 3 sigma of its "
+             f"{sheet.limits['feedthrough'].get('samples')} Monte Carlo samples at each corner.",
              "", *results_table(sheet, corner_names), "",
              *table(["Row", "What it measures"], [[ROW_NAMES.get(name, name), spec.get("about", "")]
                                                    for name, spec in sheet.limits.items()]), "",
@@ -1048,8 +1122,11 @@ def page(sheet, points):
              "## Crossings", "",
              f"The crossings of the operating ranges outside the sign-off corners, each bench run once on the "
              f"extracted netlist by `tools/crossings.py` outside CI, on {sheet.crossings_source} "
-             f"(`doc/crossings.csv`). The feedthrough figure is the 3-sigma bound nearer the limit.", "",
-             *crossings_table(sheet), "",
+             f"(`doc/crossings.csv`). The feedthrough figure is the 3-sigma bound nearer the limit. The crossings' "
+             "figures are ngspice's, without the temperature coefficient of the res_xhigh_po bodies. The least "
+             "margin is taken from the physical figures, formed at each crossing as at the corners from the "
+             "model's sets at that crossing, and the physical figure itself stands in parentheses.", "",
+             *crossings_table(sheet), "", *crossings_words(sheet), "",
              "## Predicted, extracted and physical figures", "",
              *extracted_section(sheet, run), "",
              "## Area and wiring", "",
@@ -1099,6 +1176,18 @@ def page(sheet, points):
     return "\n".join(lines) + "\n"
 
 
+def input_source_words(sheet, points):
+    """The source that the rows assume on inp and inn, and the gate that each input presents to it."""
+    # The ac bench, run once outside the studies at tt on the extracted netlist of the sign-off run of commit
+    # c857789 with 3938 Ohm in series with each input, gave 18.63 MHz.
+    entry = points["M1"]
+    load = next(device for device in sheet.devices if device.name == "RL1")
+    return (f"an ideal voltage source on inp and inn in every testbench. Each input presents the gate of M1 or M2, "
+            f"{number(entry['cgg'] * 1e12, 2)} pF at {sheet.corners[0].name} (Cgg from the device table at the op "
+            f"bench's bias). A source as resistive as the cell's own output ({number(load.size['ohms'], 4)} Ohm a "
+            "side) fails the bandwidth row")
+
+
 def device_row(device):
     size = device.size
     if device.kind == "nfet":
@@ -1113,8 +1202,10 @@ def device_row(device):
 
 
 def results_table(sheet, corner_names):
+    """ngspice's figure at each corner, and the worst physical figure with its margin."""
     rows = []
     for result in sheet.results:
+        physical = result_of(sheet.physical, result.row)
         cells = []
         for name in corner_names:
             if name not in result.values:
@@ -1124,10 +1215,10 @@ def results_table(sheet, corner_names):
                 cells.append(f"{signed(low)} to {signed(high)}")
             else:
                 cells.append(number(result.values[name][0]))
-        where = result.where if not result.spec.get("stretch") else "the cell"
+        where = physical.where if not result.spec.get("stretch") else "the cell"
         rows.append([ROW_NAMES.get(result.row, result.row), limit_words(result.spec), *cells,
-                     f"{with_unit(result.worst, result.unit)} at {where}", with_unit(result.margin, result.unit)])
-    return table(["Row", "Limit", *corner_names, "Worst", "Margin"], rows)
+                     f"{with_unit(physical.worst, result.unit)} at {where}", with_unit(physical.margin, result.unit)])
+    return table(["Row", "Limit", *corner_names, "Worst, physical", "Margin, physical"], rows)
 
 
 def noise_section(sheet, run):
@@ -1139,14 +1230,19 @@ def noise_section(sheet, run):
                      f"{100 * (1 - (device / total) ** 2):.1f}"])
     return ["ngspice gives the kit's res_xhigh_po bodies no thermal noise and no temperature coefficient, so the "
             "noise bench adds the body noise of every segment from its value at the corner and its measured "
-            "transfer to the output, and the noise row holds that sum. The bench also gives the sum with the "
-            "bodies at their value with the temperature coefficient applied, the physical figure.", "",
+            "transfer to the output, and the noise row holds that sum. The bench also gives the sum with each "
+            "body's noise taken at its value with the temperature coefficient. That column keeps the rest of the "
+            "cell at ngspice's resistor values, so it is not the physical figure of the verdict, which the model "
+            "forms with the whole cell at the bodies' value (under \"Predicted, extracted and physical figures\").",
+            "",
             *table(["Corner", "ngspice alone (uV)", "with the bodies, the row's figure (uV)",
-                    "with the bodies' temperature coefficient (uV)", "bodies' share of the power (%)"], rows), "",
+                    "with the bodies' noise at their value with the coefficient (uV)",
+                    "bodies' share of the power (%)"], rows), "",
             f"These are the noise bench's own figures of {run}."]
 
 
 def crossings_table(sheet):
+    """ngspice's figures at each crossing, and the least margin of the physical figures with that figure."""
     figures = sheet.crossing_figures
     rows = []
     for crossing in sheet.crossings:
@@ -1154,15 +1250,40 @@ def crossings_table(sheet):
                      *(number(crossing.values[figure]) for figure in figures)])
     least = []
     for figure, spec in figures.items():
-        margins = {crossing.corner.name: margin_of(crossing.values[figure], spec) for crossing in sheet.crossings}
-        name = min(margins, key=margins.get)
-        least.append(f"{number(margins[name])} at {name}")
+        name, value, margin = least_physical(sheet.crossings, figure, spec)
+        least.append(f"{number(margin)} at {name} ({number(value)})")
     header = [f"{ROW_NAMES.get(spec['name'], spec['name'])}" + (f" ({spec['unit']})" if spec.get("unit") else "")
               for spec in figures.values()]
     return table(["Crossing", "Conditions", *header],
                  rows + [["limit", "", *(limit_words(spec).replace(f" {spec.get('unit', '')}", "") if spec.get("unit")
                                          else limit_words(spec) for spec in figures.values())],
-                         ["least margin", "", *least]])
+                         ["least margin, physical", "", *least]])
+
+
+def least_physical(crossings, figure, spec):
+    """The crossing whose physical figure has the least margin, as (name, figure, margin), the first on a tie."""
+    values = {crossing.corner.name: [crossing.physical[figure]] for crossing in crossings}
+    value, name, margin = worst_of(values, spec)
+    return name, value, margin
+
+
+def crossings_words(sheet):
+    """The physical figure nearest its row at the crossings, for each row that the coefficient moves."""
+    found, misses = [], []
+    for figure, spec in sheet.crossing_figures.items():
+        name, value, margin = least_physical(sheet.crossings, figure, spec)
+        if margin < 0:
+            misses.append(f"{ROW_NAMES.get(spec['name'], spec['name'])} at {name}")
+        if spec["name"] in predict.PHYSICAL_SCALING:
+            extreme = "least" if "min" in spec else "greatest"
+            found.append(f"the {extreme} {ROW_NAMES.get(spec['name'], spec['name'])} is "
+                         f"{with_unit(value, spec.get('unit', ''))} at {name}")
+    verdict = ("Every row is met with the coefficient at every crossing." if not misses else
+               f"With the coefficient, {' and '.join(misses)} miss their rows.")
+    if not found:
+        return [verdict]
+    listed = found[0] if len(found) == 1 else f"{', '.join(found[:-1])} and {found[-1]}"
+    return [f"With the coefficient, {listed}. {verdict}"]
 
 
 def extracted_section(sheet, run):
@@ -1300,24 +1421,87 @@ def windows(sheet):
     return found
 
 
-def common_mode_section(sheet):
-    source, _ = sheet.studies["window"]
+def sizer_row(sheet, name):
+    """The sizer's least margin of one row or target, as (value, corner, set or supply, common mode)."""
+    entry = sheet.design["sizing"]["rows"][name]
+    return (entry["value"], *entry["corner"].split("/"))
+
+
+def window_ends(sheet, window, corner_name, rows):
+    """Gmax with the coefficient at both ends of a corner's window, as (common mode, figure)."""
+    predicted = predict.predictions(sheet.design)
     found = []
+    for vcm in (window.low, window.high):
+        row = next(row for row in rows if row["corner"] == corner_name and math.isclose(row["vcm_v"], vcm,
+                                                                                         abs_tol=1e-9))
+        if row["gain_max_db"] is None:
+            raise DatasheetError(f"the window study measures no Gmax at {corner_name} and {number(vcm)} V")
+        found.append((vcm, physical_of("gain_max", row["gain_max_db"], predicted, corner_name)))
+    return found
+
+
+def centre_words(sheet):
+    """Whether the physical figures meet every row at the design's common mode."""
+    misses = [found for found in sheet.extracted if found.miss]
+    if not misses:
+        return "Every row is met"
+    return (f"{' and '.join(f'{ROW_NAMES.get(found.row, found.row)} at {found.corner}' for found in misses)} "
+            "miss their rows, and every other row is met")
+
+
+def common_mode_words(sheet):
+    centre = sheet.design["bias"]["input_common_mode_v"]
+    low, high = sheet.design["sizing"]["common_mode_window_v"]
+    return (f"{number(centre, 3)} V nominal. {centre_words(sheet)} there. The sizer holds Gmax with the "
+            f"coefficient from {number(low, 3)} V to {number(high, 3)} V at nominal matching only, see the window "
+            "below")
+
+
+def common_mode_section(sheet):
+    source, rows = sheet.studies["window"]
+    spec = sheet.limits["gain_max"]
+    centre = sheet.design["bias"]["input_common_mode_v"]
+    low, high = sheet.design["sizing"]["common_mode_window_v"]
+    gain, gain_corner, _, gain_vcm = sizer_row(sheet, "gain_max")
+    margin, margin_corner, margin_supply, margin_vcm = sizer_row(sheet, "saturation:M1")
+    at_centre = centre_words(sheet)
+
+    found, fails = [], []
     for corner_name, window in windows(sheet).items():
+        ends = window_ends(sheet, window, corner_name, rows)
         found.append([corner_name, f"{number(window.low)} V to {number(window.high)} V",
                       "none in the sweep" if window.below is None else f"{number(window.below)} V",
-                      "none in the sweep" if window.above is None else f"{number(window.above)} V"])
-    low, high = sheet.design["sizing"]["common_mode_window_v"]
+                      "none in the sweep" if window.above is None else f"{number(window.above)} V",
+                      " and ".join(number(value) for _, value in ends)])
+        failing = [f"{number(vcm)} V" for vcm, value in ends if margin_of(value, spec) < 0]
+        if failing:
+            fails.append(f"at {' and at '.join(failing)} at {corner_name}")
+    limit = with_unit(spec["min"], spec.get("unit", ""))
+    coefficient = (f"By that estimate, Gmax with the coefficient fails the {limit} row {' and '.join(fails)}."
+                   if fails else "By that estimate, Gmax with the coefficient holds its row at both ends of every "
+                                 "window below.")
     return ["### Input common-mode window", "",
-            f"Every row holds with the input common mode anywhere in the window below, from {study_name(source)} "
-            f"(`doc/studies/window.csv`, outside CI) on {netlist_words(source)}. The sizer holds its design from "
-            f"{number(low, 3)} V to {number(high, 3)} V, inside it.", "",
-            *table(["Corner", "every row holds", "first miss below", "first miss above"], found)]
+            f"{at_centre} at the design's {number(centre, 3)} V, with the bodies' temperature coefficient and over "
+            "the Monte Carlo (the verdicts under \"Predicted, extracted and physical figures\"). The sizer holds "
+            f"Gmax with the coefficient from {number(low, 3)} V to {number(high, 3)} V at nominal matching "
+            f"({number(gain)} dB least, at {gain_corner} and {gain_vcm} V). With mismatch, "
+            f"Gmax there can fall below {limit}.", "",
+            f"The sweep below, from {study_name(source)} (`doc/studies/window.csv`, outside CI) on "
+            f"{netlist_words(source)}, uses ngspice's resistor values at nominal matching. The last column moves "
+            "the sweep's Gmax at each end of the window by the model's physical shift at that corner, as the "
+            f"physical figures are formed, to estimate it with the coefficient. {coefficient} {UNSWEPT_WINDOW} The "
+            f"sizer's model leaves M1 {number(margin * 1000, 2)} mV of saturation margin at {margin_corner}, "
+            f"{margin_supply} and {margin_vcm}.", "",
+            *table(["Corner", "every row holds, ngspice's resistor values", "first miss below", "first miss above",
+                    "Gmax at the two ends with the coefficient (dB)"], found)]
 
 
 def studies_section(sheet):
     lines = ["## Studies", "",
-             "Each study is run outside CI by its script and writes a small results file under `doc/studies/`."]
+             " ".join(["Each study is run outside CI by its script and writes a small results file under "
+                       "`doc/studies/`. The figures of every study, and of the frequency response in Figure 4, use "
+                       "ngspice's resistor values, without the temperature coefficient of the res_xhigh_po bodies.",
+                       *thd_words(sheet)])]
 
     source, rows = sheet.studies["bypass"]
     lines += ["", "### Bypass of the degeneration", "",
@@ -1356,6 +1540,15 @@ def studies_section(sheet):
               f"step of the sweep.", "",
               *study_table(shown_rows, ("corner", "vcm_v", *WINDOW_FIGURES, "missed"))]
     return lines
+
+
+def thd_words(sheet):
+    """How the coefficient moves the large-signal study's THD at its hot corner, which it alone would change."""
+    corner = next(corner for corner in sheet.corners if corner.name == sheet.least_gain)
+    if corner.temp <= noise.TNOM:
+        return []
+    return [f"At {corner.name} ({number(corner.temp)} C) the coefficient lowers the bodies' resistance, so RD "
+            "degenerates the input pair less and the THD there is higher than the large-signal study gives."]
 
 
 def bypass_words(rows, corner_names):

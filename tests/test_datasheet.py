@@ -1,8 +1,10 @@
 """Datasheet writer"""
 
+import hashlib
 import importlib.util
 import json
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -74,12 +76,45 @@ def test_corner_table_and_margins_against_a_hand_count():
     assert results["feedthrough"].values["ss_hot"] == [-0.01, 0.02]
     assert results["gain_max"].values == {"tt": [8.0], "ss_hot": [7.0], "ff_cold": [9.0]}
 
-    lines = datasheet.results_table(type("Sheet", (), {"results": list(results.values())}), CORNERS)
+    physical = datasheet.physical_results(list(results.values()), case_design())
+    lines = datasheet.results_table(type("Sheet", (), {"results": list(results.values()), "physical": physical}),
+                                    CORNERS)
     print("\n".join(lines))
-    assert "| Gmax | at least 6 dB | 8 | 7 | 9 | 7 dB at ss_hot | 1 dB |" in lines
+    assert "| Gmax | at least 6 dB | 8 | 7 | 9 | 6.231 dB at ss_hot | 0.2307 dB |" in lines
+    assert "| bandwidth | at least 20 MHz | 25 | 22 | 30 | 25.11 MHz at tt | 5.11 MHz |" in lines
     assert "| supply current | at most 200 uA | 150 | 160 | 155 | 160 uA at ss_hot | 40 uA |" in lines
     assert "| feedthrough | -0.031623 to 0.031623 | -0.026 to +0.028 | -0.01 to +0.02 | -0.006 to +0.006 | " \
            "0.028 at tt | 0.003623 |" in lines
+
+
+def case_design():
+    return json.loads((CASE / "design.json").read_text())
+
+
+def test_physical_figures_against_a_hand_count():
+    results, _ = case_results()
+    physical = {result.row: result for result in datasheet.physical_results(list(results.values()), case_design())}
+    # Gmax moves by the model's physical less wiring figure in dB, bandwidth and noise scale by their ratio
+    expected = {
+        "gain_max": ({"tt": 8 + 8.76054 - 8.78333, "ss_hot": 7 + 7.81995 - 8.5893, "ff_cold": 9 + 9.83102 - 9.17918},
+                     "ss_hot", 7 + 7.81995 - 8.5893 - 6),
+        "bandwidth": ({"tt": 25 * 27.6511 / 27.5297, "ss_hot": 22 * 27.701 / 24.0737, "ff_cold": 30 * 28.3152 / 32.438},
+                      "tt", 25 * 27.6511 / 27.5297 - 20),
+        "input_noise": ({"tt": 11 * 11.097 / 11.1087, "ss_hot": 13 * 12.3358 / 12.7275,
+                         "ff_cold": 9 * 9.59764 / 9.25651}, "ss_hot", 50 - 13 * 12.3358 / 12.7275),
+        "supply_current": ({"tt": 150, "ss_hot": 160, "ff_cold": 155}, "ss_hot", 40),
+        "law_error": ({"tt": 1, "ss_hot": 0.5, "ff_cold": 1.5}, "ff_cold", 0.5),
+    }
+    for row, (values, where, margin) in expected.items():
+        found = physical[row]
+        print(f"{row}: {found.values}, worst at {found.where}, margin {found.margin:.6g} (hand {margin:.6g})")
+        for corner, value in values.items():
+            assert found.values[corner] == [pytest.approx(value, rel=1e-9)]
+        assert found.where == where and found.margin == pytest.approx(margin, rel=1e-9)
+    # the ngspice figures put the least bandwidth at ss_hot; with the coefficient it is at tt
+    assert results["bandwidth"].where == "ss_hot"
+    assert physical["feedthrough"].values == results["feedthrough"].values
+    assert physical["area"].values == results["area"].values
 
 
 def test_worst_figure_in_both_orders():
@@ -93,6 +128,67 @@ def test_worst_figure_in_both_orders():
             value, where, margin = datasheet.worst_of(values, rows[kind])
             print(f"{kind} row, values {order}: worst {value:g} at {where}, margin {margin:g}")
             assert value == worst and values[where] == [worst]
+
+
+def crossing(name, figures, physical):
+    corner = type("Corner", (), {"name": name})
+    return datasheet.Crossing(corner, figures, physical)
+
+
+def test_least_physical_crossing_in_both_orders():
+    rows = {"ac.gain_max_db": {"name": "gain_max", "min": 6},
+            "noise.input_noise_uv": {"name": "input_noise", "max": 50},
+            "ac.bandwidth_mhz": {"name": "bandwidth", "min": 20}}
+    cases = [("ac.gain_max_db", (7.2, 6.9), 6.9), ("noise.input_noise_uv", (12.0, 12.5), 12.5),
+             ("ac.bandwidth_mhz", (20.95, 23.9), 20.95)]
+    for figure, numbers, worst in cases:
+        for order in (numbers, numbers[::-1]):
+            # the ngspice figures are set the other way round, so a pick from them would fail
+            crossings = [crossing(f"crossing_{index}", {figure: numbers[0] + numbers[1] - value}, {figure: value})
+                         for index, value in enumerate(order)]
+            name, value, margin = datasheet.least_physical(crossings, figure, rows[figure])
+            print(f"{figure}, physical {order}: least margin {margin:.6g} at {name}")
+            assert value == worst and name == f"crossing_{order.index(worst)}"
+
+
+def test_crossing_physical_against_a_hand_count():
+    limits = datasheet.read_limits(CASE / "limits.toml")
+    crossing_corners = datasheet.corners.crossings(CASE / "crossings.toml")
+    _, figures, crossings = datasheet.read_crossings(CASE / "crossings.csv", limits, crossing_corners,
+                                                     CASE / "gilbert.toml")
+    datasheet.add_crossing_physical(crossings, figures, case_design())
+    found = crossings[0].physical
+    print(f"ss_cold physical: {found}")
+    # the case's model at ss_cold: Gmax 9.5 dB with wiring and 10 dB physical, bandwidth 28 and 21 MHz, noise 10
+    # and 11 uV
+    assert found["ac.gain_max_db"] == pytest.approx(9 + 0.5)
+    assert found["ac.bandwidth_mhz"] == pytest.approx(27 * 21 / 28)
+    assert found["noise.input_noise_uv"] == pytest.approx(10 * 11 / 10)
+    assert found["op.supply_current_ua"] == 150 and found["law.law_error_pct"] == 0.5
+    sheet = type("Sheet", (), {"crossing_figures": figures, "crossings": crossings})
+    lines = datasheet.crossings_table(sheet)
+    print("\n".join(lines))
+    assert lines[-1].startswith("| least margin, physical |  | 50 at ss_cold (150) | 3.5 at ss_cold (9.5) | "
+                                "0.25 at ss_cold (20.25) | 39 at ss_cold (11) |")
+    words = datasheet.crossings_words(sheet)[0]
+    print(words)
+    assert "the least bandwidth is 20.25 MHz at ss_cold" in words and "Every row is met" in words
+
+
+def test_crossing_just_past_its_row_with_the_coefficient_is_a_miss():
+    limits = datasheet.read_limits(CASE / "limits.toml")
+    crossing_corners = datasheet.corners.crossings(CASE / "crossings.toml")
+    _, figures, crossings = datasheet.read_crossings(CASE / "crossings.csv", limits, crossing_corners,
+                                                     CASE / "gilbert.toml")
+    design = case_design()
+    # 27 MHz scaled by 21 / 28.36 is 19.99 MHz, by 21 / 28.34 it is 20.01 MHz
+    for wiring, met in ((28.36, False), (28.34, True)):
+        design["predicted"]["ss_cold"]["wiring"]["bandwidth_mhz"] = wiring
+        datasheet.add_crossing_physical(crossings, figures, design)
+        words = datasheet.crossings_words(type("Sheet", (), {"crossing_figures": figures, "crossings": crossings}))[0]
+        print(f"wiring {wiring} MHz: {words}")
+        assert ("Every row is met" in words) == met
+        assert ("bandwidth at ss_cold miss their rows" in words) == (not met)
 
 
 def test_report_and_values_of_two_runs_fail():
@@ -113,7 +209,7 @@ def test_page_from_the_case(world, capsys):
     assert code == 0
     text = out.read_text()
     assert text.splitlines()[0].startswith("Generated by `make datasheet` (hagstone/datasheet.py)")
-    for wanted in ("| Gmax | at least 6 dB | 8 | 7 | 9 | 7 dB at ss_hot | 1 dB |", "abc1234",
+    for wanted in ("| Gmax | at least 6 dB | 8 | 7 | 9 | 6.231 dB at ss_hot | 0.2307 dB |", "abc1234",
                    "tools/study_bypass.py at commit abc1234", "| M1 | nfet_g5v0d10v5 |", "seeds 1 to 5",
                    "| ss_cold | ss, -40 C, 3 V |"):
         assert wanted in text, wanted
@@ -123,6 +219,60 @@ def test_page_from_the_case(world, capsys):
     for path in (out.parent / "datasheet").glob("*.png"):
         assert path.stat().st_size < 100_000
     assert not list(out.parent.glob(".datasheet-*"))
+
+
+def test_input_gate_against_a_hand_count(world, capsys):
+    case, out, arguments = world
+    assert datasheet.main(arguments) == 0
+    text = out.read_text()
+    gate = float(re.search(r"Each input presents the gate of M1 or M2, ([0-9.]+) pF at tt", text)[1])
+    # the kit's nfet_g5v0d10v5 has toxe = 11.6 nm; a saturated device holds between half and all of W L Cox
+    oxide = 3.9 * 8.854e-12 / 11.6e-9
+    area = 560e-12
+    print(f"M1 gate {gate} pF, W L Cox {area * oxide * 1e12:.3f} pF")
+    assert 0.5 * area * oxide < gate * 1e-12 < area * oxide
+    assert "as in every testbench" in text and "fails the bandwidth row" in text
+
+
+def window_page(world, capsys, gain):
+    """The page with the case's Gmax at the low end of the ss_hot window set to gain."""
+    case, out, arguments = world
+    garble(case / "studies" / "window.csv", "ss_hot,extracted,1.3,150,7.5,", f"ss_hot,extracted,1.3,150,{gain},")
+    assert datasheet.main(arguments) == 0
+    capsys.readouterr()
+    return out.read_text()
+
+
+@pytest.mark.parametrize("gain, fails_row", [(6.769, True), (6.770, False)])
+def test_window_end_just_past_gmax_with_the_coefficient(world, capsys, gain, fails_row):
+    # the case's model moves Gmax at ss_hot by 7.81995 - 8.5893 = -0.76935 dB
+    text = window_page(world, capsys, gain)
+    line = next(line for line in text.splitlines() if line.startswith("| ss_hot | 1.3 V to 1.5 V |"))
+    print(line)
+    assert line.endswith(" and 6.731 |")
+    assert ("fails the 6 dB row at 1.3 V at ss_hot" in text) == fails_row
+    assert ("holds its row at both ends of every window below" in text) == (not fails_row)
+
+
+def rewrite_design(case, change):
+    """Change the case's design and record its new sha256 in the sign-off report, as a run of it would."""
+    path = case / "design.json"
+    design = json.loads(path.read_text())
+    change(design)
+    path.write_text(json.dumps(design, indent=1) + "\n")
+    report = json.loads((case / "signoff" / "report.json").read_text())
+    report["inputs"]["design/gilbert.json"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    (case / "signoff" / "report.json").write_text(json.dumps(report, indent=1))
+
+
+def test_design_without_the_sizers_rows_fails(world, capsys):
+    rewrite_design(world[0], lambda design: design["sizing"]["rows"].pop("gain_max"))
+    fails(world, capsys, "holds no sizing.rows.gain_max")
+
+
+def test_design_without_a_crossings_physical_set_fails(world, capsys):
+    rewrite_design(world[0], lambda design: design["predicted"]["ss_cold"].pop("physical"))
+    fails(world, capsys, "the design predicts no physical gain_max_db at ss_cold")
 
 
 # Missing and garbled inputs

@@ -213,10 +213,10 @@ Feedthrough is judged by signoff as the 3-sigma bound of 30 extracted samples ne
 
 At ff_cold, `make predict`'s 30 schematic samples gave a sigma of 0.00571 against the model's 0.007085, and the extracted bound of 0.02597 is 22% over the model's 0.0213. The 3-sigma bound of 30 extracted samples moves from one layout to the next of the same devices. Signoff runs of the design of commit 25f0bf3 on three layouts gave 0.02284 (the one-column floorplan), 0.01754 and 0.02316 at ff_cold, from 17% under to 9% over the model's 0.0212 for that design, and the highest is 32% above the lowest. The likely cause is that each extracted netlist lists its devices in its own order, so each device takes other random draws, but no run has tested that. This design's 22% over the model lies outside the range of those three runs, and the row keeps 18% of margin at its bound. The model's feedthrough can't be taken as better than about a third either way on one 30-sample run.
 
-The worst extracted figures against their limits:
-- **gain:** 7.039 dB at ss_hot_low_passives, with 1.039 dB of margin; the physical gain there is 6.299 dB;
-- **bandwidth:** 23.89 MHz at ss_hot, with 19% of margin;
-- **input noise:** 12.74 uV at ss_hot, against 50 uV;
+The worst figures against their limits follow. The extracted figures are ngspice's, without the bodies' temperature coefficient. The margins are taken from the physical figures, which signoff does not measure, because the silicon follows them:
+- **gain:** 6.299 dB physical at ss_hot_low_passives, with 0.30 dB of margin, the least of any row (7.039 dB extracted there);
+- **bandwidth:** 27.43 MHz physical at tt, with 37% of margin (23.89 MHz extracted at ss_hot). At the crossings the physical bandwidth falls to 20.95 MHz at ff_cold_high_passives, 5% above the row (below);
+- **input noise:** 12.35 uV physical at ss_hot, against 50 uV (12.74 uV extracted there);
 - **law error:** 0.749% at ss_hot_low_passives, against 2%;
 - **feedthrough:** 0.02597 at ff_cold, against 0.031623;
 - **supply current:** 144.2 uA, against 200 uA.
@@ -227,7 +227,7 @@ The wiring set reads the bandwidth 0.7% to 0.8% above the extracted figure at ev
 
 ### At the crossings, extracted
 
-`tools/crossings.py` ran the op, ac, noise, law and feedthrough benches (30 samples) on the extracted netlist at every crossing, outside CI, on the tree of commit b30021b. Its results are in `doc/crossings.csv`, and every row was met:
+`tools/crossings.py` ran the op, ac, noise, law and feedthrough benches (30 samples) on the extracted netlist at every crossing, outside CI, on the tree of commit b30021b. Its results are in `doc/crossings.csv`, and every row was met. These are ngspice's figures, without the bodies' temperature coefficient:
 
 | Crossing | Supply (uA) | Gain (dB) | Bandwidth (MHz) | Noise (uV) | Law error (%) | Feedthrough, 3-sigma bound |
 |---|---|---|---|---|---|---|
@@ -246,7 +246,7 @@ The physical bandwidth at `ff_cold_high_passives` binds the sizer. No bench meas
 - **Sizer time.** The sizer takes over three minutes on one core, past the architecture's minute (`hagstone:sizer_time`).
 - **Wiring estimate.** The wiring estimate follows the plan of the compact floorplan (`doc/layout.md`, "Floorplan"). A change to that floorplan moves the output wiring, and with it the bandwidth that binds.
 - **The kept design.**
-  - The input pair is 560 um wide, with about 1.4 pF of gate per side. No row counts this.
-  - The control current is 7.1 uA, so a weight change settles slowly. The datasheet's study is to give its time.
-- **Common-mode window.** The window is judged at its nominal and end points only. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 59 mV in the model.
+  - The input pair is 560 um wide, with about 1.4 pF of gate per side. No row counts this, because every testbench drives inp and inn from an ideal voltage source. A source as resistive as the cell's own output fails the bandwidth row: with 3938 ohm in series with each input, the ac bench at tt gave 18.63 MHz, in one run outside CI on the extracted netlist of the sign-off run of commit c857789. The datasheet states the source that the rows assume.
+  - The control current is 7.1 uA, so a weight change settles slowly. The datasheet's weight-change study gives 5.92 us to settle within 1% at ss_hot.
+- **Common-mode window.** The window is judged at its nominal and end points only, at nominal matching. Its least physical gain is 6.202 dB at ss_hot_low_passives and 1.35 V, so mismatch can take Gmax there below 6 dB. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 59 mV in the model. The datasheet's wider sweep of the extracted cell reads ngspice's resistor values, and with the coefficient Gmax fails the row at both of its ends at ss_hot_low_passives (1.0 V and 1.85 V). At ff_hot, which the sweep does not run, Gmax fails at 1.85 V even with ngspice's values.
 - **Noise budget.** The budget's bounds on RD and RL, and the input pair's least area, are taken at the tables' bias from the source-fed solve, with the drain at 1.1 V, not at the model's xa.
