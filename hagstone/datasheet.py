@@ -79,9 +79,9 @@ STUDY_LABELS = {
     "law_error_pct": "law error (%)", "missed": "rows missed", "corner": "corner", "netlist": "netlist",
 }
 # The window study sweeps only its own corners, so this sentence is fixed text, to be checked again when the design
-# changes. The ac bench, run once outside the studies on the extracted netlist of the sign-off run of commit c857789
-# at ff_hot and 1.85 V, gave 2.98 dB with ngspice's resistors and 2.17 dB with each body's length scaled to its value
-# with the coefficient.
+# changes. The ac bench, run once outside the studies at ff_hot and 1.85 V on the extracted netlist of a whole sign-off
+# run on the tree of commit c857789, gave 2.98 dB with ngspice's resistors and 2.17 dB with each body's length scaled
+# to its value with the coefficient.
 UNSWEPT_WINDOW = ("At ff_hot (ff, 85 C, 3 V), which the sweep does not run, M1 leaves saturation below 1.85 V, and "
                   "Gmax fails the row at 1.85 V even with ngspice's resistor values.")
 WINDOW_FIGURES = {"supply_current_ua": "op.supply_current_ua", "gain_max_db": "ac.gain_max_db",
@@ -1178,8 +1178,8 @@ def page(sheet, points):
 
 def input_source_words(sheet, points):
     """The source that the rows assume on inp and inn, and the gate that each input presents to it."""
-    # The ac bench, run once outside the studies at tt on the extracted netlist of the sign-off run of commit
-    # c857789 with 3938 Ohm in series with each input, gave 18.63 MHz.
+    # The ac bench, run once outside the studies at tt with 3938 Ohm in series with each input, on the extracted
+    # netlist of a whole sign-off run on the tree of commit c857789, gave 18.63 MHz.
     entry = points["M1"]
     load = next(device for device in sheet.devices if device.name == "RL1")
     return (f"an ideal voltage source on inp and inn in every testbench. Each input presents the gate of M1 or M2, "

@@ -246,7 +246,7 @@ The physical bandwidth at `ff_cold_high_passives` binds the sizer. No bench meas
 - **Sizer time.** The sizer takes over three minutes on one core, past the architecture's minute (`hagstone:sizer_time`).
 - **Wiring estimate.** The wiring estimate follows the plan of the compact floorplan (`doc/layout.md`, "Floorplan"). A change to that floorplan moves the output wiring, and with it the bandwidth that binds.
 - **The kept design.**
-  - The input pair is 560 um wide, with about 1.4 pF of gate per side. No row counts this, because every testbench drives inp and inn from an ideal voltage source. A source as resistive as the cell's own output fails the bandwidth row: with 3938 ohm in series with each input, the ac bench at tt gave 18.63 MHz, in one run outside CI on the extracted netlist of the sign-off run of commit c857789. The datasheet states the source that the rows assume.
+  - The input pair is 560 um wide, with about 1.4 pF of gate per side. No row counts this, because every testbench drives inp and inn from an ideal voltage source. A source as resistive as the cell's own output fails the bandwidth row: with 3938 ohm in series with each input, the ac bench at tt gave 18.63 MHz, in one run outside CI on the extracted netlist of a whole sign-off run on the tree of commit c857789. The datasheet states the source that the rows assume.
   - The control current is 7.1 uA, so a weight change settles slowly. The datasheet's weight-change study gives 5.92 us to settle within 1% at ss_hot.
 - **Common-mode window.** The window is judged at its nominal and end points only, at nominal matching. Its least physical gain is 6.202 dB at ss_hot_low_passives and 1.35 V, so mismatch can take Gmax there below 6 dB. At the top of the window, M1's saturation margin at ff_hot and 3.0 V is 59 mV in the model. The datasheet's wider sweep of the extracted cell reads ngspice's resistor values, and with the coefficient Gmax fails the row at both of its ends at ss_hot_low_passives (1.0 V and 1.85 V). At ff_hot, which the sweep does not run, Gmax fails at 1.85 V even with ngspice's values.
 - **Noise budget.** The budget's bounds on RD and RL, and the input pair's least area, are taken at the tables' bias from the source-fed solve, with the drain at 1.1 V, not at the model's xa.
