@@ -8,14 +8,14 @@ The cell is a degenerated cascode Gilbert multiplier on the SKY130 thick-oxide d
 
 With Ib2 = 0 the cell is a degenerated cascode amplifier of gain +Gmax, with Ib1 = 0 it inverts, and with Ib1 = Ib2 the signal currents cancel. Keep Ib1 + Ib2 at the control total below, so that only the split moves.
 
-Every figure of the specification on this page comes from the sign-off run of commit 9596c95 (`signoff run signoff/gilbert.toml`, signoff 1.6c), whose verdict is PASS (spec check: pass). The run is matched to its commit by the sha256 of each input that report.json records. The page was written on commit 9596c95. Each other run that the page reads is named where it is used and in the list of runs at the end.
+Every figure of the specification on this page comes from the sign-off run of commit 51cd3b2 (`signoff run signoff/gilbert.toml`, signoff 1.6c), whose verdict is PASS (spec check: pass). The run is matched to its commit by the sha256 of each input that report.json records. The page was written on commit 51cd3b2. Each other run that the page reads is named where it is used and in the list of runs at the end.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd, vss` | supply | supply and ground |
-| `inp, inn` | input | differential input at the input common mode |
+| `inp, inn` | input | differential input at the input common mode, from an ideal voltage source in every testbench |
 | `outp, outn` | output | differential output, specified with 1 pF from each side to ground |
 | `ctl1` | input | control current Ib1, flowing into the cell from vdd |
 | `ctl2` | input | control current Ib2, flowing into the cell from vdd |
@@ -23,7 +23,7 @@ Every figure of the specification on this page comes from the sign-off run of co
 
 ## Operating conditions
 
-Drive the control and reference currents into the cell from vdd, as every testbench does. The supply current row counts them.
+Drive the control and reference currents into the cell from vdd, as every testbench does. The supply current row counts them. Every row holds with inp and inn driven from an ideal voltage source, as in every testbench.
 
 | Condition | Value |
 |---|---|
@@ -31,9 +31,10 @@ Drive the control and reference currents into the cell from vdd, as every testbe
 | temperature | -40 C to 85 C |
 | control total Ib1 + Ib2 | 7.109 uA |
 | reference current Iref | 8.125 uA |
-| input common mode | 1.5 V nominal, window below |
+| input common mode | 1.5 V nominal. Every row is met there. The sizer holds Gmax with the coefficient from 1.35 V to 1.65 V at nominal matching only, see the window below |
 | current in each side of the input pair | 65 uA, the sizer's target |
 | load | 1 pF from each output to ground in every testbench |
+| input source | an ideal voltage source on inp and inn in every testbench. Each input presents the gate of M1 or M2, 1.4 pF at tt (Cgg from the device table at the op bench's bias). A source as resistive as the cell's own output (3938 Ohm a side) fails the bandwidth row |
 
 The sign-off corners of `signoff/gilbert.toml` and the crossings of `signoff/crossings.toml`:
 
@@ -51,16 +52,18 @@ The sign-off corners of `signoff/gilbert.toml` and the crossings of `signoff/cro
 
 ### Input common-mode window
 
-Every row holds with the input common mode anywhere in the window below, from tools/study_window.py at commit 96a606c (`doc/studies/window.csv`, outside CI) on build/signoff/gilbert/netlists/gilbert.spice (unchanged since). The sizer holds its design from 1.35 V to 1.65 V, inside it.
+Every row is met at the design's 1.5 V, with the bodies' temperature coefficient and over the Monte Carlo (the verdicts under "Predicted, extracted and physical figures"). The sizer holds Gmax with the coefficient from 1.35 V to 1.65 V at nominal matching (6.202 dB least, at ss_hot_low_passives and 1.35 V). With mismatch, Gmax there can fall below 6 dB.
 
-| Corner | every row holds | first miss below | first miss above |
-|---|---|---|---|
-| ss_hot_low_passives | 1 V to 1.85 V | none in the sweep | 1.875 V |
-| ff_cold | 1 V to 2.15 V | none in the sweep | 2.175 V |
+The sweep below, from tools/study_window.py at commit 96a606c (`doc/studies/window.csv`, outside CI) on build/signoff/gilbert/netlists/gilbert.spice (unchanged since), uses ngspice's resistor values at nominal matching. The last column moves the sweep's Gmax at each end of the window by the model's physical shift at that corner, as the physical figures are formed, to estimate it with the coefficient. By that estimate, Gmax with the coefficient fails the 6 dB row at 1 V and at 1.85 V at ss_hot_low_passives. At ff_hot (ff, 85 C, 3 V), which the sweep does not run, M1 leaves saturation below 1.85 V, and Gmax fails the row at 1.85 V even with ngspice's resistor values. The sizer's model leaves M1 59 mV of saturation margin at ff_hot, 3 V and 1.65 V.
+
+| Corner | every row holds, ngspice's resistor values | first miss below | first miss above | Gmax at the two ends with the coefficient (dB) |
+|---|---|---|---|---|
+| ss_hot_low_passives | 1 V to 1.85 V | none in the sweep | 1.875 V | 5.601 and 5.487 |
+| ff_cold | 1 V to 2.15 V | none in the sweep | 2.175 V | 8.968 and 7.222 |
 
 ## Devices
 
-A transistor of W um is built of units placed side by side, each of its fingers of the finger width. A resistor is its units in series, each a body of W by L um, and its value includes the heads. The sizes are those of `design/gilbert.json`, the design of the sign-off run of commit 9596c95.
+A transistor of W um is built of units placed side by side, each of its fingers of the finger width. A resistor is its units in series, each a body of W by L um, and its value includes the heads. The sizes are those of `design/gilbert.json`, the design of the sign-off run of commit 51cd3b2.
 
 | Device | Kind | Role | W (um) | L (um) | Fingers a unit | Finger width (um) | Units | Value |
 |---|---|---|---|---|---|---|---|---|
@@ -84,14 +87,14 @@ A transistor of W um is built of units placed side by side, each of its fingers 
 
 ## Results at every corner
 
-Each row of the specification (`signoff/gilbert.limits.toml`) at each of its corners, from `spec/values.csv` of the sign-off run of commit 9596c95. The worst figure is the one nearest its limit, and the margin is its distance to that limit, positive when the row is met. The feedthrough row gives the mean less and plus 3 sigma of its 30 Monte Carlo samples at each corner.
+Each row of the specification (`signoff/gilbert.limits.toml`) at each of its corners, from `spec/values.csv` of the sign-off run of commit 51cd3b2. The corner columns are ngspice's figures, without the temperature coefficient of the res_xhigh_po bodies, which ngspice drops. The Worst and Margin columns are taken from the physical figures, which apply it (under "Predicted, extracted and physical figures"), because the verdict holds those to the rows. Supply current, law error, feedthrough and area are the same in both. The worst figure is the one nearest its limit, and the margin is its distance to that limit, positive when the row is met. The feedthrough row gives the mean less and plus 3 sigma of its 30 Monte Carlo samples at each corner.
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_hot_low_passives | Worst | Margin |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_low_passives | Worst, physical | Margin, physical |
 |---|---|---|---|---|---|---|---|
 | supply current | at most 200 uA | 144 | 144.2 | 143.8 | 144.2 | 144.2 uA at ss_hot | 55.8 uA |
-| Gmax | at least 6 dB | 8.785 | 8.584 | 9.185 | 7.039 | 7.039 dB at ss_hot_low_passives | 1.039 dB |
-| bandwidth | at least 20 MHz | 27.31 | 23.89 | 32.17 | 31.41 | 23.89 MHz at ss_hot | 3.889 MHz |
-| input noise | at most 50 uV | 11.13 | 12.74 | 9.27 | 12 | 12.74 uV at ss_hot | 37.26 uV |
+| Gmax | at least 6 dB | 8.785 | 8.584 | 9.185 | 7.039 | 6.299 dB at ss_hot_low_passives | 0.2991 dB |
+| bandwidth | at least 20 MHz | 27.31 | 23.89 | 32.17 | 31.41 | 27.43 MHz at tt | 7.43 MHz |
+| input noise | at most 50 uV | 11.13 | 12.74 | 9.27 | 12 | 12.35 uV at ss_hot | 37.65 uV |
 | law error | at most 2 % | 0.6605 | 0.6237 | 0.4898 | 0.7487 | 0.7487 % at ss_hot_low_passives | 1.251 % |
 | feedthrough | -0.031623 to 0.031623 | -0.01882 to +0.02037 | -0.01584 to +0.01713 | -0.02399 to +0.02597 | - | 0.02597 at ff_cold | 0.005652 |
 | area | at most 20000 um2 (stretch) | - | - | - | - | 19601 um2 at the cell | 398.8 um2 |
@@ -106,20 +109,20 @@ Each row of the specification (`signoff/gilbert.limits.toml`) at each of its cor
 | feedthrough | signed gain at Ib1 = Ib2 over Gmax of the same sample (30 dB below Gmax is 0.031623) |
 | area | bounding box of the cell with its guard rings |
 
-ngspice gives the kit's res_xhigh_po bodies no thermal noise and no temperature coefficient, so the noise bench adds the body noise of every segment from its value at the corner and its measured transfer to the output, and the noise row holds that sum. The bench also gives the sum with the bodies at their value with the temperature coefficient applied, the physical figure.
+ngspice gives the kit's res_xhigh_po bodies no thermal noise and no temperature coefficient, so the noise bench adds the body noise of every segment from its value at the corner and its measured transfer to the output, and the noise row holds that sum. The bench also gives the sum with each body's noise taken at its value with the temperature coefficient. That column keeps the rest of the cell at ngspice's resistor values, so it is not the physical figure of the verdict, which the model forms with the whole cell at the bodies' value (under "Predicted, extracted and physical figures").
 
-| Corner | ngspice alone (uV) | with the bodies, the row's figure (uV) | with the bodies' temperature coefficient (uV) | bodies' share of the power (%) |
+| Corner | ngspice alone (uV) | with the bodies, the row's figure (uV) | with the bodies' noise at their value with the coefficient (uV) | bodies' share of the power (%) |
 |---|---|---|---|---|
 | tt | 9.103 | 11.13 | 11.13 | 33.0 |
 | ss_hot | 10.24 | 12.74 | 13.05 | 35.4 |
 | ff_cold | 7.742 | 9.27 | 9.105 | 30.2 |
 | ss_hot_low_passives | 9.709 | 12 | 12.25 | 34.5 |
 
-These are the noise bench's own figures of the sign-off run of commit 9596c95.
+These are the noise bench's own figures of the sign-off run of commit 51cd3b2.
 
 ## Crossings
 
-The crossings of the operating ranges outside the sign-off corners, each bench run once on the extracted netlist by `tools/crossings.py` outside CI, on b30021b with uncommitted changes (`doc/crossings.csv`). The feedthrough figure is the 3-sigma bound nearer the limit.
+The crossings of the operating ranges outside the sign-off corners, each bench run once on the extracted netlist by `tools/crossings.py` outside CI, on b30021b with uncommitted changes (`doc/crossings.csv`). The feedthrough figure is the 3-sigma bound nearer the limit. The crossings' figures are ngspice's, without the temperature coefficient of the res_xhigh_po bodies. The least margin is taken from the physical figures, formed at each crossing as at the corners from the model's sets at that crossing, and the physical figure itself stands in parentheses.
 
 | Crossing | Conditions | supply current (uA) | Gmax (dB) | bandwidth (MHz) | input noise (uV) | law error (%) | feedthrough |
 |---|---|---|---|---|---|---|---|
@@ -129,11 +132,13 @@ The crossings of the operating ranges outside the sign-off corners, each bench r
 | sf | sf, 27 C, 3.3 V | 144.4 | 8.827 | 27.56 | 11.08 | 0.7336 | 0.02034 |
 | fs | fs, 27 C, 3.3 V | 143.6 | 8.732 | 27.07 | 11.17 | 0.5958 | 0.0204 |
 | limit |  | at most 200 | at least 6 | at least 20 | at most 50 | at most 2 | -0.031623 to 0.031623 |
-| least margin |  | 55.49 at ff_hot | 1.921 at ff_hot | 4.395 at ff_cold_high_passives | 37.67 at ff_hot | 1.214 at ff_hot | 0.005687 at ss_cold |
+| least margin, physical |  | 55.49 at ff_hot (144.5) | 1.167 at ff_hot (7.167) | 0.9472 at ff_cold_high_passives (20.95) | 37.96 at ff_hot (12.04) | 1.214 at ff_hot (0.7861) | 0.005687 at ss_cold (0.02594) |
+
+With the coefficient, the least Gmax is 7.167 dB at ff_hot, the least bandwidth is 20.95 MHz at ff_cold_high_passives and the greatest input noise is 12.04 uV at ff_hot. Every row is met with the coefficient at every crossing.
 
 ## Predicted, extracted and physical figures
 
-The sizer's model predicts every figure twice, on the schematic and with its estimate of the wiring. The extracted figure is that of the sign-off run of commit 9596c95. The physical figure adds what ngspice leaves out of the kit's res_xhigh_po, the temperature coefficient of its body (about -2.6e-3 per kelvin at the high corner) and, for noise, the body noise at that value. It is the extracted figure scaled by the model's physical figure over its figure with wiring at the same corner, or moved by their difference for Gmax in dB, as `python3 -m hagstone.predict extracted` forms it. Supply current, law error and feedthrough are taken as extracted. The error is that of the extracted figure against the prediction with wiring, in percent, and the verdict holds the physical figure to the row.
+The sizer's model predicts every figure twice, on the schematic and with its estimate of the wiring. The extracted figure is that of the sign-off run of commit 51cd3b2. The physical figure adds what ngspice leaves out of the kit's res_xhigh_po, the temperature coefficient of its body (about -2.6e-3 per kelvin at the high corner) and, for noise, the body noise at that value. It is the extracted figure scaled by the model's physical figure over its figure with wiring at the same corner, or moved by their difference for Gmax in dB, as `python3 -m hagstone.predict extracted` forms it. Supply current, law error and feedthrough are taken as extracted. The error is that of the extracted figure against the prediction with wiring, in percent, and the verdict holds the physical figure to the row.
 
 | Row | Corner | predicted, schematic | predicted, with wiring | extracted | error (%) | physical | verdict |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +174,7 @@ The sizer's model predicts every figure twice, on the schematic and with its est
 | bounding box of the cell with its guard rings | 19601.2 um2 | at most 20000 um2 (stretch) |
 | wiring capacitance of the extracted netlist, all nets | 2158.1 fF | none |
 
-Both are from report.json of the sign-off run of commit 9596c95 (its LVS and extraction checks). The wiring is extracted as capacitance only, so wire resistance is not in any figure of this page.
+Both are from report.json of the sign-off run of commit 51cd3b2 (its LVS and extraction checks). The wiring is extracted as capacitance only, so wire resistance is not in any figure of this page.
 
 ## Figures
 
@@ -177,7 +182,7 @@ Both are from report.json of the sign-off run of commit 9596c95 (its LVS and ext
 
 ![gm/ID of M1 and M3 against ID/W](datasheet/devices.png)
 
-*Figure 1. gm/ID against the current density of the input device M1 and the quad device M3 at tt, from the device table nfet_g5v0d10v5_tt_27, built 2026-12-22 23:33 UTC with ngspice-45, at the node voltages of the op bench of the sign-off run of commit 9596c95. The lone-device curve holds the source at 0 V and the drain at vdd / 2.*
+*Figure 1. gm/ID against the current density of the input device M1 and the quad device M3 at tt, from the device table nfet_g5v0d10v5_tt_27, built 2026-12-23 13:19 UTC with ngspice-45, at the node voltages of the op bench of the sign-off run of commit 51cd3b2. The lone-device curve holds the source at 0 V and the drain at vdd / 2.*
 
 At the cell's own current density the lone device misses gm/ID by -5.9% for M1 and -8.0% for M3, because it holds the source at 0 V and the drain at vdd / 2. The cell's point is read from the table at the node voltages of the op bench.
 
@@ -190,13 +195,13 @@ At the cell's own current density the lone device misses gm/ID by -5.9% for M1 a
 
 ![signed gain against the split](datasheet/law.png)
 
-*Figure 2. The signed gain at the law bench's eleven splits at tt, ss_hot_low_passives, ff_cold (the typical corner and those of the least and the greatest Gmax), from the law logs of the sign-off run of commit 9596c95, with the ideal law through each corner's Gmax.*
+*Figure 2. The signed gain at the law bench's eleven splits at tt, ss_hot_low_passives, ff_cold (the typical corner and those of the least and the greatest Gmax), from the law logs of the sign-off run of commit 51cd3b2, with the ideal law through each corner's Gmax.*
 
 ### Noise
 
 ![shares of the input noise](datasheet/noise.png)
 
-*Figure 3. Left, each group's share of the input noise power at tt as the sizer's model gives it (`design/gilbert.json`, sizing.noise_shares_tt). Right, the noise bench's own split at every corner, from the sign-off run of commit 9596c95: the power that ngspice reports and the res_xhigh_po body noise that the bench adds.*
+*Figure 3. Left, each group's share of the input noise power at tt as the sizer's model gives it (`design/gilbert.json`, sizing.noise_shares_tt). Right, the noise bench's own split at every corner, from the sign-off run of commit 51cd3b2: the power that ngspice reports and the res_xhigh_po body noise that the bench adds.*
 
 The sizer splits the power of its noise budget of 45 uV among the groups and sizes each to its allowed share. The model's shares at tt:
 
@@ -227,13 +232,13 @@ The bandwidth of the study is read from its points, 20 a decade, so it can diffe
 
 ![feedthrough samples](datasheet/feedthrough.png)
 
-*Figure 5. Top, the Monte Carlo samples of the sign-off run of commit 9596c95 at each corner of the feedthrough row. Bottom, the calibration runs on the schematic at ff_cold, outside CI (named below). Dashed lines are the mean less and plus 3 sigma, red lines the limits.*
+*Figure 5. Top, the Monte Carlo samples of the sign-off run of commit 51cd3b2 at each corner of the feedthrough row. Bottom, the calibration runs on the schematic at ff_cold, outside CI (named below). Dashed lines are the mean less and plus 3 sigma, red lines the limits.*
 
 ### Layout
 
 ![layout of the cell](layout.png)
 
-*Figure 6. The layout, `doc/layout.png`, drawn by `tools/render_layout.py` from build/gds/gilbert.gds (committed with commit 5c2642d). The area and the wiring above are those of the sign-off run of commit 9596c95.*
+*Figure 6. The layout, `doc/layout.png`, drawn by `tools/render_layout.py` from build/gds/gilbert.gds (committed with commit 5c2642d). The area and the wiring above are those of the sign-off run of commit 51cd3b2.*
 
 ## Monte Carlo calibration of the feedthrough
 
@@ -250,7 +255,7 @@ The run of seeds 20270101 to 20270400 did not take part in the calibration. It m
 
 ## Studies
 
-Each study is run outside CI by its script and writes a small results file under `doc/studies/`.
+Each study is run outside CI by its script and writes a small results file under `doc/studies/`. The figures of every study, and of the frequency response in Figure 4, use ngspice's resistor values, without the temperature coefficient of the res_xhigh_po bodies. At ss_hot_low_passives (85 C) the coefficient lowers the bodies' resistance, so RD degenerates the input pair less and the THD there is higher than the large-signal study gives.
 
 ### Bypass of the degeneration
 
@@ -328,7 +333,7 @@ The figures of the window above at the design's common mode, at each end of the 
 
 | Run | Made by | Commit | Results |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gilbert.toml` | 9596c95 | build/signoff/gilbert |
+| sign-off | `signoff run signoff/gilbert.toml` | 51cd3b2 | build/signoff/gilbert |
 | crossings | `tools/crossings.py` | b30021b with uncommitted changes | doc/crossings.csv |
 | frequency response | `tools/study_frequency.py` | 96a606c | doc/studies/frequency.csv |
 | bypass | `tools/study_bypass.py` | 96a606c | doc/studies/bypass.csv |
@@ -337,7 +342,7 @@ The figures of the window above at the design's common mode, at each end of the 
 | window | `tools/study_window.py` | 96a606c | doc/studies/window.csv |
 | calibration, seeds from 20261223 | `tools/calibrate_feedthrough.py` | 5c2642d-dirty | doc/studies/feedthrough_calibration_20261223.csv |
 | calibration, seeds from 20270101 | `tools/calibrate_feedthrough.py` | 96a606c | doc/studies/feedthrough_calibration_20270101.csv |
-| device table | `make tables` | nfet_g5v0d10v5_tt_27, built 2026-12-22 23:33 UTC with ngspice-45 | build/tables |
+| device table | `make tables` | nfet_g5v0d10v5_tt_27, built 2026-12-23 13:19 UTC with ngspice-45 | build/tables |
 
 `.ci/run` makes the same whole sign-off run through `make check`. The crossings, the frequency response, the studies and the Monte Carlo calibration are run outside CI by their scripts, and `make datasheet` is not part of CI, so run it after a whole sign-off run and after the scripts whose results it reads. The sign-off run notes what it did not run:
 
