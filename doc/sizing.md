@@ -213,8 +213,8 @@ Feedthrough is judged by signoff as the 3-sigma bound of 30 extracted samples ne
 
 At ff_cold, `make predict`'s 30 schematic samples gave a sigma of 0.00571 against the model's 0.007085, and the extracted bound of 0.02597 is 22% over the model's 0.0213. The 3-sigma bound of 30 extracted samples moves from one layout to the next of the same devices. Signoff runs of the design of commit 25f0bf3 on three layouts gave 0.02284 (the one-column floorplan), 0.01754 and 0.02316 at ff_cold, from 17% under to 9% over the model's 0.0212 for that design, and the highest is 32% above the lowest. The likely cause is that each extracted netlist lists its devices in its own order, so each device takes other random draws, but no run has tested that. This design's 22% over the model lies outside the range of those three runs, and the row keeps 18% of margin at its bound. The model's feedthrough can't be taken as better than about a third either way on one 30-sample run.
 
-The worst figures against their limits follow. The extracted figures are ngspice's, without the bodies' temperature coefficient. The margins are taken from the physical figures, which signoff does not measure, because the silicon follows them:
-- **gain:** 6.299 dB physical at ss_hot_low_passives, with 0.30 dB of margin, the least of any row (7.039 dB extracted there);
+The worst figures against their limits follow. The extracted figures are ngspice's, without the bodies' temperature coefficient, and signoff measures only those. The margins are taken from the physical figures, because the silicon follows them:
+- **gain:** 6.299 dB physical at ss_hot_low_passives, with 0.30 dB of margin (7.039 dB extracted there);
 - **bandwidth:** 27.43 MHz physical at tt, with 37% of margin (23.89 MHz extracted at ss_hot). At the crossings the physical bandwidth falls to 20.95 MHz at ff_cold_high_passives, 5% above the row (below);
 - **input noise:** 12.35 uV physical at ss_hot, against 50 uV (12.74 uV extracted there);
 - **law error:** 0.749% at ss_hot_low_passives, against 2%;
